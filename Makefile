@@ -1,0 +1,42 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SOURCES := $(shell find wakrim -name '*.py')
+
+.PHONY: all cells test pytest signoff clean
+
+all: build/cells/list.txt
+
+build/sizing/dac6.json: wakrim/sizing/dac6.py wakrim/spice.py signoff/dac.limits.toml
+	$(PYTHON) -m wakrim.sizing.dac6
+
+build/cells/list.txt: build/sizing/dac6.json $(SOURCES)
+	$(PYTHON) -m wakrim.build --out build
+
+# refreshes the committed subcircuits and pin lists from a fresh build
+cells: all
+	rm -f cells/*.spice cells/*.pins
+	cp build/cells/*.spice build/cells/*.pins cells/
+
+pytest: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@mkdir -p build/verdicts; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config > build/verdicts/$$name.txt 2>&1; rc=$$?; \
+		cat build/verdicts/$$name.txt; \
+		last=$$(tail -n 1 build/verdicts/$$name.txt); \
+		case "$$last" in \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$rc -eq 0 ] || status=1 ;; \
+			*) echo "make: $$config ended in '$$last' (exit $$rc)"; status=1 ;; \
+		esac; \
+	done; \
+	echo; echo "Open items, signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,157 @@
+Design review
+=============
+
+This table holds the project's answer to each finding of the design review of the dac6 and charge pump
+architecture (findings R1 to R13) and to the cases of the second review of the specification (S1 to S3).
+A finding whose test or run does not exist yet keeps a row ``wakrim:review:<finding>`` in
+``signoff/pending`` until it does.
+
+Findings R1 to R13
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the cascode-bias net open, VCASC settles near AVSS, the AVDD current falls to about 0.02 mA and
+       B6 passes; with the gates pulled to AVDD the run is singular and the correction turns a flat
+       output into INL = 0.
+     - serious
+     - The benches feed IREF through a pfet mirror, the fault cuts the reference cascode's gate from VCASC
+       so that the mirror gate line rises to AVDD, ``rshunt`` is set, and ``linearity.py`` refuses a full
+       scale under half the nominal.
+     - The dac6 faults on lvs, B1_endpoint and B6, and a linearity test with a flat transfer. Neither
+       exists yet (pending).
+   * - R2
+     - A row-by-row placement of the 8 by 8 array moves INL by only 0.03 to 0.05 LSB under a 10 mV/mm
+       gradient, so B1 cannot tell it from the common-centroid placement.
+     - serious
+     - The gradient is a stated stress value of 0.2 mV/um along the array diagonal, with the single-unit
+       weights at point-symmetric central positions.
+     - The row-placement fault against the centroid check and B1_gradient, and a test of the gradient model
+       against a hand calculation. Not built yet (pending).
+   * - R3
+     - The kit's nfet_01v8 has no threshold-shift instance parameter and extracted devices are renumbered,
+       so the gradient cannot be applied in a plain deck.
+     - serious
+     - A command bench reads the extracted netlist, finds each M1 by its own source-to-cascode net, and
+       adds a series gate source of G times d.
+     - A test that shifts one unit by a known amount and compares its current change with gm times the
+       shift. Not built yet (pending).
+   * - R4
+     - The MIM top plate connects only through via3 to met4, so a router on met1 to met3 leaves C1 and C2
+       open in LVS.
+     - serious
+     - The cap_mim_m3_1 array straps its top plates on met4 and brings both plates out to met3 pins
+       beyond the capm keep-out.
+     - LVS of the capacitor array alone and of the charge pump. Not built yet (pending).
+   * - R5
+     - OUT falls as the code rises, so a correction taken on V(OUT) gives an offset of 113.4 LSB and a gain
+       error of -126 LSB for an ideal DAC, and every step reads -1 LSB.
+     - serious
+     - Every figure is taken from y = V(AVDD) - V(OUT).
+     - A linearity test with an ideal falling transfer (Eoff = Egain = 0, smallest step 1 LSB). Not
+       built yet (pending).
+   * - R6
+     - A ring check that loops over the rings it finds passes on zero rings, and a shield list taken from
+       the router's flags empties when the flag is patched.
+     - serious
+     - The rings check starts from the devices and the declared rings, the shields check from the fixed
+       list OUT, OUTB, VCASC, and an item not found fails.
+     - Test cases with each item removed, and the guard-ring and shield faults. Not built yet (pending).
+   * - R7
+     - At code 111111 the ON switches couple DVDD ripple into OUT through their gate capacitance and the
+       switch node; a schematic stand-in gave 27 to 41 dB against the 40 dB of B5.
+     - serious
+     - The inverters run from an RC-filtered DVDD (pole at or under 1 MHz) in the deep-n-well island,
+       VCASC and the mirror gate line are decoupled, M2's drain and the switch sources share one
+       uncontacted diffusion, and the gate lines stay away from OUT.
+     - The shared diffusion is drawn in the unit cell and held by the unit cell's layout test. The ripple
+       bench at every corner does not exist yet (pending).
+   * - R8
+     - With the load at 1918 ohm (ff poly width, 125 C) the lowest OUT is 0.411 V at ff_hot_low, while
+       6/3 um sources needed 0.44 V with margin.
+     - serious
+     - M1 is 12/3 um, VCASC holds Vds of M1 at its Vdsat plus 50 mV at every corner from a replica
+       branch, and the stack is closed at ff_hot_low from kit operating points.
+     - The sizing test against one ngspice operating point at ff_hot_low, and the own row
+       unit_compliance of the extracted unit cell at every corner of ``signoff/primitives.toml``. The ramp
+       bench of dac6 at every corner does not exist yet (pending).
+   * - R9
+     - The per-run ceilings gave about 37 min for the DAC's main run and at least 40 min of faults on
+       2 cores.
+     - serious
+     - Steps and carry are single ``.dc`` sweeps, the ramp has an explicit time step, runs have budgets,
+       and the cause of gmin stepping is found on the first extraction.
+     - ``.ci/run`` timed on 2 cores, with each part's time in the table below. The dac6 benches do not
+       exist yet (pending).
+   * - R10
+     - For a 3sigma row ``spec/values.csv`` holds only mean minus and plus 3 sigma.
+     - minor
+     - The sigma times sqrt(2) over VLSB estimate is read from the 40 runs' own logs.
+     - The carry bench's post script. Not built yet (pending).
+   * - R11
+     - At 1.4 V out and AVDD 1.62 V only 220 mV is left for the pump's pfet source, cascode and switch.
+     - minor
+     - None in the circuit; the stretch mismatch row is expected unmet at the low-supply corners.
+     - The pump bench at every corner. Not built yet (pending).
+   * - R12
+     - OUT = AVDD minus I R follows AVDD ripple at about 0 dB.
+     - minor
+     - None; S_avdd_rejection is unmet by construction and the differential output is printed beside it.
+     - The ripple bench. Not built yet (pending).
+   * - R13
+     - The gain error follows the load resistor corner, about +12 and -15 LSB.
+     - minor
+     - None until a reference that tracks the load resistor is added; S_gain is expected unmet.
+     - The ramp bench. Not built yet (pending).
+
+Second review, S1 to S3
+-----------------------
+
+Each case was worked from the specification as stated; the result is given beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Result
+     - Rule
+     - Covered by
+   * - S1
+     - At ff_cold_high the gain error is near -15 LSB, so a real LSB is 48/63 = 0.76 nominal LSB. With
+       deviations left in nominal LSB, a carry step 0.6 real LSB too large reads 0.46 and passes B2, and a
+       true INL of 0.65 LSB passes B1.
+     - holds
+     - INL and DNL deviations are divided by the smaller of the nominal LSB and the measured endpoint LSB
+       after offset and gain removal; the gain error alone stays in nominal LSB.
+     - A linearity test with a gain error of -15 LSB and a planted 0.6 LSB carry error. Not built yet
+       (pending).
+   * - S2
+     - At code 111111 OUT carries 630 uA. The kit's technology LEF allows 2.8 mA/um on met1 and met2 but
+       0.29 mA for each via cut (0.36 mA for mcon, 0.48 mA for via2 and via3), so a single cut at a layer
+       change carries 2.2 times its limit while every wire and row passes.
+     - holds
+     - The current-density table holds the kit's limit per contact and via cut; the router places at least
+       I divided by that limit cuts at every layer change, and the density check counts them.
+     - The density check with a case of one cut on OUT. Not built yet (pending).
+   * - S3
+     - The charge pump's control pins and their sense are not defined, so a phase detector that drives UP
+       high for current, joined to a pump whose UP is the pfet switch gate, sources 10 uA at rest.
+     - holds
+     - The charge pump has a pin table: UP and DN active high in the DVDD domain, complements made inside,
+       and a stated output for each of the four UP and DN states (``doc/charge_pump.rst``).
+     - The pump bench driven through UP and DN at every state. Not built yet (pending).
+
+Run times
+---------
+
+Times are wall-clock seconds of one run on this machine (8 cores) and of one run under ``taskset -c 0,1``.

@@ -1,0 +1,175 @@
+import dataclasses
+import json
+import math
+
+import pytest
+
+from wakrim import spice
+from wakrim.sizing import dac6
+
+CORNER = "ff_hot_low"
+
+
+@pytest.fixture(scope="module")
+def sizing(tmp_path_factory):
+    return dac6.size(scratch=tmp_path_factory.mktemp("sizing"))
+
+
+def on_grid(value):
+    return abs(value / 0.005 - round(value / 0.005)) < 1e-6
+
+
+# hand numbers
+def test_full_scale(sizing):
+    assert sizing.ifs == pytest.approx(630e-6, rel=1e-9)
+    assert sizing.r_load == pytest.approx(1587.3, abs=0.05)
+    assert sizing.units == 63 and sizing.iunit == pytest.approx(10e-6)
+
+
+def test_headroom_against_the_architecture(sizing):
+    # 1918 ohm and 0.411 V were taken with a 5.7 um load; the 5 nm grid gives 5.685 um, 4 ohm and 3 mV apart
+    assert sizing.worst_headroom_corner == CORNER
+    assert sizing.r_load_max == pytest.approx(1918, abs=10)
+    assert sizing.out_min == pytest.approx(0.411, abs=0.005)
+    assert sizing.out_min == pytest.approx(1.62 - sizing.ifs * sizing.r_load_max, abs=1e-9)
+
+
+def test_headroom_by_hand(sizing):
+    weff = 1.41 - 0.001 - 2e6 * 5.5e-9
+    head = 345.8312 * 1.125 / (weff + 0.1558)
+    body = 370 * (sizing.load_l + 0.247) / weff * (1 + 0.514e-3 * 95 + 0.122e-5 * 95**2)
+    assert sizing.r_load_max == pytest.approx(head + body, abs=0.5)
+
+
+def test_load_length(sizing):
+    assert sizing.load_w == 1.41
+    assert sizing.load_l == pytest.approx(5.7, abs=0.05)
+    typical = dac6.load_corners()["tt"]
+    model = spice.res_high_po(typical)
+    assert model.resistance(1.41, sizing.load_l, 27) == pytest.approx(1587.3, abs=2.0)
+
+
+def test_avt(sizing):
+    assert sizing.avt_mv_um == pytest.approx(3.356, abs=1e-9)
+
+
+def test_unit_matching(sizing):
+    expected = sizing.gm_over_i * 3.356e-3 / math.sqrt(sizing.m1_w * sizing.m1_l)
+    assert sizing.sigma_i_rel == pytest.approx(expected, rel=1e-9)
+    assert 3 * math.sqrt(63) * sizing.sigma_i_rel < 0.25
+
+
+def test_sizes(sizing):
+    assert (sizing.m1_w, sizing.m1_l, sizing.m1_fingers) == (12.0, 3.0, 2)
+    assert (sizing.m2_w, sizing.m2_l) == (4.0, 0.5)
+    assert (sizing.sw_w, sizing.sw_l) == (1.0, 0.15)
+    for name in ("m1_w", "m1_l", "m2_w", "m2_l", "sw_w", "sw_l", "mb_w", "mb_l", "load_w", "load_l"):
+        assert on_grid(getattr(sizing, name)), name
+    assert sizing.overdrive_sum < sizing.out_min - 0.05
+    assert sizing.switch_drop < 0.03
+
+
+def test_cascode_margins_at_every_corner(sizing):
+    assert set(sizing.vcasc) == set(dac6.load_corners())
+    for name in sizing.vcasc:
+        assert sizing.vds_m1[name] >= sizing.vdsat_m1[name] + 0.05, name
+        assert sizing.vds_m2[name] >= sizing.vdsat_m2[name], name
+        assert 0.8 < sizing.vcasc[name] < 1.2, name
+
+
+# worst-corner pick
+def test_worst_pick_in_both_orders():
+    assert dac6.worst({"ss_hot_low": 0.432, "ff_hot_low": 0.414}) == "ff_hot_low"
+    assert dac6.worst({"ff_hot_low": 0.414, "ss_hot_low": 0.432}) == "ff_hot_low"
+    assert dac6.worst({"ss_hot_low": 0.414, "ff_hot_low": 0.432}) == "ss_hot_low"
+    assert dac6.worst({"ff_hot_low": 0.432, "ss_hot_low": 0.414}) == "ss_hot_low"
+    with pytest.raises(dac6.SizingError):
+        dac6.worst({})
+
+
+def test_worst_pick_from_the_kit_in_both_orders():
+    hot = {"name": "hot", "process": "ff", "vdd": 1.62, "temp": 125, "res": "high", "cap": "high"}
+    cold = {"name": "cold", "process": "ff", "vdd": 1.62, "temp": -40, "res": "high", "cap": "high"}
+    for table in ({"hot": hot, "cold": cold}, {"cold": cold, "hot": hot}):
+        resistance, out = dac6.lowest_out(table, 5.685, 630e-6)
+        assert resistance["hot"] > resistance["cold"]
+        assert dac6.worst(out) == "hot"
+    low_supply = dict(cold, name="low", vdd=1.5)
+    resistance, out = dac6.lowest_out({"hot": hot, "low": low_supply}, 5.685, 630e-6)
+    assert dac6.worst(out) == "low"
+
+
+# sizing file
+def test_saved_values_round_trip(sizing, tmp_path):
+    path = dac6.save(sizing, tmp_path / "dac6.json")
+    assert dac6.load(path) == sizing
+
+
+def test_load_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(dac6.SizingError, match="missing"):
+        dac6.load(tmp_path / "dac6.json")
+
+
+def test_load_fails_on_a_garbled_file(sizing, tmp_path):
+    path = tmp_path / "dac6.json"
+    path.write_text('{"m1_w": 12.0,')
+    with pytest.raises(dac6.SizingError):
+        dac6.load(path)
+    document = dataclasses.asdict(sizing)
+    del document["vcasc"]
+    path.write_text(json.dumps(document))
+    with pytest.raises(dac6.SizingError):
+        dac6.load(path)
+    document = dict(dataclasses.asdict(sizing), m1_w="12")
+    path.write_text(json.dumps(document))
+    with pytest.raises(dac6.SizingError, match="m1_w"):
+        dac6.load(path)
+
+
+# unit schematic against the sizing operating point
+def unit_schematic(sizing, vdd):
+    nfet = "sky130_fd_pr__nfet_01v8"
+    others = (sizing.units - 1) * sizing.iunit
+    return [
+        f"vavdd avdd 0 {vdd}",
+        f"vdvdd dvdd 0 {vdd}",
+        f"iref avdd g {sizing.iunit}",
+        f"xr1 r g 0 0 {nfet} w={sizing.m1_w} l={sizing.m1_l} nf={sizing.m1_fingers}",
+        f"xr2 g vcasc r 0 {nfet} w={sizing.m2_w} l={sizing.m2_l}",
+        f"ib avdd vcasc {sizing.iunit}",
+        f"xmb vcasc vcasc 0 0 {nfet} w={sizing.mb_w} l={sizing.mb_l} nf={sizing.mb_fingers}",
+        f"xm1 s g 0 0 {nfet} w={sizing.m1_w} l={sizing.m1_l} nf={sizing.m1_fingers}",
+        f"xm2 x vcasc s 0 {nfet} w={sizing.m2_w} l={sizing.m2_l}",
+        f"xm3 outunit dvdd x 0 {nfet} w={sizing.sw_w} l={sizing.sw_l}",
+        f"xm4 outb 0 x 0 {nfet} w={sizing.sw_w} l={sizing.sw_l}",
+        "vunit out outunit 0",
+        f"iothers out 0 {others}",
+        f"xload avdd out 0 sky130_fd_pr__res_high_po w={sizing.load_w} l={sizing.load_l}",
+        f"xloadb avdd outb 0 sky130_fd_pr__res_high_po w={sizing.load_w} l={sizing.load_l}",
+    ]
+
+
+def test_unit_operating_point_at_ff_hot_low(sizing, tmp_path):
+    corner = dac6.load_corners()[CORNER]
+    probe = "@m.{}.msky130_fd_pr__nfet_01v8[{}]"
+    control = [
+        "op",
+        "let out_v = v(out)", "let vcasc_v = v(vcasc)", "let vds1 = v(s)", "let vds2 = v(x) - v(s)",
+        "let drop = v(out) - v(x)", "let iunit = i(vunit)",
+        f"let vdsat1 = {probe.format('xm1', 'vdsat')}", f"let vdsat2 = {probe.format('xm2', 'vdsat')}",
+        "print out_v vcasc_v vds1 vds2 drop iunit vdsat1 vdsat2",
+    ]
+    deck = "\n".join(["* dac6 unit at ff_hot_low", spice.model_header(corner).rstrip(), *unit_schematic(sizing, corner["vdd"]),
+                      ".control", *control, ".endc", ".end", ""])
+    point = spice.run(deck, tmp_path, ["out_v", "vcasc_v", "vds1", "vds2", "drop", "iunit", "vdsat1", "vdsat2"])
+
+    assert point["out_v"] == pytest.approx(sizing.out_min, abs=0.003)
+    assert point["iunit"] == pytest.approx(sizing.iunit, rel=0.02)
+    assert point["vcasc_v"] == pytest.approx(sizing.vcasc[CORNER], abs=0.002)
+    assert point["vds1"] == pytest.approx(sizing.vds_m1[CORNER], abs=0.002)
+    assert point["vdsat1"] == pytest.approx(sizing.vdsat_m1[CORNER], abs=0.002)
+    assert point["vds2"] == pytest.approx(sizing.vds_m2[CORNER], abs=0.005)
+    assert point["drop"] <= sizing.switch_drop + 0.001
+    assert point["vds1"] >= point["vdsat1"] + 0.05
+    assert point["vds2"] >= point["vdsat2"]
+    assert point["vdsat1"] + point["vdsat2"] + point["drop"] <= point["out_v"] - 0.05

@@ -1,0 +1,54 @@
+import argparse
+import dataclasses
+import os
+import sys
+
+from wakrim.blocks import dac6
+from wakrim.devices.mos import mos
+from wakrim.sizing import dac6 as dac6_sizing
+from wakrim.views import pins, spice
+
+MOS_CELLS = [
+    ("nfet", 12, 3, 2, 1),
+    ("nfet", 4, 0.5, 2, 1),
+    ("nfet", 1, 0.15, 1, 1),
+    ("nfet", 0.42, 0.15, 1, 1),
+    ("pfet", 4, 0.5, 2, 1),
+    ("pfet", 2, 0.15, 1, 1),
+    ("pfet", 0.42, 0.15, 1, 1),
+]
+
+
+def primitives(sizing_path=dac6_sizing.OUTPUT):
+    sizing = dac6_sizing.load(sizing_path)
+    cells = [mos(*row) for row in MOS_CELLS]
+    cells.append(dac6.unit(dataclasses.asdict(sizing)))
+    return cells
+
+
+def write(primitive, out):
+    for folder in ("gds", "cells"):
+        os.makedirs(os.path.join(out, folder), exist_ok=True)
+    primitive.drawing.layout.write(os.path.join(out, "gds", f"{primitive.name}.gds"))
+    with open(os.path.join(out, "cells", f"{primitive.name}.spice"), "w") as handle:
+        handle.write(spice.header(primitive.source) + primitive.spice)
+    with open(os.path.join(out, "cells", f"{primitive.name}.pins"), "w") as handle:
+        handle.write(pins.write(primitive))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="builds every primitive's GDS, subcircuit and pin list")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    names = []
+    for primitive in primitives():
+        write(primitive, args.out)
+        names.append(primitive.name)
+    with open(os.path.join(args.out, "cells", "list.txt"), "w") as handle:
+        handle.write("\n".join(names) + "\n")
+    print(f"built {len(names)} cells into {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+"""SKY130 layers, grid and the design rules that the generators use.
+
+Rule names follow the kit's periphery rule manual; values are in um.
+"""
+
+import os
+
+KIT = "sky130A"
+GRID = 0.005
+DBU = 0.001
+
+LAYERS = {
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li1": (67, 20),
+    "li1_pin": (67, 16),
+    "li1_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_pin": (68, 16),
+    "met1_label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_pin": (69, 16),
+    "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_pin": (70, 16),
+    "met3_label": (70, 5),
+    "prbndry": (235, 4),
+}
+
+RULES = {
+    # diffusion and tap
+    "difftap.1": 0.15,       # diff or tap width
+    "difftap.2": 0.42,       # transistor channel width
+    "difftap.3": 0.27,       # diff or tap spacing
+    "difftap.8": 0.18,       # nwell enclosure of p diff
+    "difftap.9": 0.34,       # n diff to nwell spacing
+    "difftap.10": 0.18,      # nwell enclosure of n tap
+    "difftap.11": 0.13,      # p tap to nwell spacing
+    # poly
+    "poly.1a": 0.15,         # poly width, least gate length
+    "poly.2": 0.21,          # poly spacing
+    "poly.4": 0.075,         # field poly to diff spacing
+    "poly.5": 0.055,         # poly to tap spacing
+    "poly.7": 0.25,          # diff extension beyond gate
+    "poly.8": 0.13,          # poly endcap beyond diff
+    # contacts
+    "licon.1": 0.17,         # licon size
+    "licon.2": 0.17,         # licon spacing
+    "licon.5a": 0.04,        # diff enclosure of licon
+    "licon.5c": 0.06,        # diff enclosure of licon, one direction
+    "licon.7": 0.12,         # tap enclosure of licon, one direction
+    "licon.8": 0.05,         # poly enclosure of licon
+    "licon.8a": 0.08,        # poly enclosure of licon, one direction
+    "licon.9": 0.235,        # poly licon to p diff spacing
+    "licon.11": 0.055,       # diff licon to gate spacing
+    "licon.14": 0.19,        # poly licon to diff spacing
+    "licon.15": 0.1,         # npc enclosure of poly licon
+    "npc.1": 0.27,
+    "nsd.5a": 0.125,         # implant enclosure of diff or tap
+    "nsd.1": 0.38,           # implant width and spacing
+    "nwell.1": 0.84,
+    "nwell.2a": 1.27,
+    # local interconnect
+    "li.1": 0.17,
+    "li.3": 0.17,
+    "li.5": 0.08,            # li enclosure of licon, one direction
+    "li.6": 0.0561,          # li area
+    "ct.1": 0.17,            # mcon size
+    "ct.2": 0.19,            # mcon spacing
+    # metal 1 and via
+    "m1.1": 0.14,
+    "m1.2": 0.14,
+    "m1.4": 0.03,            # met1 enclosure of mcon
+    "m1.5": 0.06,            # met1 enclosure of mcon, one direction
+    "m1.6": 0.083,           # met1 area
+    "via.1a": 0.15,
+    "via.2": 0.17,
+    "via.4a": 0.055,         # met1 enclosure of via
+    "via.5a": 0.085,         # met1 enclosure of via, one direction
+    "m2.1": 0.14,
+    "m2.2": 0.14,
+    "m2.4": 0.055,           # met2 enclosure of via
+    "m2.5": 0.085,           # met2 enclosure of via, one direction
+    "m2.6": 0.0676,          # met2 area
+}
+
+DEVICES = {
+    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "min_w": RULES["difftap.2"], "min_l": RULES["poly.1a"]},
+    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "min_w": RULES["difftap.2"], "min_l": RULES["poly.1a"]},
+}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = os.path.join(root, KIT)
+    if not os.path.isdir(path):
+        raise RuntimeError(f"kit {KIT} not found under {root}")
+    return path
+
+
+def on_grid(value):
+    return abs(round(value / GRID) * GRID - value) < 1e-9
+
+
+def snap(value):
+    return round(value / GRID) * GRID
