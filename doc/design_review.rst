@@ -81,8 +81,8 @@ Findings R1 to R13
      - M1 is 12/3 um, VCASC holds Vds of M1 at its Vdsat plus 50 mV at every corner from a replica
        branch, and the stack is closed at ff_hot_low from kit operating points.
      - The sizing test against one ngspice operating point at ff_hot_low, and the own row
-       unit_compliance of the extracted unit cell at every corner of ``signoff/primitives.toml``. The ramp
-       bench of dac6 at every corner does not exist yet (pending).
+       unit_compliance of the extracted unit cell at every corner of ``signoff/primitives.toml``. The
+       whole DAC's ramp at every corner is open under dac:spec:B1_endpoint.
    * - R9
      - The per-run ceilings gave about 37 min for the DAC's main run and at least 40 min of faults on
        2 cores.
@@ -115,7 +115,12 @@ Findings R1 to R13
 Second review, S1 to S3
 -----------------------
 
-Each case was worked from the specification as stated; the result is given beside it.
+Each case was worked from the specification as stated. S1 was checked with a short Python calculation
+of the 64-code correction (a carry DNL of 0.45 in nominal LSB against 0.59 in endpoint LSB for a step
+0.6 real LSB too large at a gain error of -15 LSB); S2 by reading the current limits of the kit's
+technology LEF; S3 by reading the charge pump section of the architecture, since the pump is not built
+and no simulation could show it. All three hold, and the rules are written into ``doc/dac6.rst`` and
+``doc/charge_pump.rst``.
 
 .. list-table::
    :header-rows: 1

@@ -54,8 +54,11 @@ def test_avt(sizing):
 
 
 def test_unit_matching(sizing):
-    expected = sizing.gm_over_i * 3.356e-3 / math.sqrt(sizing.m1_w * sizing.m1_l)
-    assert sizing.sigma_i_rel == pytest.approx(expected, rel=1e-9)
+    # hand calculation of the model's geometry factor at one 6/3 finger:
+    # (0.008 x 8/3 + 0.992) (0.035 x 7/6 + 0.965) (0.056/18 + 0.999) = 1.0133 x 1.0058 x 1.0021 = 1.0214
+    assert (sizing.m1_w, sizing.m1_l, sizing.m1_fingers) == (12, 3, 2)
+    expected = sizing.gm_over_i * 3.356e-3 * 1.0214 / math.sqrt(sizing.m1_w * sizing.m1_l)
+    assert sizing.sigma_i_rel == pytest.approx(expected, rel=1e-4)
     assert 3 * math.sqrt(63) * sizing.sigma_i_rel < 0.25
 
 
