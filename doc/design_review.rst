@@ -160,3 +160,35 @@ Run times
 ---------
 
 Times are wall-clock seconds of one run on this machine (8 cores) and of one run under ``taskset -c 0,1``.
+All were taken at commit eba2514 in a fresh clone, one after the other, with ``make`` started from an
+empty ``build/``. A short pytest run of one test file overlapped the 8-core runs, so those may read a
+little high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - Command
+     - 8 cores (s)
+     - ``taskset -c 0,1`` (s)
+   * - ``make``
+     - 5.1
+     - 5.9
+   * - ``python3 -m pytest -q`` (114 tests)
+     - 7.4
+     - 6.8
+   * - ``signoff run signoff/primitives.toml``
+     - 64
+     - 189
+   * - of which drc, lvs and pex
+     - 8
+     - 18
+   * - of which spec (4 corners, 40 samples)
+     - 14
+     - 34
+   * - of which faults (two planted faults and the clean run)
+     - 49
+     - 154
+
+``.ci/run`` in a fresh clone at the same commit, with an empty HOME, took 77 s on 8 cores. It was not
+run under ``taskset -c 0,1``; the sum of the parts above is about 200 s.
