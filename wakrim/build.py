@@ -3,7 +3,9 @@ import dataclasses
 import os
 import sys
 
+from wakrim.arrays import mirror
 from wakrim.blocks import dac6
+from wakrim.devices import rings
 from wakrim.devices.mos import mos
 from wakrim.sizing import dac6 as dac6_sizing
 from wakrim.views import pins, spice
@@ -23,6 +25,8 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     sizing = dac6_sizing.load(sizing_path)
     cells = [mos(*row) for row in MOS_CELLS]
     cells.append(dac6.unit(dataclasses.asdict(sizing)))
+    cells += mirror.cells(dataclasses.asdict(sizing))
+    cells += rings.cells()
     return cells
 
 

@@ -1,0 +1,5 @@
+"""Common-centroid binary mirror array (being drawn)."""
+
+
+def cells(sizing):
+    return []
