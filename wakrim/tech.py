@@ -92,6 +92,14 @@ RULES = {
     "m2.4": 0.055,           # met2 enclosure of via
     "m2.5": 0.085,           # met2 enclosure of via, one direction
     "m2.6": 0.0676,          # met2 area
+    "via2.1a": 0.2,
+    "via2.2": 0.2,
+    "via2.4": 0.04,          # met2 enclosure of via2
+    "via2.4a": 0.085,        # met2 enclosure of via2, one direction
+    "m3.1": 0.3,
+    "m3.2": 0.3,
+    "m3.4": 0.065,           # met3 enclosure of via2
+    "m3.6": 0.24,            # met3 area
 }
 
 DEVICES = {

@@ -1,6 +1,7 @@
 from wakrim import tech
 from wakrim.devices import mos
 from wakrim.layout import Drawing, Primitive
+from wakrim.route.vias import via1
 from wakrim.views.spice import subckt
 
 R = tech.RULES
@@ -33,15 +34,6 @@ def unit_schematic(sizing):
     devices.append(("XM3", ("OUT", "SW", "X", "AVSS"), NFET, {"w": s["sw_w"], "l": s["sw_l"]}))
     devices.append(("XM4", ("OUTB", "SWB", "X", "AVSS"), NFET, {"w": s["sw_w"], "l": s["sw_l"]}))
     return subckt("dac6_unit", UNIT_PORTS, devices)
-
-
-def via1(d, x, y):
-    """One via1 centred at (x, y) with met1 and met2 landing pads."""
-    half = R["via.1a"] / 2
-    d.rect("via", x - half, y - half, x + half, y + half)
-    for layer in ("met1", "met2"):
-        d.rect(layer, x - half - R["via.4a"], y - half - R["via.5a"], x + half + R["via.4a"],
-               y + half + R["via.5a"])
 
 
 def unit_layout(sizing):

@@ -272,6 +272,15 @@ def _unit_area(result, k, m1_w, mismatch):
     return gm_over_i, sigma, carry, step
 
 
+def weight_sigma(sigma_unit, k):
+    """sigma(I)/I of weight k of a mirror array whose gate line is set by one reference unit.
+
+    The weight averages 2**k units, and the reference unit's own error reaches every weight through
+    the gate line, so the two add in power.
+    """
+    return sigma_unit * math.sqrt(1 + 2.0 ** -k)
+
+
 def mb_candidates():
     return [(w, on_grid(w * ratio / 100)) for w in MB_WIDTHS for ratio in MB_RATIOS]
 
