@@ -70,6 +70,12 @@ RULES = {
     "nsd.1": 0.38,           # implant width and spacing
     "nwell.1": 0.84,
     "nwell.2a": 1.27,
+    "nwell.5": 0.4,          # nwell enclosure of dnwell, outside its edge
+    "nwell.6": 1.03,         # dnwell enclosure of an nwell hole
+    "nwell.7": 4.5,          # nwell to dnwell spacing, separate nets
+    # deep n-well
+    "dnwell.2": 3.0,         # dnwell width
+    "dnwell.3": 6.3,         # dnwell spacing
     # local interconnect
     "li.1": 0.17,
     "li.3": 0.17,

@@ -1,0 +1,224 @@
+"""A gate that touches dnwell belongs to the isolated domain and must lie wholly inside the hole of a declared
+N-ring; every other gate belongs to the substrate and must lie wholly inside the hole of a declared P+ ring."""
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from wakrim import tech
+
+LEAST_WIDTH = round(tech.RULES["licon.1"] + 2 * tech.RULES["licon.7"], 4)
+KINDS = {"p": "P+ ring", "n": "N-ring"}
+MATERIAL = {"p": "tap and psdm", "n": "tap and nsdm over nwell around dnwell"}
+DOMAINS = {"p": "substrate", "n": "over dnwell"}
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class Ring:
+    net: str
+    kind: str
+    polygon: kdb.Polygon
+    hole: kdb.Region
+
+
+def declaration(text):
+    net, _, kind = text.partition(":")
+    if not net or kind not in KINDS or not net.replace("_", "").isalnum():
+        raise argparse.ArgumentTypeError(f"a ring is NET:KIND with KIND one of {', '.join(KINDS)}, got {text!r}")
+    return net, kind
+
+
+def load(path, cell=None):
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    layout = kdb.Layout()
+    try:
+        layout.read(path)
+    except (RuntimeError, OSError) as error:
+        reason = (str(error).splitlines() or ["no reason given"])[0]
+        raise CheckError(f"{path}: not a readable layout ({reason})") from None
+    if cell is not None:
+        top = layout.cell(cell)
+        if top is None:
+            raise CheckError(f"{path} holds no cell {cell}")
+        return layout, top
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{path} holds {len(tops)} top cells; name one with --cell")
+    return layout, tops[0]
+
+
+class Shapes:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.dbu = layout.dbu
+
+    def index(self, name):
+        return self.layout.find_layer(*tech.LAYERS[name])
+
+    def region(self, name):
+        index = self.index(name)
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def labels(self):
+        found = []
+        for name in ("met1_label", "met1_pin"):
+            index = self.index(name)
+            if index is None:
+                continue
+            for text in kdb.Texts(self.cell.begin_shapes_rec(index)).each():
+                found.append(text)
+        return found
+
+    def um(self, value):
+        return value * self.dbu
+
+
+def hole_of(polygon):
+    return kdb.Region(kdb.Polygon(list(polygon.each_point_hull()))) - kdb.Region(polygon)
+
+
+def loops(shapes, kind):
+    tap, nwell = shapes.region("tap"), shapes.region("nwell")
+    if kind == "p":
+        material = (tap & shapes.region("psdm")) - nwell
+    else:
+        material = tap & shapes.region("nsdm") & nwell
+    found = [polygon for polygon in material.merged().each() if polygon.holes() > 0]
+    if kind == "n":
+        dnwell = shapes.region("dnwell")
+        found = [polygon for polygon in found if not (hole_of(polygon) & dnwell).is_empty()]
+    return found
+
+
+def ring_metal(shapes, polygon):
+    contacts = shapes.region("licon") & kdb.Region(polygon)
+    li = shapes.region("li1").interacting(contacts)
+    cuts = shapes.region("mcon").interacting(li)
+    return contacts, shapes.region("met1").interacting(cuts)
+
+
+def labelled(shapes, metal, net):
+    for text in shapes.labels():
+        if text.string != net:
+            continue
+        spot = kdb.Region(kdb.Box(text.position(), text.position()).enlarged(1, 1))
+        if not metal.interacting(spot).is_empty():
+            return True
+    return False
+
+
+def bare_sides(polygon, contacts):
+    """Edges of the ring's hole that have no licon in the strip of ring beside them."""
+    ring = kdb.Region(polygon)
+    depth = polygon.bbox().width() + polygon.bbox().height()
+    bare, sides = 0, 0
+    for contour in range(1, polygon.holes() + 1):
+        for edge in polygon.each_edge(contour):
+            sides += 1
+            strip = kdb.Edges(edge).extended(0, 0, 0, depth, False) & ring
+            if contacts.interacting(strip).is_empty():
+                bare += 1
+    return bare, sides
+
+
+def find_ring(shapes, net, kind):
+    """The one closed loop labelled `net`, or the reason it is not there."""
+    candidates = loops(shapes, kind)
+    if not candidates:
+        return None, f"no closed loop of {MATERIAL[kind]}"
+    matches = []
+    for polygon in candidates:
+        contacts, metal = ring_metal(shapes, polygon)
+        if labelled(shapes, metal, net):
+            matches.append((polygon, contacts))
+    if not matches:
+        return None, f"{len(candidates)} closed loop(s) of {MATERIAL[kind]}, none with a met1 label {net} on its metal"
+    if len(matches) > 1:
+        return None, f"{len(matches)} closed loops of {MATERIAL[kind]} labelled {net}, declared as one"
+    polygon, contacts = matches[0]
+    least = round(LEAST_WIDTH / shapes.dbu)
+    narrow = kdb.Region(polygon).width_check(least)
+    if not narrow.is_empty():
+        return None, f"narrower than {LEAST_WIDTH} um in {narrow.count()} place(s)"
+    bare, sides = bare_sides(polygon, contacts)
+    if bare:
+        return None, f"{bare} of {sides} sides without licon"
+    ring = Ring(net, kind, polygon, hole_of(polygon))
+    return ring, f"one closed loop of {MATERIAL[kind]}, {contacts.count()} licons, labelled {net}"
+
+
+def check(path, declared, cell=None):
+    """Runs the check; returns (passed, lines), one line an item and the verdict last."""
+    lines, failed = [], 0
+    try:
+        if not declared:
+            raise CheckError("no ring declared")
+        seen = set()
+        for item in declared:
+            if item in seen:
+                raise CheckError(f"ring {item[0]}:{item[1]} declared twice")
+            seen.add(item)
+        layout, top = load(path, cell)
+        shapes = Shapes(layout, top)
+        gates = (shapes.region("poly") & shapes.region("diff")).merged()
+        if gates.is_empty():
+            raise CheckError(f"{top.name} has no gate (poly over diff)")
+    except CheckError as error:
+        return False, [f"rings: FAIL {error}"]
+
+    found = []
+    for net, kind in declared:
+        ring, text = find_ring(shapes, net, kind)
+        if ring is None:
+            failed += 1
+            lines.append(f"ring {net}:{kind}: FAIL {text}")
+        else:
+            found.append(ring)
+            lines.append(f"ring {net}:{kind}: pass {text}")
+
+    dnwell = shapes.region("dnwell")
+    for polygon in sorted(gates.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+        gate = kdb.Region(polygon)
+        kind = "p" if (gate & dnwell).is_empty() else "n"
+        centre = polygon.bbox().center()
+        where = f"gate at ({shapes.um(centre.x):.3f}, {shapes.um(centre.y):.3f}) um, {DOMAINS[kind]}"
+        home = [ring for ring in found if ring.kind == kind and (gate - ring.hole).is_empty()]
+        if home:
+            lines.append(f"{where}: pass inside ring {home[0].net}:{kind}")
+        else:
+            failed += 1
+            lines.append(f"{where}: FAIL outside every declared {KINDS[kind]}")
+
+    items = len(declared) + gates.count()
+    if failed:
+        lines.append(f"rings: FAIL {failed} of {items} items")
+    else:
+        lines.append(f"rings: PASS {items} items")
+    return not failed, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wakrim.checks.rings",
+                                     description="guard rings and device domains of a built GDS")
+    parser.add_argument("gds")
+    parser.add_argument("--ring", action="append", type=declaration, required=True, metavar="NET:KIND",
+                        help="a declared ring, KIND p (P+ ring) or n (deep-n-well N-ring)")
+    parser.add_argument("--cell", help="the cell to check (default: the only top cell)")
+    args = parser.parse_args(argv)
+    passed, lines = check(args.gds, args.ring, args.cell)
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
