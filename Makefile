@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find wakrim -name '*.py')
 
-.PHONY: all cells test pytest signoff clean
+.PHONY: all cells gradient test pytest signoff clean
 
 all: build/cells/list.txt
 
@@ -17,6 +17,11 @@ build/cells/list.txt: build/sizing/dac6.json $(SOURCES)
 cells: all
 	rm -f cells/*.spice cells/*.pins
 	cp build/cells/*.spice build/cells/*.pins cells/
+
+# refreshes the committed gradient table from the built centroid array and its row-placed twin
+gradient: all
+	$(PYTHON) -m wakrim.analysis.gradient build/gds/mirror_b6_w12_l3_f2.gds \
+		build/compare/gds/mirror_b6_w12_l3_f2_row.gds --sizing build/sizing/dac6.json --out doc/gradient.txt
 
 pytest: all
 	$(PYTHON) -m pytest -q

@@ -34,8 +34,9 @@ Findings R1 to R13
      - serious
      - The gradient is a stated stress value of 0.2 mV/um along the array diagonal, with the single-unit
        weights at point-symmetric central positions.
-     - The row-placement fault against the centroid check and B1_gradient, and a test of the gradient model
-       against a hand calculation. Not built yet (pending).
+     - The row_placement fault against the centroid check, and a test of the gradient model against a
+       hand calculation on the built 6-bit array. Both exist. B1_gradient waits for the dac6 layout and
+       is open under its own row of the dac configuration.
    * - R3
      - The kit's nfet_01v8 has no threshold-shift instance parameter and extracted devices are renumbered,
        so the gradient cannot be applied in a plain deck.
@@ -64,7 +65,8 @@ Findings R1 to R13
      - serious
      - The rings check starts from the devices and the declared rings, the shields check from the fixed
        list OUT, OUTB, VCASC, and an item not found fails.
-     - Test cases with each item removed, and the guard-ring and shield faults. Not built yet (pending).
+     - Test cases with each ring removed and the guard_ring_deleted fault, which exist. The shields check,
+       its cases and the shield_deleted fault are not built yet (pending).
    * - R7
      - At code 111111 the ON switches couple DVDD ripple into OUT through their gate capacitance and the
        switch node; a schematic stand-in gave 27 to 41 dB against the 40 dB of B5.

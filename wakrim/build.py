@@ -30,6 +30,11 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     return cells
 
 
+def comparisons(sizing_path=dac6_sizing.OUTPUT):
+    sizing = dac6_sizing.load(sizing_path)
+    return [mirror.mirror_array(6, sizing.m1_w, sizing.m1_l, sizing.m1_fingers, placement="row")]
+
+
 def write(primitive, out):
     for folder in ("gds", "cells"):
         os.makedirs(os.path.join(out, folder), exist_ok=True)
@@ -48,6 +53,9 @@ def main(argv=None):
     for primitive in primitives():
         write(primitive, args.out)
         names.append(primitive.name)
+    # arrays drawn only to be compared with a listed cell, never signed off
+    for primitive in comparisons():
+        write(primitive, os.path.join(args.out, "compare"))
     with open(os.path.join(args.out, "cells", "list.txt"), "w") as handle:
         handle.write("\n".join(names) + "\n")
     print(f"built {len(names)} cells into {args.out}")
