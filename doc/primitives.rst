@@ -132,6 +132,175 @@ The prediction sigma_u sqrt(1 + 2^-k) is ``weight_sigma`` in ``wakrim/sizing/dac
 unit's sigma_u = 0.747 % from the sizing. The reference unit's error reaches every weight through the
 gate line, so it adds in power to the weight's own error.
 
+Measured on the extracted ``mirror_b6_w12_l3_f2`` by ``signoff run signoff/primitives.toml`` at commit
+9e8b04a:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Weight
+     - worst ratio deviation (%)
+     - sigma(I)/I over 40 samples (%)
+     - limit of sigma(I)/I (%)
+   * - D0
+     - 0.008 (ss_hot_low)
+     - 0.920
+     - 1.267
+   * - D1
+     - 0.028 (ff_cold_high)
+     - 0.756
+     - 1.097
+   * - D2
+     - 0.005 (ff_cold_high)
+     - 0.664
+     - 1.002
+   * - D3
+     - 0.013 (ss_hot_low)
+     - 0.545
+     - 0.951
+   * - D4
+     - 0.025 (ss_hot_low)
+     - 0.497
+     - 0.924
+   * - D5
+     - 0.057 (ss_hot_low)
+     - 0.453
+     - 0.910
+
+Every weight's sigma lies under the prediction, and the large weights lie furthest under it. Their error
+is mostly the reference unit's, because the 64 units of D5 add only about 0.09 % of their own. That leaves
+about 0.44 % for the reference unit, against the 0.747 % that the sizing gives one unit. Over 40 samples
+a sigma is known to about 11 %, so the gap is more than sampling spread. Its cause has not been looked
+into. The sizing's prediction is kept as the limit.
+
 A first layout, never committed, brought the sources out on a met1 line per row to a met2 spine. With it,
 ``signoff sim signoff/primitives.toml mirror6 --corner tt`` read the extracted weights up to 1.43 % low
 (D3), against 0.003 % on the schematic. The source plane was added for this reason.
+
+Guard rings and isolation
+-------------------------
+
+``wakrim/devices/rings.py`` draws the two rings that keep the analog substrate apart from the digital
+ground. The P+ guard ring is a closed loop of tap under psdm around an inner box, with licon, li1, mcon
+and met1 along its middle, on the ring's net. The deep-n-well N-ring is an nwell loop with an N+ tap and
+the same contact stack along its middle. Its dnwell fills the hole and stops short of the ring's outer
+edge by the kit's nwell.5 overlap, so the p-well inside is isolated from the substrate. Both take the
+inner box and the ring width. A ring narrower than one contact with its tap enclosure, or an inner box
+too small for the kit's rules, is refused with the rule's name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Cell
+     - Contents
+   * - ``ptap_ring_4x3_w0p41_avss``
+     - P+ ring on AVSS around a 4 by 3 um hole, 0.41 um wide
+   * - ``dnw_ring_4x3_w0p41_dvdd``
+     - N-ring on DVDD around a 4 by 3 um deep-n-well hole, 0.41 um wide
+   * - ``iso_nfet_group``
+     - three 1/0.5 um nfets inside a P+ ring on AVSS, which is their bulk
+   * - ``iso_inverters``
+     - two inverters in a deep-n-well island: the pfets in the N-ring's nwell on DVDD, the nfets in the
+       isolated p-well on DVSS, and a P+ ring on AVSS around the island
+
+In ``iso_inverters`` the digital ground DVSS reaches only the isolated p-well, and AVSS only the
+substrate ring, so the extracted netlist keeps the two nets apart and LVS compares them as separate
+pins. The two ring-only cells hold no device. Signoff's lvs refuses a schematic without a device, so
+those two cells are open in ``signoff/pending`` for that tool reason. The rings check and the LVS of
+``iso_nfet_group`` and ``iso_inverters``, which draw the same rings, stand in for them.
+
+Layout checks
+-------------
+
+Two of the project's layout checks run on built GDS files. Each prints one line an item and ends with a
+verdict line. A missing or unreadable GDS, a file with more than one top cell and no cell named, or an
+array without gates fails the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 42
+
+   * - Check
+     - Command
+     - Passes when
+   * - rings
+     - ``python3 -m wakrim.checks.rings GDS --ring NET:KIND ...``
+     - every declared ring (KIND p for a P+ ring, n for an N-ring) is found as one closed loop of tap and
+       implant carrying contacts and labelled metal of NET, and every gate lies inside a ring of its
+       domain (a gate over dnwell inside an N-ring, every other gate inside a P+ ring)
+   * - centroid
+     - ``python3 -m wakrim.checks.centroid GDS --bits N [--fingers 2]``
+     - for every weight and the reference, the centroid of its unit gates lies within 0.75 unit pitch of
+       the array centre, and each weight has exactly 2^k units
+
+The rings check starts from the declared rings, so a cell with no ring fails instead of passing on an
+empty list. The cells and their declared rings are listed in ``DECLARED`` of ``wakrim/devices/rings.py``.
+
+The centroid check extracts every MOS gate with its nets (``wakrim/checks/gates.py``), takes the unit
+gates as those of the weights' size, and groups them into units of two fingers on one diffusion. The
+array centre is the centre of the unit gates' bounding box, dummies included. The pitch is the median
+spacing of neighbouring units in a row and in a column, so one unit moved off the grid does not change
+it. A drain net D0 to D5 or REF that the bit count does not declare fails, as does a weight whose gates
+differ in size from the others.
+
+On the listed arrays the worst weights are D0 and REF, at 0.707 pitch, as placed. The row-placed 6-bit
+array fails with REF at 4.95 pitch.
+
+Gradient model
+--------------
+
+``wakrim/analysis/gradient.py`` predicts the INL that a linear threshold gradient causes in a built
+array. Each unit gate gets a threshold shift of G times its distance from the array centre along the
+diagonal, (dx + dy)/sqrt(2). A finger's current changes by -gm/I times its shift, with gm/I of the unit
+source nfet from the sizing (13.08 /V), and a weight's current is the sum over its fingers. The 64-code
+transfer is built from the weights, and the endpoint and best-fit INL are taken in LSB of the endpoint
+step and of the fitted slope.
+
+The stated stress gradient is G = 0.2 mV/um (200 mV/mm). ``make gradient`` writes the table of both
+placements from 10 to 300 mV/mm into ``doc/gradient.txt``, from ``mirror_b6_w12_l3_f2`` and its row-placed
+twin ``mirror_b6_w12_l3_f2_row``, which ``make`` draws into ``build/compare/`` for this comparison only.
+The table below was made by ``make gradient`` at commit 9e8b04a. A test rebuilds it and compares it with
+the committed file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - G (mV/mm)
+     - centroid endpoint (LSB)
+     - centroid best-fit (LSB)
+     - row endpoint (LSB)
+     - row best-fit (LSB)
+   * - 10
+     - 0.0007
+     - 0.0004
+     - 0.0439
+     - 0.0436
+   * - 50
+     - 0.0034
+     - 0.0018
+     - 0.2196
+     - 0.2185
+   * - 200
+     - 0.0137
+     - 0.0073
+     - 0.8795
+     - 0.8854
+   * - 300
+     - 0.0206
+     - 0.0109
+     - 1.3203
+     - 1.3395
+
+At 10 mV/mm, near the gradients expected beside the microcontroller core, the row placement moves INL by
+0.04 LSB, too little for B1 to tell the placements apart, which is why the stress value is used. The
+common-centroid placement cancels the linear term for every weight of two or more units. The residual
+comes from D0 and REF, each 0.71 pitch from the centre on opposite sides (a shift of 1.07 mV each at the
+stress gradient).
+
+The model is checked by hand on the built 6-bit array: the REF gates sit half a pitch right of and above
+the centre (pitch 7.27 by 7.84 um), which gives 0.2 mV/um x (3.635 + 3.92) um / sqrt(2) = 1.068 mV, and
+the D0 gates the same with the opposite sign. The gradient bench of dac6, which applies the same shifts
+to the extracted M1 devices, is not built yet.
