@@ -300,7 +300,7 @@ common-centroid placement cancels the linear term for every weight of two or mor
 comes from D0 and REF, each 0.71 pitch from the centre on opposite sides (a shift of 1.07 mV each at the
 stress gradient).
 
-The model is checked by hand on the built 6-bit array: the REF gates sit half a pitch right of and above
-the centre (pitch 7.27 by 7.84 um), which gives 0.2 mV/um x (3.635 + 3.92) um / sqrt(2) = 1.068 mV, and
+A test holds the model to a hand calculation on the built 6-bit array. The REF gates sit half a pitch
+right of and above the centre (pitch 7.27 by 7.84 um), which gives 0.2 mV/um x (3.635 + 3.92) um / sqrt(2) = 1.068 mV, and
 the D0 gates the same with the opposite sign. The gradient bench of dac6, which applies the same shifts
 to the extracted M1 devices, is not built yet.
