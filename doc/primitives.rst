@@ -135,3 +135,126 @@ gate line, so it adds in power to the weight's own error.
 A first layout, never committed, brought the sources out on a met1 line per row to a met2 spine. With it,
 ``signoff sim signoff/primitives.toml mirror6 --corner tt`` read the extracted weights up to 1.43 % low
 (D3), against 0.003 % on the schematic. The source plane was added for this reason.
+
+Steering pair
+-------------
+
+``wakrim/arrays/steering.py`` draws the nfet steering pair of dac6. M3 steers the unit current from X to
+OUT and M4 steers it to OUTB. Both devices lie on one diffusion with the same even number of fingers, in
+the order M4 M3 M3 M4, repeated. Every region between an M3 gate and an M4 gate is a source region on X,
+so the two devices share their sources, and the gate centroids of M3 and M4 coincide at the row centre.
+W is the width of each device, and each finger is W divided by the finger count. One dummy gate on its
+own diffusion stands at each end of the row, with gate, drain and source on B.
+
+The drains of M3 rise to the OUT bus on met1 above the row, and the source regions drop to the X bus on
+met1 below it. The drains of M4 are joined by a met2 line across the middle of the row. The poly strap of
+M4 lies above the row and the strap of M3 below it, so the gate line that follows DVDD at code 111111
+stays away from OUT. A substrate tap with the B bus lies under the whole cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Pin
+     - Function
+   * - OUT
+     - drain of M3, met1 bus above the row
+   * - OUTB
+     - drain of M4, met2 line across the row
+   * - X
+     - common source of M3 and M4, met1 bus below the row
+   * - GP
+     - gate of M3, met1 pad on the lower strap
+   * - GN
+     - gate of M4, met1 pad on the upper strap
+   * - B
+     - substrate tap and dummies, met1
+
+An odd finger count, a finger under 0.42 um wide, a length under 0.15 um, a size off the grid and a
+parameter of the wrong type are refused. The cells ``steer_w1_l0p15_f2`` (the switch of the sizing, 1/0.15 um
+in two fingers a device) and ``steer_w2_l0p15_f4`` (2/0.15 um in four fingers a device) are listed in
+``signoff/primitives.toml``.
+
+Steering pair benches
+---------------------
+
+The bench ``steer_ron`` holds OUT at the lowest OUT of dac6 (0.411 V), sinks 10 uA from X, and drives GP
+at the least DVDD (1.62 V) at every corner, with GN at 0 V and OUTB at AVDD. It prints the on-resistance
+of M3 as V(OUT) minus V(X) over the current. The limit is the switch rule of the sizing, Ron times 10 uA
+under 30 mV, which is 3 kohm.
+
+The bench ``steer_kick`` sets the pair as at code 111111. GP is at DVDD and GN at 0 V. OUT is held by an
+ideal source at AVDD minus the full-scale current (630 uA) through the sized load (res_high_po,
+1.41 by 5.685 um) at the corner. X is the drain of the sized cascode (4/0.5 um), whose gate is biased by
+the replica diode (1/1.7 um) and whose source sinks 10 uA. A further 10 uA is fed into OUT, so the source
+on OUT carries only the charge that the step moves. GP then steps up by 1 % of DVDD in 100 ps. The
+current of the OUT source is integrated from 0.95 ns to 3 ns, less its mean before the step, and divided
+by the step. The result (``c_signed_ff``) is the coupling capacitance from the gate of the on switch to
+OUT, positive when the charge enters OUT. The row takes its magnitude (``c_ff``). The bench also prints
+the rejection that this coupling alone would leave at the corner's load (``rejection_alone_db``).
+
+The coupling limit is computed by ``wakrim/sizing/steering.py`` (``python3 -m wakrim.sizing.steering``
+prints it). At code 111111 the gates of all 63 units follow DVDD, and the coupled current flows through
+the load R to AVDD, so the ripple on OUT is 2 pi f R 63 C times the ripple on DVDD while R is far under
+the impedance of the capacitance on OUT. B5 asks for 40 dB at 10 MHz, which gives
+C at most 10^(-40/20) / (2 pi x 10 MHz x 1914.3 ohm x 63) = 1.3197 fF with the largest load of the sizing
+(ff_hot_low). The row uses 1.319 fF. No attenuation of the drivers' filtered supply is counted. The same
+relation turns the architecture's hand estimate of 270 fF in all on 1587 ohm into 31.4 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Ron, extracted (ohm)
+     - Ron, schematic (ohm)
+     - C, extracted (fF)
+     - C, schematic (fF)
+     - Rejection alone, extracted (dB)
+   * - tt
+     - 2271.5
+     - 1951.5
+     - 0.711
+     - 0.787
+     - 47.0
+   * - ss_hot_low
+     - 3249.9
+     - 2933.9
+     - 1.098
+     - 0.994
+     - 41.7
+   * - ff_cold_high
+     - 1711.8
+     - 1389.0
+     - -1.721
+     - -0.965
+     - 40.8
+   * - ff_hot_low
+     - 2229.1
+     - 1906.4
+     - 1.471
+     - 1.313
+     - 39.1
+
+The figures were made at commit bb2cf82 by ``signoff sim signoff/primitives.toml steer_ron`` and
+``signoff sim signoff/primitives.toml steer_kick``, each with and without ``--schematic``. Both rows are
+missed with the sized cell and are listed in ``signoff/pending``.
+
+The on-resistance misses at ss_hot_low, where the schematic pair reads 2934 ohm and the extraction adds
+about 320 ohm. The sizing simulates the switch as one 1 um finger, which drops 26.5 mV at its worst
+corner (``python3 -m wakrim.sizing.dac6``). The drawn pair has two 0.5 um fingers a device, which the kit
+models as weaker, and one contact a source or drain region.
+
+The coupling changes sign with the bias of M3. At the lowest OUT, M3 is deep in triode and X follows OUT,
+so the gate charge to drain and source returns through OUT. At ff_cold_high, OUT sits at 1.139 V, M3 is
+near saturation, and X follows the gate and draws the charge for its own capacitance from OUT. The
+coupling alone leaves 39.1 dB at ff_hot_low, so B5 rests on the filtered DVDD of the switch drivers.
+
+``tests/test_bench_steering.py`` checks each figure once by another route on the schematic pair. The
+hand on-resistance takes gds and the threshold of one finger from the kit's operating point at the bench's
+bias and corrects 1/gds to Vds over Id of a device in triode by (Vov - Vds) / (Vov - Vds/2). At ss_hot_low
+the bench reads 2934 ohm and the hand calculation 2774 ohm. The step coupling is compared with an .ac run
+at 10 MHz (1.313 against 1.305 fF at ff_hot_low, -0.965 against -1.018 fF at ff_cold_high), and at
+ff_hot_low with the intrinsic and overlap capacitance from the gate of M3 to its drain and source at the
+operating point (1.312 fF). These values are from the run folders of
+``python3 -m pytest -q tests/test_bench_steering.py`` at commit bb2cf82.
