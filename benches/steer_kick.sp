@@ -20,7 +20,7 @@ Vout out held 0
 Ifeed 0 out {iunit}
 Vgp gp 0 pulse({vdd} {vdd * (1 + step_rel)} 1n 100p 100p 10n 20n)
 Vgn gn 0 0
-XDUT out avdd x gp gn 0 steer_w1_l0p15_f2
+XDUT out avdd x gp gn 0 steer_w1p2_l0p15_f2
 
 * cascode and its replica bias, as in the unit bench
 Ib avdd vcasc {iunit}

@@ -10,7 +10,7 @@ Voutb outb 0 {vdd}
 Vgp gp 0 {dvdd_min}
 Vgn gn 0 0
 Ix x 0 {iunit}
-XDUT out outb x gp gn 0 steer_w1_l0p15_f2
+XDUT out outb x gp gn 0 steer_w1p2_l0p15_f2
 
 .control
 op

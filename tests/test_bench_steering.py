@@ -18,7 +18,7 @@ KICK = os.path.join(ROOT, "benches", "steer_kick.sp")
 CONFIG = os.path.join(ROOT, "signoff", "primitives.toml")
 CORNERS = os.path.join(ROOT, "signoff", "primitives.limits.toml")
 SIZING = os.path.join(ROOT, "build", "sizing", "dac6.json")
-CELL = "steer_w1_l0p15_f2"
+CELL = "steer_w1p2_l0p15_f2"
 FINGER = "sky130_fd_pr__nfet_01v8"
 
 

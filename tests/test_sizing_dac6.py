@@ -65,7 +65,7 @@ def test_unit_matching(sizing):
 def test_sizes(sizing):
     assert (sizing.m1_w, sizing.m1_l, sizing.m1_fingers) == (12.0, 3.0, 2)
     assert (sizing.m2_w, sizing.m2_l) == (4.0, 0.5)
-    assert (sizing.sw_w, sizing.sw_l) == (1.0, 0.15)
+    assert (sizing.sw_w, sizing.sw_l) == (1.2, 0.15)
     for name in ("m1_w", "m1_l", "m2_w", "m2_l", "sw_w", "sw_l", "mb_w", "mb_l", "load_w", "load_l"):
         assert on_grid(getattr(sizing, name)), name
     assert sizing.overdrive_sum < sizing.out_min - 0.05
@@ -176,3 +176,37 @@ def test_unit_operating_point_at_ff_hot_low(sizing, tmp_path):
     assert point["vds1"] >= point["vdsat1"] + 0.05
     assert point["vds2"] >= point["vdsat2"]
     assert point["vdsat1"] + point["vdsat2"] + point["drop"] <= point["out_v"] - 0.05
+
+
+def test_contact_resistance_read_from_the_kit():
+    assert dac6.contact_ohm() == pytest.approx(185.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("extract\n  contact pdc,psc 585000\nend\n", "no contact line for ndc"),
+    ("extract\n  contact ndc,nsc 185k\nend\n", "is not a number"),
+])
+def test_contact_line_missing_or_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "nokit.tech"
+    path.write_text(text)
+    with pytest.raises(dac6.SizingError, match=message):
+        dac6.contact_ohm(path)
+
+
+def test_missing_tech_file_fails(tmp_path):
+    with pytest.raises(dac6.SizingError, match="no such file"):
+        dac6.contact_ohm(tmp_path / "nokit.tech")
+
+
+@pytest.mark.parametrize("w, count", [(0.57, 0), (0.58, 1), (1.25, 1), (1.26, 2)])
+def test_contacts_a_region_just_past_each_step(w, count):
+    # a finger of w/2 takes one licon from 0.29 um and two from 0.63 um (0.06 + 0.17 + 0.17 + 0.17 + 0.06)
+    assert dac6.switch_contacts(w) == count
+
+
+def test_series_contacts_by_hand():
+    # shared drain region with one licon, then two source regions in parallel
+    assert dac6.switch_series(1.2, 185.0) == pytest.approx(185.0 + 92.5)
+    assert dac6.switch_series(1.4, 185.0) == pytest.approx(92.5 + 46.25)
+    with pytest.raises(dac6.SizingError, match="no room for a contact"):
+        dac6.switch_series(0.5, 185.0)

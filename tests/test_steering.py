@@ -10,7 +10,7 @@ from wakrim.devices.mos import ParameterError
 from wakrim.views import pins as pinlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BUILT = [("steer_w1_l0p15_f2", 2), ("steer_w2_l0p15_f4", 4)]
+BUILT = [("steer_w1p2_l0p15_f2", 2), ("steer_w2_l0p15_f4", 4)]
 
 
 def gate(x, net, y=0.25):

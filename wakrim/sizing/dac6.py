@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import os
 import sys
 import tempfile
 import tomllib
@@ -9,7 +10,7 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
-from wakrim import spice
+from wakrim import spice, tech
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "dac.limits.toml"
@@ -39,7 +40,9 @@ M1_FINGERS = 2
 M2_W = 4.0
 M2_L = 0.5
 SWITCH_L = 0.15
-SWITCH_WIDTHS = (0.42, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0)
+SWITCH_WIDTHS = (0.84, 1.0, 1.2, 1.4, 1.6, 2.0)
+SWITCH_FINGERS = 2
+MAGIC_TECH = "libs.tech/magic/sky130A.tech"
 MB_WIDTHS = (0.5, 1.0, 2.0)
 MB_RATIOS = tuple(range(140, 205, 5))
 REPLICA_SIGMAS = 2
@@ -141,10 +144,50 @@ def deck(title, corner, body, control):
     return "\n".join([f"* {title}", spice.model_header(corner).rstrip(), *body, ".control", *control, ".endc", ".end", ""])
 
 
-def device_deck(corner, m1_widths, switch_widths, out_min, dvdd_min):
+def contact_ohm(path=None):
+    """Resistance of one n-diffusion licon, from the contact lines of the kit's Magic extraction rules."""
+    path = Path(path) if path is not None else Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", MAGIC_TECH)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file, so the contact resistance of ndc is unknown")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "contact" and "ndc" in words[1].split(","):
+            try:
+                return float(words[2]) / 1000
+            except ValueError:
+                raise SizingError(f"{path}: the ndc contact resistance {words[2]!r} is not a number") from None
+    raise SizingError(f"{path} has no contact line for ndc")
+
+
+def switch_contacts(w, fingers=SWITCH_FINGERS):
+    """licons in one source or drain region of a switch finger, as the device code places them."""
+    rules = tech.RULES
+    cut, space, enclosure = rules["licon.1"], rules["licon.2"], rules["licon.5c"]
+    return max(0, int((w / fingers - 2 * enclosure + space + 1e-9) // (cut + space)))
+
+
+def switch_series(w, contact, fingers=SWITCH_FINGERS):
+    """Contact resistance in series with an on switch of two fingers: the shared drain region, then the two
+    outer source regions in parallel."""
+    count = switch_contacts(w, fingers)
+    if count < 1:
+        raise SizingError(f"a {w:g} um switch in {fingers} fingers has no room for a contact")
+    return contact / count + contact / (2 * count)
+
+
+def switch(instance, drain, gate, source, w, contact):
+    """A switch as the steering pair draws it: two fingers of w/2 behind the resistance of their contacts."""
+    inner = f"{instance}_c"
+    return [f"r{instance[1:]} {drain} {inner} {switch_series(w, contact):.3f}",
+            *(nfet(f"{instance}_{f}", inner, gate, source, round(w / SWITCH_FINGERS, 4), SWITCH_L)
+              for f in range(SWITCH_FINGERS))]
+
+
+def device_deck(corner, m1_widths, switch_widths, out_min, dvdd_min, contact):
     body, first, second, figures = [f"vgate gate 0 {dvdd_min:g}"], ["op"], ["op"], []
     for k, w in enumerate(switch_widths):
-        body += [f"vsw{k} ssw{k} 0 {out_min:.6f}", f"isw{k} 0 dsw{k} {IUNIT:g}", nfet(f"xsw{k}", f"dsw{k}", "gate", f"ssw{k}", w, SWITCH_L)]
+        body += [f"vsw{k} ssw{k} 0 {out_min:.6f}", f"isw{k} 0 dsw{k} {IUNIT:g}",
+                 *switch(f"xsw{k}", f"dsw{k}", "gate", f"ssw{k}", w, contact)]
         second += [f"let sw{k}_drop = v(dsw{k}) - v(ssw{k})", f"print sw{k}_drop"]
         figures.append(f"sw{k}_drop")
     for k, w in enumerate(m1_widths):
@@ -159,7 +202,7 @@ def device_deck(corner, m1_widths, switch_widths, out_min, dvdd_min):
     return deck(f"dac6 sizing devices at {corner['name']}", corner, body, first + second), figures
 
 
-def stack_deck(corner, m1_w, sw_w, out_min, candidates):
+def stack_deck(corner, m1_w, sw_w, out_min, candidates, contact):
     body, control, figures = [f"vdvdd dvdd 0 {corner['vdd']:g}", f"vavdd avdd 0 {corner['vdd']:g}"], ["op"], []
     for k, (w, l) in enumerate(candidates):
         body += [
@@ -170,8 +213,8 @@ def stack_deck(corner, m1_w, sw_w, out_min, candidates):
             nfet(f"xmb{k}", f"vc{k}", f"vc{k}", "0", w, l, MB_FINGERS),
             nfet(f"xm1_{k}", f"s{k}", f"g{k}", "0", m1_w, M1_L, M1_FINGERS),
             nfet(f"xm2_{k}", f"x{k}", f"vc{k}", f"s{k}", M2_W, M2_L),
-            nfet(f"xm3_{k}", f"out{k}", "dvdd", f"x{k}", sw_w, SWITCH_L),
-            nfet(f"xm4_{k}", "avdd", "0", f"x{k}", sw_w, SWITCH_L),
+            *switch(f"xm3_{k}", f"out{k}", "dvdd", f"x{k}", sw_w, contact),
+            *switch(f"xm4_{k}", "avdd", "0", f"x{k}", sw_w, contact),
             f"vout{k} out{k} 0 {out_min:.6f}",
         ]
         control += [f"let c{k}_vcasc = v(vc{k})", f"let c{k}_vds1 = v(s{k})", f"let c{k}_vdsat1 = {probe(f'xm1_{k}', 'vdsat')}",
@@ -217,16 +260,18 @@ def _headroom(corners, load_l, ifs):
     return resistance, out, name, step
 
 
-def _switch(results, out_min, dvdd_min):
+def _switch(results, out_min, dvdd_min, contact):
     drops = {width: max(result[f"sw{k}_drop"] for result in results.values()) for k, width in enumerate(SWITCH_WIDTHS)}
     fits = [width for width in SWITCH_WIDTHS if drops[width] < SWITCH_DROP_MAX]
     if not fits:
         raise SizingError(f"no switch up to {SWITCH_WIDTHS[-1]} um keeps Ron x 10 uA under {SWITCH_DROP_MAX * 1e3:g} mV")
     width = fits[0]
-    rows = [f"W = {w:g} um: {drops[w] * 1e3:.1f} mV" for w in SWITCH_WIDTHS if w <= width]
+    rows = [f"W = {w:g} um in {SWITCH_FINGERS} fingers, {switch_contacts(w)} licon a region, "
+            f"{switch_series(w, contact):.0f} ohm of contacts: {drops[w] * 1e3:.1f} mV" for w in SWITCH_WIDTHS if w <= width]
     rows.append(f"chosen {width:g}/{SWITCH_L:g} um, drop {drops[width] * 1e3:.1f} mV")
     step = Step("switches", f"Ron x {IUNIT * 1e6:g} uA < {SWITCH_DROP_MAX * 1e3:g} mV with the gate at DVDD_min ({dvdd_min:g} V) "
-                f"and the source at the lowest OUT ({out_min:.3f} V), L = {SWITCH_L:g} um, worst of every corner", rows)
+                f"and the source at the lowest OUT ({out_min:.3f} V), L = {SWITCH_L:g} um, worst of every corner; "
+                f"ndc contact {contact:g} ohm from the kit's Magic extraction rules", rows)
     return width, drops[width], step
 
 
@@ -350,18 +395,19 @@ def _size(corners, scratch, verbose):
 
     m1_widths = [M1_START_W + M1_STEP_W * k for k in range(int(round((M1_MAX_W - M1_START_W) / M1_STEP_W)) + 1)]
     dvdd_min = min(corner["vdd"] for corner in corners.values())
+    contact = contact_ohm()
 
     def devices_at(name):
-        text, figures = device_deck(corners[name], m1_widths, SWITCH_WIDTHS, out_min, dvdd_min)
+        text, figures = device_deck(corners[name], m1_widths, SWITCH_WIDTHS, out_min, dvdd_min, contact)
         return _run(text, figures, scratch, f"devices_{name}")
 
     devices = _each_corner(devices_at, list(corners))
     overdrive_results = {name: devices[name] for name in OVERDRIVE_CORNERS}
-    sw_w, switch_drop, switches = _switch(devices, out_min, dvdd_min)
+    sw_w, switch_drop, switches = _switch(devices, out_min, dvdd_min, contact)
     sums, fits, target = _overdrive(overdrive_results, m1_widths, switch_drop, out_min)
 
     def stack_at(m1_w, name):
-        text, figures = stack_deck(corners[name], m1_w, sw_w, out[name], mb_candidates())
+        text, figures = stack_deck(corners[name], m1_w, sw_w, out[name], mb_candidates(), contact)
         return _run(text, figures, scratch, f"stack_{name}_m1_{m1_w:g}")
 
     rejected, found = [], None
