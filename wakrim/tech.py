@@ -130,3 +130,35 @@ def on_grid(value):
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+# MIM capacitor, met4 and via3
+LAYERS.update({
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_pin": (71, 16),
+    "met4_label": (71, 5),
+    "capm": (89, 44),
+})
+
+RULES.update({
+    "via3.1": 0.2,           # via3 size
+    "via3.2": 0.2,           # via3 spacing
+    "via3.4": 0.06,          # met3 enclosure of via3
+    "via3.5": 0.09,          # met3 enclosure of via3, two adjacent sides
+    "m4.1": 0.3,
+    "m4.2": 0.3,
+    "m4.3": 0.065,           # met4 enclosure of via3
+    "m4.4a": 0.24,           # met4 area
+    "capm.1": 1.0,           # capm width
+    "capm.2a": 0.84,         # capm spacing
+    "capm.2b": 1.2,          # met3 bottom plate to other met3
+    "capm.3": 0.14,          # met3 enclosure of capm
+    "capm.4": 0.14,          # capm enclosure of via3
+    "capm.5": 0.14,          # capm spacing to via3
+    # Magic's value; the KLayout deck asks only 0.5 here, but 1.34 is capm.3 plus capm.2b
+    "capm.11": 1.34,         # capm to met3 off the bottom plate
+})
+
+# the kit's cap_mim_m3_1 device generator takes sides from wmin, lmin to wmax, lmax
+DEVICES["mim"] = {"model": "sky130_fd_pr__cap_mim_m3_1", "min_w": 2.0, "max_w": 30.0}
