@@ -50,7 +50,9 @@ Findings R1 to R13
      - serious
      - The cap_mim_m3_1 array straps its top plates on met4 and brings both plates out to met3 pins
        beyond the capm keep-out.
-     - LVS of the capacitor array alone and of the charge pump. Not built yet (pending).
+     - LVS of ``mim_2x2_w11p03_l11p03`` and ``mim_4x4_w11p03_l11p03`` in ``signoff/primitives.toml``,
+       whose unit top plates are joined only by the met4 straps. The charge pump's LVS waits for its
+       layout under ``charge_pump:lvs:*``.
    * - R5
      - OUT falls as the code rises, so a correction taken on V(OUT) gives an offset of 113.4 LSB and a gain
        error of -126 LSB for an ideal DAC, and every step reads -1 LSB.

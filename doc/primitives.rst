@@ -135,3 +135,107 @@ gate line, so it adds in power to the weight's own error.
 A first layout, never committed, brought the sources out on a met1 line per row to a met2 spine. With it,
 ``signoff sim signoff/primitives.toml mirror6 --corner tt`` read the extracted weights up to 1.43 % low
 (D3), against 0.003 % on the schematic. The source plane was added for this reason.
+
+Capacitors
+----------
+
+``wakrim/devices/mim.py`` draws one ``cap_mim_m3_1`` unit: a capm top plate of w by l, a met3 bottom
+plate that encloses it by 0.14 um (capm.3), and one row of via3 along the lower edge of the capm under a
+met4 band, which is the only way to the top plate. Sides from 2 to 30 um, the range of the kit's device
+generator, are accepted on the 5 nm grid. A side outside that range or off the grid, and a parameter of
+the wrong type, are refused with the limit's source.
+
+The top plate is contacted along one edge because Magic counts met4 and via3 over the capm as met4 over
+the bottom plate (84 aF/um2 in the kit's extraction rules), although the capm shields it. A unit covered
+with via3 and met4 would gain about 4% of extracted capacitance that does not exist.
+
+``wakrim/arrays/capacitors.py`` places rows by columns of units 0.84 um apart (capm.2a) inside a ring of
+dummy units. All bottom plates lie on one met3 sheet, which is BOT. Each dummy's top plate is joined to
+the sheet through via3 beside its capm, and every dummy is a capacitor with both plates on BOT. LVS drops
+such shorted devices, which is why the subcircuit holds one instance a unit and no dummies while the
+comparison stays exact. The top plates of each row are strapped on met4 in the channel under the row,
+and the straps end on a met4 spine beyond the ring. The spine drops through via3 to a met3 pad (TOP),
+and a met3 tab of the sheet is BOT. Both pins lie at least 1.34 um from every capm, which is capm.3 plus
+capm.2b and the spacing that Magic asks between a capm and met3 off its bottom plate. A router on met3
+can therefore reach them and treat the array body as a blockage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Pin
+     - Function
+   * - TOP
+     - top plates, met3 pad under the met4 spine
+   * - BOT
+     - bottom plates and dummies, met3 tab of the sheet
+
+``wakrim/sizing/mim.py`` reads the kit's continuous model, which signoff loads. It gives
+C = ca (w + dw)(l + dw), with ca = sw_cap_mim_ca = 2.0 fF/um2 and dw = sw_cap_mim_dw = 0.15 um at tt.
+Expanded, this is 2.0 fF/um2 of area, ca dw / 2 = 0.15 fF/um of perimeter and ca dw^2 = 0.045 fF a unit.
+Every array is made of 250 fF units to keep arrays of different value matched in ratio. The side is solved
+from the three terms and rounded to the grid (11.03 um, 249.98 fF), and the units fill the squarest
+rectangle of their count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 18 18 18
+
+   * - Cell
+     - Units
+     - Hand value
+     - Row at tt
+     - Bounding box
+   * - ``mim_2x2_w11p03_l11p03``
+     - 2 by 2
+     - 999.94 fF
+     - 950.0 to 1049.9 fF
+     - 2410 um2
+   * - ``mim_4x4_w11p03_l11p03``
+     - 4 by 4
+     - 3999.76 fF
+     - 3799.8 to 4199.7 fF
+     - 5304.5 um2
+
+The hand value is N (ca w l + ca dw (w + l) + ca dw^2). For the 1 pF cell this is 973.29 fF of area,
+26.47 fF of perimeter and 0.18 fF of corners.
+
+Capacitor bench
+---------------
+
+The bench ``mim`` drives each top plate with 1 V of AC at 1 MHz, holds the bottom plate at 0 V and takes
+C from the imaginary part of the current into the bottom plate's source. The plates' capacitance to the
+substrate does not reach that source and is left out. The rows ``mim_c_1p`` and ``mim_c_4p`` hold the
+extracted value within 5% of the hand value at tt. The other corners move ca and dw by design and have no
+row.
+
+A second method in ``tests/test_mim.py`` feeds a 1 uA step into each top plate and divides the charge
+through the bottom plate's source over 500 ns by the rise of the top plate. On the schematic with the
+kit's tt models the two methods agree within 0.2%, and both read 1.3 pF and 3.1 pF planted between the
+plates beside 2 pF from each plate to ground.
+
+At commit 9e134c1, ``signoff run signoff/primitives.toml`` read the extracted arrays (parasitics "rc") as
+follows, and ``signoff sim signoff/primitives.toml mim --corner tt --schematic`` gave the hand values to
+0.01 fF. The excess is the met4 straps and bands over the met3 sheet, which Magic's extraction in that run
+reports as 18.0 fF and 57.8 fF between the two nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 22 22 24
+
+   * - Cell
+     - Hand value
+     - Extracted, tt
+     - Deviation
+   * - ``mim_2x2_w11p03_l11p03``
+     - 999.94 fF
+     - 1017.94 fF
+     - +1.8%
+   * - ``mim_4x4_w11p03_l11p03``
+     - 3999.76 fF
+     - 4057.58 fF
+     - +1.4%
+
+``signoff sim signoff/primitives.toml mim --corner ss_hot_low`` (cap high) read 1152.0 fF and 4593.7 fF,
+and ``--corner ff_cold_high`` (cap low) read 892.89 fF and 3557.4 fF, against hand values of 1133.96 and
+4535.84 fF, and 874.89 and 3499.54 fF, from the same model at those corners.
