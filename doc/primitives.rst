@@ -41,7 +41,7 @@ dac6 unit cell
 
 ``wakrim/blocks/dac6.py`` draws one current cell of dac6 with the sizes of ``wakrim/sizing/dac6.py``:
 the source nfet M1 (12/3 um in two fingers, both outer regions on AVSS), the cascode M2 (4/0.5 um) and the
-steering pair M3 and M4 (1/0.15 um). The drain of M2 and the sources of M3 and M4 are one diffusion
+steering pair M3 and M4 (1.2/0.15 um, one finger each). The drain of M2 and the sources of M3 and M4 are one diffusion
 without contacts (node X), so the switch node carries no metal. Node P joins the drain of M1 to the
 source of M2 on met2.
 
@@ -340,7 +340,7 @@ stays away from OUT. A substrate tap with the B bus lies under the whole cell.
      - substrate tap and dummies, met1
 
 An odd finger count, a finger under 0.42 um wide, a length under 0.15 um, a size off the grid and a
-parameter of the wrong type are refused. The cells ``steer_w1_l0p15_f2`` (the switch of the sizing, 1/0.15 um
+parameter of the wrong type are refused. The cells ``steer_w1p2_l0p15_f2`` (the switch of the sizing, 1.2/0.15 um
 in two fingers a device) and ``steer_w2_l0p15_f4`` (2/0.15 um in four fingers a device) are listed in
 ``signoff/primitives.toml``.
 
@@ -381,43 +381,48 @@ relation turns the architecture's hand estimate of 270 fF in all on 1587 ohm int
      - C, schematic (fF)
      - Rejection alone, extracted (dB)
    * - tt
-     - 2271.5
-     - 1951.5
-     - 0.711
-     - 0.787
-     - 47.0
+     - 1909.7
+     - 1593.4
+     - 1.085
+     - 1.130
+     - 43.3
    * - ss_hot_low
-     - 3249.9
-     - 2933.9
-     - 1.098
-     - 0.994
-     - 41.7
+     - 2686.7
+     - 2373.4
+     - 1.499
+     - 1.377
+     - 39.0
    * - ff_cold_high
-     - 1711.8
-     - 1389.0
-     - -1.721
-     - -0.965
-     - 40.8
+     - 1396.8
+     - 1078.0
+     - -1.602
+     - -0.830
+     - 41.4
    * - ff_hot_low
-     - 2229.1
-     - 1906.4
-     - 1.471
-     - 1.313
-     - 39.1
+     - 1847.9
+     - 1529.6
+     - 1.804
+     - 1.637
+     - 37.3
 
-The figures were made at commit bb2cf82 by ``signoff sim signoff/primitives.toml steer_ron`` and
-``signoff sim signoff/primitives.toml steer_kick``, each with and without ``--schematic``. Both rows are
-missed with the sized cell and are listed in ``signoff/pending``.
+The extracted figures were made at commit 53450e0 by ``signoff run signoff/primitives.toml --only spec``,
+the schematic ones by ``signoff sim signoff/primitives.toml steer_ron --schematic`` and the same for
+``steer_kick``. steer_ron is met at every corner. steer_kick is missed at three corners and is listed in
+``signoff/pending``.
 
-The on-resistance misses at ss_hot_low, where the schematic pair reads 2934 ohm and the extraction adds
-about 320 ohm. The sizing simulates the switch as one 1 um finger, which drops 26.5 mV at its worst
-corner (``python3 -m wakrim.sizing.dac6``). The drawn pair has two 0.5 um fingers a device, which the kit
-models as weaker, and one contact a source or drain region.
+The first pair, ``steer_w1_l0p15_f2`` at commit bb2cf82, read 3250 ohm at ss_hot_low. The sizing then
+simulated the switch as one 1 um finger (26.5 mV at its worst corner), while the pair draws two 0.5 um
+fingers a device, which the kit models as weaker, with one contact a source or drain region, which the
+extraction put at about 320 ohm. The sizing now simulates the switch as drawn: two fingers of W/2 behind
+the resistance of their contacts, 185 ohm a licon from the kit's Magic extraction rules, for the shared
+drain region and the two source regions in parallel (278 ohm with one licon a region). It chose 1.2 um
+with a drop of 28.1 mV, against the 26.9 mV that the extraction reads at ss_hot_low. The wider switch
+raises the coupling from 1.47 to 1.80 fF at ff_hot_low.
 
 The coupling changes sign with the bias of M3. At the lowest OUT, M3 is deep in triode and X follows OUT,
 so the gate charge to drain and source returns through OUT. At ff_cold_high, OUT sits at 1.139 V, M3 is
 near saturation, and X follows the gate and draws the charge for its own capacitance from OUT. The
-coupling alone leaves 39.1 dB at ff_hot_low, so B5 rests on the filtered DVDD of the switch drivers.
+coupling alone leaves 37.3 dB at ff_hot_low, so B5 rests on the filtered DVDD of the switch drivers.
 
 ``tests/test_bench_steering.py`` checks each figure once by another route on the schematic pair. The
 hand on-resistance takes gds and the threshold of one finger from the kit's operating point at the bench's
@@ -426,7 +431,7 @@ the bench reads 2934 ohm and the hand calculation 2774 ohm. The step coupling is
 at 10 MHz (1.313 against 1.305 fF at ff_hot_low, -0.965 against -1.018 fF at ff_cold_high), and at
 ff_hot_low with the intrinsic and overlap capacitance from the gate of M3 to its drain and source at the
 operating point (1.312 fF). These values are from the run folders of
-``python3 -m pytest -q tests/test_bench_steering.py`` at commit bb2cf82.
+``python3 -m pytest -q tests/test_bench_steering.py`` at commit bb2cf82, on the 1 um pair.
 
 Capacitors
 ----------
