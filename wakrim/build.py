@@ -4,6 +4,7 @@ import os
 import sys
 
 from wakrim.arrays import mirror
+from wakrim.arrays import resistors
 from wakrim.blocks import dac6
 from wakrim.devices import rings
 from wakrim.devices.mos import mos
@@ -27,6 +28,7 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     cells.append(dac6.unit(dataclasses.asdict(sizing)))
     cells += mirror.cells(dataclasses.asdict(sizing))
     cells += rings.cells()
+    cells += resistors.cells(dataclasses.asdict(sizing))
     return cells
 
 

@@ -130,3 +130,28 @@ def on_grid(value):
 
 def snap(value):
     return round(value / GRID) * GRID
+
+# res_high_po
+LAYERS.update({
+    "poly_res": (66, 13),
+    "rpm": (86, 20),
+})
+
+RULES.update({
+    "poly.9": 0.48,          # poly resistor spacing to poly or diff/tap
+    "p+poly.1a": 0.35,       # P+ poly resistor width, also between its heads (Magic's rules)
+    "rpm.1a": 1.27,          # rpm width
+    "rpm.3": 0.2,            # rpm enclosure of poly resistor
+    "rpm.4": 0.11,           # psdm enclosure of poly resistor
+    "rpm.5": 0.095,          # npc enclosure of poly resistor
+    "licon.1b": 0.19,        # licon width on a poly resistor
+    "licon.1c": 2.0,         # licon length on a poly resistor
+    "licon.2c": 0.51,        # poly resistor licon spacing along its long edge
+})
+
+# fixed widths and their models
+RES_HIGH_PO = {
+    "widths": {0.35: "sky130_fd_pr__res_high_po_0p35", 0.69: "sky130_fd_pr__res_high_po_0p69",
+               1.41: "sky130_fd_pr__res_high_po_1p41", 2.85: "sky130_fd_pr__res_high_po_2p85",
+               5.73: "sky130_fd_pr__res_high_po_5p73"},
+}
