@@ -131,6 +131,7 @@ def on_grid(value):
 def snap(value):
     return round(value / GRID) * GRID
 
+
 # res_high_po
 LAYERS.update({
     "poly_res": (66, 13),
