@@ -135,3 +135,129 @@ gate line, so it adds in power to the weight's own error.
 A first layout, never committed, brought the sources out on a met1 line per row to a met2 spine. With it,
 ``signoff sim signoff/primitives.toml mirror6 --corner tt`` read the extracted weights up to 1.43 % low
 (D3), against 0.003 % on the schematic. The source plane was added for this reason.
+
+Resistors
+---------
+
+``wakrim/devices/resistor.py`` draws one ``res_high_po`` segment in one of the kit's fixed widths (0.35,
+0.69, 1.41, 2.85 and 5.73 um). The segment is a vertical poly stripe with a contact head at each end.
+The body between the heads carries the poly resistor marker (66/13), whose length is the l that Magic
+extracts, and the subcircuit gives that l to the kit's model of the same width
+(``sky130_fd_pr__res_high_po_1p41`` for 1.41 um) with its bulk terminal. Each head holds 0.19 by 2.0 um
+licon slots, 0.51 um apart and at least 0.08 um inside the poly. The slots start on the marker's edge,
+so the poly reaches 2.08 um beyond it, and li1, mcon and met1 cover them. rpm (0.2 um beyond the poly and
+at least 1.27 um wide), npc (0.095 um) and psdm surround the poly. Any other width is refused, as is a
+length under 0.51 um, which is the least resistor width of Magic's rules (0.35 um) plus the 0.08 um at
+each end that Magic counts as resistor.
+
+``wakrim/arrays/resistors.py`` places segments side by side at the least poly resistor spacing of
+0.48 um, with one dummy segment on each side whose heads are tied to the bulk net. A P+ tap ring on the
+bulk net encloses the row, and psdm fills the ring's hole. The dummies are shorted, so LVS drops them
+and the subcircuits leave them out. The series array joins its segments at alternate ends with met1
+straps. The load pair holds R (OUT to AVDD) and its match (OUTB to AVDD), one segment each with the
+size that ``wakrim/sizing/dac6.py`` gives, side by side between the dummies, so the pair is its own
+mirror image. One met1 strap joins the two top heads and is the AVDD pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 44 22
+
+   * - Cell
+     - Contents
+     - Pins
+   * - ``res_high_po_w0p35_l0p51``
+     - one segment, least width and length
+     - A, B, SUB
+   * - ``res_high_po_w5p73_l0p51``
+     - one segment, greatest width, least length
+     - A, B, SUB
+   * - ``res_high_po_w1p41_l5p685``
+     - one segment of the dac6 load
+     - A, B, SUB
+   * - ``res_pair_w1p41_l5p685_d1``
+     - dac6 load pair
+     - OUT, OUTB, AVDD, B
+   * - ``res_w1p41_l20p505_s10_d1``
+     - charge pump loop filter R1, ten 1.41 by 20.505 um segments in series
+     - A, B, SUB
+
+Every pin is on met1. A is the bottom head of the first segment and B the free head of the last. SUB of
+the segments and the series array, and B of the load pair, are the bottom side of the ring.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+``wakrim/sizing/resistors.py`` reads the kit's ``res_high_po`` model and gives the value of n segments
+in series as
+
+R = n (Rhead + Rsheet (l + 0.247) / weff (1 + tc1 dT + tc2 dT^2)),
+
+with Rhead = 345.83 ohm / (weff + 0.1558 um), weff = w - 0.001 um from 0.69 um up, Rsheet = 325 ohm/sq,
+tc1 = 0.514e-3 /K, tc2 = 1.22e-6 /K^2 and dT the temperature minus 30 C, all at tt. At 27 C a 1.41 um
+segment has a head of 221.0 ohm, and the load segment of 5.685 um gives 1587.2 ohm. For R1 the module
+takes, among even segment counts whose length is at least 0.51 um, the one whose array with its dummies
+is nearest to square. This gives ten segments of 20.505 um and 50003.4 ohm.
+
+The kit's mismatch model gives the head a relative sigma of 0.063 / sqrt(w) and the body
+0.0206 / sqrt(w l), with w and l in um. The two add in power, and two resistors of one segment each
+differ by sigma((R1 - R2) / R) = sqrt(2) x sigma(R) / R, which is 1.370 % for the load pair. One ngspice
+run of 200 such pairs of the kit's model, in ``tests/test_resistor_sizing.py``, gave 1.343 %.
+
+Resistor benches
+~~~~~~~~~~~~~~~~
+
+The bench ``res_pair`` holds OUT and OUTB 1 V under AVDD, the drop at full scale, and prints each load's
+resistance and their difference over their mean. The bench ``res_r1`` puts AVDD across R1. The bulk is
+on AVSS in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Row
+     - Figure
+     - Limit
+   * - res_out_value, res_outb_value
+     - each load at tt
+     - 1555.5 to 1618.9 ohm, the hand value +/-2 %
+   * - res_pair_sigma
+     - sigma of (R_OUT - R_OUTB) / R over 40 mismatch samples at tt
+     - at most 1.6436 %, 1.2 times the prediction
+   * - res_r1_value
+     - R1 at tt
+     - 49003.3 to 51003.4 ohm, the hand value +/-2 %
+
+The value rows are taken at tt only. The hand value is that of the typical model, and the resistors
+have no supply pin, so at the other corners they follow the kit's res corner and temperature by design.
+
+``signoff run signoff/primitives.toml -j 1`` at commit 66a7ab4 (last line ``SIGNOFF OPEN``, open only on
+the LVS of the two ring cells) passed DRC, LVS and PEX of every resistor cell and measured the following
+on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Measured
+     - Hand value
+   * - R_OUT and R_OUTB at tt
+     - 1599.1 ohm
+     - 1587.2 ohm
+   * - sigma of (R_OUT - R_OUTB) / R, 40 samples
+     - 1.501 %
+     - 1.370 %
+   * - R1 at tt
+     - 50132.7 ohm
+     - 50003.4 ohm
+   * - area of ``res_pair_w1p41_l5p685_d1``
+     - 108.2 um2
+     -
+   * - area of ``res_w1p41_l20p505_s10_d1``
+     - 646.8 um2
+     -
+
+The extracted load pair holds 11.9 ohm of wiring between each pin and its resistor (10.8 ohm on the OUT
+or OUTB side, 1.1 ohm on the AVDD side), which accounts for the 0.75 % by which the loads read over the
+hand value. The sample sigma of 40 runs has a standard error of about 11 %, so 1.501 % against 1.370 % is
+within one standard error.
