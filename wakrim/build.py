@@ -3,7 +3,7 @@ import dataclasses
 import os
 import sys
 
-from wakrim.arrays import capacitors, mirror, steering
+from wakrim.arrays import capacitors, mirror, resistors, steering
 from wakrim.blocks import dac6
 from wakrim.devices import rings
 from wakrim.devices.mos import mos
@@ -29,6 +29,7 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     cells += rings.cells()
     cells += steering.cells(dataclasses.asdict(sizing))
     cells += capacitors.cells()
+    cells += resistors.cells(dataclasses.asdict(sizing))
     return cells
 
 
