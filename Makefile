@@ -14,7 +14,10 @@ build/cells/list.txt: build/sizing/dac6.json $(SOURCES)
 	$(PYTHON) -m wakrim.build --out build
 
 # refreshes the committed subcircuits and pin lists from a fresh build
-cells: all
+# a fresh build/cells, so that a renamed cell leaves no stale views behind
+cells: build/sizing/dac6.json
+	rm -rf build/cells build/gds build/compare
+	$(PYTHON) -m wakrim.build --out build
 	rm -f cells/*.spice cells/*.pins
 	cp build/cells/*.spice build/cells/*.pins cells/
 

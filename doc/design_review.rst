@@ -76,8 +76,10 @@ Findings R1 to R13
      - The inverters run from an RC-filtered DVDD (pole at or under 1 MHz) in the deep-n-well island,
        VCASC and the mirror gate line are decoupled, M2's drain and the switch sources share one
        uncontacted diffusion, and the gate lines stay away from OUT.
-     - The shared diffusion is drawn in the unit cell and held by the unit cell's layout test. The ripple
-       bench at every corner does not exist yet (pending).
+     - The shared diffusion is drawn in the unit cell and held by the unit cell's layout test. The filter
+       cell of the drivers' supply is held to at least 20 dB at 10 MHz and a pole at or under 1 MHz at
+       every corner by the rows rcf_attenuation and rcf_pole. The steering pair's gate coupling to OUT is
+       the row steer_kick. The ripple bench of dac6 at every corner does not exist yet (pending).
    * - R8
      - With the load at 1918 ohm (ff poly width, 125 C) the lowest OUT is 0.411 V at ff_hot_low, while
        6/3 um sources needed 0.44 V with margin.

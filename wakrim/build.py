@@ -4,7 +4,7 @@ import os
 import sys
 
 from wakrim.arrays import capacitors, mirror, resistors, steering
-from wakrim.blocks import dac6
+from wakrim.blocks import dac6, supply_filter
 from wakrim.devices import rings
 from wakrim.devices.mos import mos
 from wakrim.sizing import dac6 as dac6_sizing
@@ -30,6 +30,7 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     cells += steering.cells(dataclasses.asdict(sizing))
     cells += capacitors.cells()
     cells += resistors.cells(dataclasses.asdict(sizing))
+    cells += supply_filter.cells()
     return cells
 
 
