@@ -662,3 +662,79 @@ The extracted load pair holds 11.9 ohm of wiring between each pin and its resist
 or OUTB side, 1.1 ohm on the AVDD side), which accounts for the 0.75 % by which the loads read over the
 hand value. The sample sigma of 40 runs has a standard error of about 11 %, so 1.501 % against 1.370 % is
 within one standard error.
+
+Driver-supply filter
+--------------------
+
+``wakrim/blocks/supply_filter.py`` draws the RC filter that feeds the switch drivers of dac6 from DVDD.
+RF is a series array of 1.41 um res_high_po segments with a dummy on each side in a P+ ring, and CF is
+the 4 pF cap_mim_m3_1 array of 250 fF units. The resistor array lies under the capacitor's pins. Its
+last segment reaches the top plates (VF) through a via stack and a met3 wire, and its P+ ring reaches
+the bottom plates (DVSS) the same way, so the resistor's bulk is the filter's ground. In dac6 the cell
+belongs inside the deep-n-well island, where DVSS is the isolated p-well. The cell on its own sits on
+the substrate, which its ring ties to DVSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Pin
+     - Function
+   * - DVDD
+     - supply input, met1 on the first segment's head
+   * - VF
+     - filtered supply of the drivers, met3 pad of the top plates
+   * - DVSS
+     - ground of the drivers, the bottom plates and the resistor's P+ ring, met3 tab of the sheet
+
+``wakrim/sizing/supply_filter.py`` takes CF as the 4 pF array and chooses the least RF, in segments
+whose count and length ``wakrim/sizing/resistors.py`` picks, for which the loss at 10 MHz,
+10 log10(1 + (2 pi f RF CF)^2), is at least 21 dB at every corner. That is the rule of 20 dB with 1 dB
+kept for the model and the extraction. RF and CF at each corner come from the kit's models, and the worst
+corner is ff_cold_high, where both are low. ``python3 -m wakrim.sizing.supply_filter`` prints the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - RF, hand (kohm)
+     - CF, hand (pF)
+     - Loss, hand (dB)
+     - Loss, schematic (dB)
+     - Loss, extracted (dB)
+   * - tt
+     - 61.94
+     - 4.000
+     - 23.86
+     - 23.89
+     - 24.08
+   * - ss_hot_low
+     - 74.05
+     - 4.536
+     - 26.50
+     - 26.53
+     - 26.70
+   * - ff_cold_high
+     - 51.81
+     - 3.500
+     - 21.17
+     - 21.19
+     - 21.41
+   * - ff_hot_low
+     - 75.21
+     - 4.536
+     - 26.63
+     - 26.67
+     - 26.83
+
+The schematic figures were made by ``signoff sim signoff/primitives.toml rcf --schematic`` and the
+extracted ones by ``signoff run signoff/primitives.toml``, both at commit 5a0bd1f. The extracted -3 dB
+frequency is 853 kHz at ff_cold_high and 456 to 626 kHz at the other corners.
+
+The bench ``rcf`` puts 1 V of AC on DVDD, sweeps 1 kHz to 100 MHz, and prints the loss to VF at 10 MHz
+(``attenuation_db``) and the -3 dB frequency (``pole_khz``). The rows ``rcf_attenuation`` (at least
+20 dB) and ``rcf_pole`` (at most 1000 kHz) hold at every corner. VF carries no load in the bench. The
+drivers' supply current and its droop at a major carry belong to the ripple and settle benches of dac6,
+which are not built yet. A test runs the bench once on the schematic with the kit's tt models and holds it
+to the hand value within 0.3 dB, and once on an ideal RC of known value.
