@@ -15,18 +15,10 @@ from wakrim.sizing import steering as limits
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RON = os.path.join(ROOT, "benches", "steer_ron.sp")
 KICK = os.path.join(ROOT, "benches", "steer_kick.sp")
-CONFIG = os.path.join(ROOT, "signoff", "primitives.toml")
 CORNERS = os.path.join(ROOT, "signoff", "primitives.limits.toml")
 SIZING = os.path.join(ROOT, "build", "sizing", "dac6.json")
 CELL = "steer_w1p2_l0p15_f2"
 FINGER = "sky130_fd_pr__nfet_01v8"
-
-
-@pytest.fixture(scope="module")
-def sized():
-    if not os.path.exists(SIZING):
-        pytest.fail(f"{SIZING} is missing: run make first")
-    return sizing.load(SIZING)
 
 
 @pytest.fixture(scope="module")
@@ -39,12 +31,6 @@ def ron_deck():
 def kick_deck():
     with open(KICK) as handle:
         return handle.read()
-
-
-@pytest.fixture(scope="module")
-def rows():
-    with open(CONFIG, "rb") as handle:
-        return {row["name"]: row for row in tomllib.load(handle)["spec"]}
 
 
 @pytest.fixture(scope="module")

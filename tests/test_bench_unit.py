@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import tomllib
 
 import pytest
 
@@ -10,27 +9,12 @@ from wakrim.sizing import dac6 as sizing
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "unit.sp")
-CONFIG = os.path.join(ROOT, "signoff", "primitives.toml")
-SIZING = os.path.join(ROOT, "build", "sizing", "dac6.json")
-
-
-@pytest.fixture(scope="module")
-def sized():
-    if not os.path.exists(SIZING):
-        pytest.fail(f"{SIZING} is missing: run make first")
-    return sizing.load(SIZING)
 
 
 @pytest.fixture(scope="module")
 def deck():
     with open(DECK) as handle:
         return handle.read()
-
-
-@pytest.fixture(scope="module")
-def rows():
-    with open(CONFIG, "rb") as handle:
-        return {row["name"]: row for row in tomllib.load(handle)["spec"]}
 
 
 def param(deck, name):

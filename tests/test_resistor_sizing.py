@@ -1,7 +1,6 @@
 import math
 import re
 import statistics
-import tomllib
 
 import pytest
 
@@ -12,13 +11,6 @@ from wakrim.sizing import dac6
 from wakrim.sizing import resistors as sizing
 from wakrim.sizing.dac6 import SizingError
 
-CONFIG = ROOT / "signoff" / "primitives.toml"
-
-
-@pytest.fixture(scope="module")
-def rows():
-    with open(CONFIG, "rb") as handle:
-        return {row["name"]: row for row in tomllib.load(handle)["spec"]}
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 
 import pytest
 
@@ -12,7 +11,6 @@ from wakrim.sizing import supply_filter as sizing
 from wakrim.sizing.dac6 import SizingError
 from wakrim.views import pins as pinlist
 
-CONFIG = ROOT / "signoff" / "primitives.toml"
 
 
 @pytest.fixture(scope="module")
@@ -23,12 +21,6 @@ def found():
 @pytest.fixture(scope="module")
 def cell(found):
     return block.supply_filter(found.count, found.l, found.plan.rows, found.plan.columns, found.plan.side)
-
-
-@pytest.fixture(scope="module")
-def rows():
-    with open(CONFIG, "rb") as handle:
-        return {row["name"]: row for row in tomllib.load(handle)["spec"]}
 
 
 # hand calculation
