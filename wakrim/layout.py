@@ -133,3 +133,7 @@ class Primitive:
     @property
     def pins(self):
         return self.drawing.pins
+
+
+def pin_box(primitive, name):
+    return next(pin.box for pin in primitive.pins if pin.name == name)

@@ -3,7 +3,7 @@ from wakrim.arrays import capacitors, resistors
 from wakrim.devices import resistor
 from wakrim.devices.mim import MODEL as MIM_MODEL
 from wakrim.devices.mos import number
-from wakrim.layout import Box, Drawing, Primitive, up
+from wakrim.layout import Drawing, Primitive, pin_box, up
 from wakrim.route.vias import via1, via2
 from wakrim.sizing import supply_filter as sizing
 from wakrim.views.spice import subckt
@@ -26,10 +26,6 @@ def schematic(count, l, rows, columns, side):
     devices += [(f"XC{r}_{c}", ("VF", "DVSS"), MIM_MODEL, {"w": side, "l": side})
                 for r in range(rows) for c in range(columns)]
     return subckt(cell_name(count, l, rows, columns, side), PORTS, devices)
-
-
-def pin_box(primitive, name):
-    return next(pin.box for pin in primitive.pins if pin.name == name)
 
 
 def stack(d, x, y):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from wakrim import tech
 from wakrim.devices import mos
 from wakrim.devices.mos import ParameterError, number
-from wakrim.layout import Box, Drawing, Primitive, down, fit, up
+from wakrim.layout import Box, Drawing, Primitive, down, fit, pin_box, up
 from wakrim.views.spice import subckt
 
 R = tech.RULES
@@ -161,10 +161,6 @@ def placed(box, dx, dy, upside_down=False):
     if upside_down:
         box = Box(box.x1, -box.y2, box.x2, -box.y1)
     return box.moved(dx, dy)
-
-
-def pin_box(primitive, name):
-    return next(pin.box for pin in primitive.pins if pin.name == name)
 
 
 def iso_nfet_group(count=3, w=1, l=0.5):

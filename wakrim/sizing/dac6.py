@@ -11,6 +11,7 @@ from functools import partial
 from pathlib import Path
 
 from wakrim import spice, tech
+from wakrim.layout import fit
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "dac.limits.toml"
@@ -161,9 +162,8 @@ def contact_ohm(path=None):
 
 def switch_contacts(w, fingers=SWITCH_FINGERS):
     """licons in one source or drain region of a switch finger, as the device code places them."""
-    rules = tech.RULES
-    cut, space, enclosure = rules["licon.1"], rules["licon.2"], rules["licon.5c"]
-    return max(0, int((w / fingers - 2 * enclosure + space + 1e-9) // (cut + space)))
+    enclosure = tech.RULES["licon.5c"]
+    return len(fit(enclosure, w / fingers - enclosure, tech.RULES["licon.1"], tech.RULES["licon.2"]))
 
 
 def switch_series(w, contact, fingers=SWITCH_FINGERS):
