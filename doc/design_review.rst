@@ -67,8 +67,10 @@ Findings R1 to R13
      - serious
      - The rings check starts from the devices and the declared rings, the shields check from the fixed
        list OUT, OUTB, VCASC, and an item not found fails.
-     - Test cases with each ring removed and the guard_ring_deleted fault, which exist. The shields check,
-       its cases and the shield_deleted fault are not built yet (pending).
+     - Test cases with each ring removed and the guard_ring_deleted fault. The shields check takes its
+       net list from its own code; its tests remove each of OUT, OUTB and VCASC in turn, and the
+       shield_deleted fault, which tells the router to draw no shield beside OUT, must fail it on
+       dac6_array.
    * - R7
      - At code 111111 the ON switches couple DVDD ripple into OUT through their gate capacitance and the
        switch node; a schematic stand-in gave 27 to 41 dB against the 40 dB of B5.
@@ -153,7 +155,9 @@ and no simulation could show it. All three hold, and the rules are written into 
      - holds
      - The current-density table holds the kit's limit per contact and via cut; the router places at least
        I divided by that limit cuts at every layer change, and the density check counts them.
-     - The density check with a case of one cut on OUT. Not built yet (pending).
+     - The router's cut arrays (test of the route report at 0.63 mA: three via and two via2 cuts) and
+       the density check, whose test case of OUT at 0.63 mA through one via cut fails. The
+       strap_narrowed fault must fail the density check on dac6_array.
    * - S3
      - The charge pump's control pins and their sense are not defined, so a phase detector that drives UP
        high for current, joined to a pump whose UP is the pfet switch gate, sources 10 uA at rest.

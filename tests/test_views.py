@@ -58,7 +58,10 @@ def test_every_cell_has_a_subcircuit_and_a_pin_list():
 def test_committed_pin_list_against_ports(path):
     name = os.path.basename(path)[:-len(".spice")]
     found = subcircuits(open(path).read())
-    assert list(found) == [name]
+    # a cell built of other cells carries their subcircuits ahead of its own
+    assert list(found)[-1] == name
+    committed = {os.path.basename(other)[:-len(".spice")] for other in CELLS}
+    assert set(list(found)[:-1]) <= committed - {name}
     with open(path[:-len(".spice")] + ".pins") as handle:
         pins = pinlist.read(handle.read())
     assert sorted({pin.name for pin in pins}) == sorted(found[name])

@@ -4,7 +4,7 @@ import os
 import sys
 
 from wakrim.arrays import capacitors, mirror, resistors, steering
-from wakrim.blocks import dac6, supply_filter
+from wakrim.blocks import dac6, dac6_array, supply_filter
 from wakrim.devices import rings
 from wakrim.devices.mos import mos
 from wakrim.sizing import dac6 as dac6_sizing
@@ -31,6 +31,7 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     cells += capacitors.cells()
     cells += resistors.cells(dataclasses.asdict(sizing))
     cells += supply_filter.cells()
+    cells.append(dac6_array.array(dataclasses.asdict(sizing)))
     return cells
 
 
@@ -47,6 +48,11 @@ def write(primitive, out):
         handle.write(spice.header(primitive.source) + primitive.spice)
     with open(os.path.join(out, "cells", f"{primitive.name}.pins"), "w") as handle:
         handle.write(pins.write(primitive))
+    report = getattr(primitive, "report", None)
+    if report is not None:
+        os.makedirs(os.path.join(out, "route"), exist_ok=True)
+        with open(os.path.join(out, "route", f"{primitive.name}.txt"), "w") as handle:
+            handle.write(report.text())
 
 
 def main(argv=None):

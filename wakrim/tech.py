@@ -106,6 +106,9 @@ RULES = {
     "m3.2": 0.3,
     "m3.4": 0.065,           # met3 enclosure of via2
     "m3.6": 0.24,            # met3 area
+    "m1.3ab": 0.28,          # spacing to met1 wider than 3 um
+    "m2.3ab": 0.28,          # spacing to met2 wider than 3 um
+    "m3.3cd": 0.4,           # spacing to met3 wider than 3 um
 }
 
 DEVICES = {
@@ -186,4 +189,20 @@ RES_HIGH_PO = {
     "widths": {0.35: "sky130_fd_pr__res_high_po_0p35", 0.69: "sky130_fd_pr__res_high_po_0p69",
                1.41: "sky130_fd_pr__res_high_po_1p41", 2.85: "sky130_fd_pr__res_high_po_2p85",
                5.73: "sky130_fd_pr__res_high_po_5p73"},
+}
+
+# routing tracks and average current limits at Tj = 90 C (PITCH and DCCURRENTDENSITY AVERAGE of
+# libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef under the kit); metals in mA per um of width,
+# cuts in mA a cut. The technology LEF gives licon no figure, so licon takes that of mcon.
+PITCH = {"met1": 0.34, "met2": 0.46, "met3": 0.68}
+DIRECTION = {"met1": "x", "met2": "y", "met3": "x"}
+CURRENT_LIMIT = {
+    "met1": 2.8,
+    "met2": 2.8,
+    "met3": 6.8,
+    "licon": 0.36,
+    "mcon": 0.36,
+    "via": 0.29,
+    "via2": 0.48,
+    "via3": 0.48,
 }

@@ -36,10 +36,20 @@ def unit_schematic(sizing):
     return subckt("dac6_unit", UNIT_PORTS, devices)
 
 
-def unit_layout(sizing):
-    """M1 on the left; M2's drain and both switch sources form one uncontacted diffusion on the right."""
+def _tap_top(m1_regions):
+    bottom_metal = min(metal.y1 for _, metal in m1_regions)
+    s_y2 = bottom_metal - R["m1.2"]
+    return min(-R["difftap.3"], s_y2 - (mos.BUS - R["licon.1"]) / 2 + R["licon.7"])
+
+
+def unit_layout(sizing, dummy=False):
+    """M1 on the left; M2's drain and both switch sources form one uncontacted diffusion on the right.
+
+    The dummy keeps M1, M2 and the diffusion of the unit but leaves out the switch gates, so that M2's drain
+    reaches the contacted switch drains, and ties every terminal to AVSS in li1, so that LVS drops it.
+    """
     s = unit_sizes(sizing)
-    d = Drawing("dac6_unit")
+    d = Drawing("dac6_dummy" if dummy else "dac6_unit")
     m1_fw = round(s["m1_w"] / s["m1_fingers"], 4)
     fingers = s["m1_fingers"]
     if fingers % 2:
@@ -49,11 +59,16 @@ def unit_layout(sizing):
     m1_end, m1_gates, m1_regions = mos.finger_row(d, 0, m1_fw, s["m1_l"], fingers)
     strap = mos.poly_strap(d, m1_gates[0].x1, m1_gates[-1].x2, m1_fw + mos.STRAP_GAP)
     first_li = m1_regions[0][0]
-    d.rect("li1", first_li.x1, strap.y1, strap.x2, strap.y2)
-    cut = R["ct.1"]
-    pad = (mos.BUS - cut) / 2
-    d.rect("mcon", first_li.x1, strap.y1, first_li.x1 + cut, strap.y1 + cut)
-    g_metal = d.rect("met1", 0, strap.y1 - pad, first_li.x1 + cut + R["m1.5"], strap.y1 + cut + pad)
+    if dummy:
+        for li, _ in m1_regions:
+            d.rect("li1", li.x1, li.y1, li.x2, strap.y2)
+        d.rect("li1", first_li.x1, strap.y1, m1_regions[-1][0].x2, strap.y2)
+    else:
+        d.rect("li1", first_li.x1, strap.y1, strap.x2, strap.y2)
+        cut = R["ct.1"]
+        pad = (mos.BUS - cut) / 2
+        d.rect("mcon", first_li.x1, strap.y1, first_li.x1 + cut, strap.y1 + cut)
+        g_metal = d.rect("met1", 0, strap.y1 - pad, first_li.x1 + cut + R["m1.5"], strap.y1 + cut + pad)
 
     # cascode M2 and the steering pair around the shared node X
     m2_w, m2_l, sw_w, sw_l = s["m2_w"], s["m2_l"], s["sw_w"], s["sw_l"]
@@ -75,18 +90,27 @@ def unit_layout(sizing):
     pad_top = top + PAD_GAP - R["licon.8a"]
     pad_bottom = bottom - PAD_GAP - R["licon.1"] - R["licon.8a"]
     d.rect("poly", x_g2, bottom - R["poly.8"], x_g2 + m2_l, pad_top)
+    vcasc_li = mos.poly_strap(d, x_g2, x_g2 + m2_l, pad_top)
+    p2_li, p2_metal = mos.sd_column(d, xa, bottom, top)
+    out_li, out_metal = mos.sd_column(d, x_out, top - sw_w, top)
+    _, outb_metal = mos.sd_column(d, x_out, bottom, bottom + sw_w)
+    if dummy:
+        # M2's source, gate and drain to the right source region of M1; OUTB joins through the diffusion
+        d.rect("li1", m1_regions[-1][0].x1, out_li.y2 - R["li.1"], out_li.x2, vcasc_li.y2)
+        d.pin("AVSS", "met1", mos.tap_strip(d, "nfet", 0, m1_end, _tap_top(m1_regions))[1])
+        d.rect("nsdm", -R["nsd.5a"], min(bottom, 0) - R["nsd.5a"], x_end + R["nsd.5a"],
+               max(top, m1_fw) + R["nsd.5a"])
+        for j, (_, metal) in enumerate(m1_regions):
+            if j % 2 == 0:
+                d.rect("met1", metal.x1, d.pins[0].box.y1, metal.x2, metal.y2)
+        return d
     d.rect("poly", x_g3, top - sw_w - R["poly.8"], x_g3 + sw_l, pad_top)
     d.rect("poly", x_g3, pad_bottom + mos.STRAP_H, x_g3 + sw_l, bottom + sw_w + R["poly.8"])
-    vcasc_li = mos.poly_strap(d, x_g2, x_g2 + m2_l, pad_top)
     sw_li = mos.poly_strap(d, x_g3, x_g3 + sw_l, pad_top)
     swb_li = mos.poly_strap(d, x_g3, x_g3 + sw_l, pad_bottom)
     vcasc_metal = mos.mcon_row(d, vcasc_li)
     sw_metal = mos.mcon_row(d, sw_li)
     swb_metal = mos.mcon_row(d, swb_li)
-
-    _, p2_metal = mos.sd_column(d, xa, bottom, top)
-    _, out_metal = mos.sd_column(d, x_out, top - sw_w, top)
-    _, outb_metal = mos.sd_column(d, x_out, bottom, bottom + sw_w)
 
     # node P from M1's drains to M2's source on met2
     p_y = round(round((bottom + top) / 2 / tech.GRID) * tech.GRID, 4)
@@ -97,10 +121,7 @@ def unit_layout(sizing):
     d.rect("met2", drains[0].x1, p_y - half, p2_metal.x2, p_y + half)
 
     # AVSS bus and substrate tap under M1
-    bottom_metal = min(metal.y1 for _, metal in m1_regions)
-    s_y2 = bottom_metal - R["m1.2"]
-    tap_top = min(-R["difftap.3"], s_y2 - (mos.BUS - R["licon.1"]) / 2 + R["licon.7"])
-    tap, avss = mos.tap_strip(d, "nfet", 0, m1_end, tap_top)
+    tap, avss = mos.tap_strip(d, "nfet", 0, m1_end, _tap_top(m1_regions))
     for j, (_, metal) in enumerate(m1_regions):
         if j % 2 == 0:
             d.rect("met1", metal.x1, avss.y1, metal.x2, metal.y2)

@@ -1,0 +1,149 @@
+"""Every met1, met2 and met3 run of OUT, OUTB and VCASC must have AVSS metal of its layer beside it on both
+sides, within one track pitch, over its whole length."""
+import argparse
+import sys
+
+import klayout.db as kdb
+
+from wakrim import tech
+from wakrim.checks.nets import METALS, CheckError, extract
+
+SHIELDED = ("OUT", "OUTB", "VCASC")
+SHIELD = "AVSS"
+SEGMENT = 1.5
+SIDES = {"x": ("above", "below"), "y": ("right", "left")}
+PHRASE = {"above": "above", "below": "below", "right": "right of", "left": "left of"}
+
+
+def runs(metal, axis, dbu):
+    """The straight runs along `axis` of a merged region that are at least SEGMENT long."""
+    reach = round(SEGMENT / dbu) - 1
+    dx, dy = (reach, 0) if axis == "x" else (0, reach)
+    # the opening works at twice the scale, so that eroding by SEGMENT less one dbu keeps a run of exactly
+    # SEGMENT and drops one a dbu shorter
+    doubled = metal.transformed(kdb.ICplxTrans(2.0))
+    opened = doubled.sized(-dx, -dy, 2).sized(dx, dy, 2).transformed(kdb.ICplxTrans(0.5)).merged()
+    return sorted(opened.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+
+
+def extent(box, axis):
+    return (box.left, box.right) if axis == "x" else (box.bottom, box.top)
+
+
+def bands(run, axis, depth):
+    """The strips beside the run's two long edges, each `depth` deep, by side."""
+    body = kdb.Region(run)
+    found = {}
+    for side, sign in zip(SIDES[axis], (1, -1)):
+        reach = kdb.Edge(0, 0, 0, sign * depth) if axis == "x" else kdb.Edge(0, 0, sign * depth, 0)
+        found[side] = body.minkowski_sum(reach) - body
+    return found
+
+
+def uncovered(run, axis, band, shield):
+    """The intervals of the run's length where no shield shape lies in the band."""
+    lo, hi = extent(run.bbox(), axis)
+    covered = sorted(extent(piece.bbox(), axis) for piece in (shield & band).each())
+    found, reach = [], lo
+    for start, end in covered:
+        if start > reach:
+            found.append((reach, min(start, hi)))
+        reach = max(reach, end)
+        if reach >= hi:
+            break
+    if reach < hi:
+        found.append((reach, hi))
+    return [(start, end) for start, end in found if end > start]
+
+
+def edge_of(run, side):
+    box = run.bbox()
+    return {"above": box.top, "below": box.bottom, "right": box.right, "left": box.left}[side]
+
+
+def shielded(nets, name, shield, shield_net):
+    """(count, length, gaps) of one net; each gap is (length, layer, side, edge, start, end) in dbu."""
+    net = nets.net(name)
+    if shield_net is not None and net.cluster_id == shield_net.cluster_id:
+        raise CheckError(f"{name} is shorted to {SHIELD}")
+    count, total, gaps = 0, 0, []
+    for layer in METALS:
+        metal = nets.region(net, layer)
+        depth = round(tech.PITCH[layer] / nets.dbu)
+        for axis in "xy":
+            for run in runs(metal, axis, nets.dbu):
+                lo, hi = extent(run.bbox(), axis)
+                count += 1
+                total += hi - lo
+                for side, band in bands(run, axis, depth).items():
+                    for start, end in uncovered(run, axis, band, shield[layer]):
+                        gaps.append((end - start, layer, side, edge_of(run, side), start, end))
+    return count, total, gaps
+
+
+def describe(nets, name, gap):
+    length, layer, side, edge, start, end = gap
+    across, along = ("y", "x") if side in SIDES["x"] else ("x", "y")
+    return (f"gap {name} {layer} {PHRASE[side]} the run at {across} {nets.um(edge):.3f}: {nets.um(length):.3f} um "
+            f"uncovered from {along} {nets.um(start):.3f} to {nets.um(end):.3f}")
+
+
+def check(path, cell=None):
+    """Runs the check; returns (passed, lines), one line a net and the verdict last."""
+    try:
+        nets = extract(path, cell)
+    except CheckError as error:
+        return False, [f"shields: FAIL {error}"]
+
+    lines = [f"shields of {', '.join(SHIELDED)} by {SHIELD} on {', '.join(METALS)}: straight runs of "
+             f"{SEGMENT} um or more are checked, shorter pieces (via landings, pin stubs, drain columns) are not"]
+    reasons = []
+    shield_net = None
+    try:
+        shield_net = nets.net(SHIELD)
+        shield = {layer: nets.region(shield_net, layer) for layer in METALS}
+        lines.append(f"shield {SHIELD}: one net")
+    except CheckError as error:
+        shield = {layer: kdb.Region() for layer in METALS}
+        lines.append(f"shield {SHIELD}: FAIL {error}")
+        reasons.append(f"shield {SHIELD}: {error}")
+
+    for name in SHIELDED:
+        try:
+            count, total, gaps = shielded(nets, name, shield, shield_net)
+        except CheckError as error:
+            lines.append(f"{name}: FAIL {error}")
+            reasons.append(f"{name}: {error}")
+            continue
+        head = f"{name}: {count} segment(s), {nets.um(total):.3f} um"
+        if not gaps:
+            lines.append(f"{head}, no gap, pass")
+            continue
+        gaps.sort(key=lambda gap: (gap[1], gap[2], gap[3], gap[4]))
+        worst = max(gaps, key=lambda gap: gap[0])
+        along = "x" if worst[2] in SIDES["x"] else "y"
+        lines.append(f"{head}, worst gap {nets.um(worst[0]):.3f} um on {worst[1]} {worst[2]} at {along} "
+                     f"{nets.um(worst[4]):.3f}, FAIL")
+        lines += [describe(nets, name, gap) for gap in gaps]
+        reasons.append(f"{name} {len(gaps)} gap(s), worst {nets.um(worst[0]):.3f} um")
+
+    if reasons:
+        lines.append("shields: FAIL " + "; ".join(reasons))
+    else:
+        lines.append(f"shields: PASS {len(SHIELDED)} nets")
+    return not reasons, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wakrim.checks.shields",
+                                     description=f"{SHIELD} shields beside {', '.join(SHIELDED)} in a built GDS")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="the cell to check (default: the only top cell)")
+    args = parser.parse_args(argv)
+    passed, lines = check(args.gds, args.cell)
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
