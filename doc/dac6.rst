@@ -45,5 +45,6 @@ its figures from the kit's technology LEF (``sky130_fd_sc_hd__nom.tlef`` under `
 The router draws each wire at least as wide as the net's current over the layer's limit, and places at
 each layer change at least the net's current over the cut's limit, rounded up. At code 111111 OUT carries
 630 uA, so a met1-to-met2 change on OUT needs three via cuts; one cut would carry 2.2 times its limit.
-The density check counts the cuts at every layer change of OUT, OUTB, AVDD and AVSS, as well as the wire
-widths, and fails a change with too few.
+The density check counts the cuts at every layer change of each net in the block's current table, as well
+as the wire widths, and fails a change with too few. Both are built and run on ``dac6_array`` (see the
+primitives reference); the table of dac6 itself adds AVDD when the block is assembled.

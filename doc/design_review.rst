@@ -202,3 +202,9 @@ little high.
 
 ``.ci/run`` in a fresh clone at the same commit, with an empty HOME, took 77 s on 8 cores. It was not
 run under ``taskset -c 0,1``; the sum of the parts above is about 200 s.
+
+At commit 35961d4, which adds the routed unit array with its two benches and two faults,
+``signoff run signoff/primitives.toml`` took 683 s on 8 cores with no other run beside it: drc 12 s,
+lvs 9 s, pex 20 s, spec 321 s and faults (six planted faults and the clean run) 362 s. ``make`` now
+takes about 20 s, most of it the router and the planes of ``dac6_array``, and every fault's build runs it
+again. These parts were not timed under ``taskset -c 0,1``.

@@ -214,9 +214,10 @@ those two cells are open in ``signoff/pending`` for that tool reason. The rings 
 Layout checks
 -------------
 
-Two of the project's layout checks run on built GDS files. Each prints one line an item and ends with a
+The project's layout checks run on built GDS files. Each prints one line an item and ends with a
 verdict line. A missing or unreadable GDS, a file with more than one top cell and no cell named, or an
-array without gates fails the check.
+array without gates fails the check. The shields and density checks find nets by their labels on met1 to
+met3 (``wakrim/checks/nets.py``), and a label that lies on no metal or on two disconnected nets fails them.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +235,15 @@ array without gates fails the check.
      - ``python3 -m wakrim.checks.centroid GDS --bits N [--fingers 2]``
      - for every weight and the reference, the centroid of its unit gates lies within 0.75 unit pitch of
        the array centre, and each weight has exactly 2^k units
+   * - shields
+     - ``python3 -m wakrim.checks.shields GDS``
+     - each of OUT, OUTB and VCASC is found, every straight run of it on met1 to met3 at least 1.5 um long
+       has AVSS metal of its layer in the band one track pitch deep beside each long edge over its whole
+       length, and AVSS is one net
+   * - density
+     - ``python3 -m wakrim.checks.density GDS (--net NAME=MA ... | --block MODULE)``
+     - every net of the current table is found, every wire of it on met1 to met3 is at least I / J wide,
+       and every cluster of its cuts at a layer change holds at least ceil(I / cut limit) cuts
 
 The rings check starts from the declared rings, so a cell with no ring fails instead of passing on an
 empty list. The cells and their declared rings are listed in ``DECLARED`` of ``wakrim/devices/rings.py``.
@@ -247,6 +257,26 @@ differ in size from the others.
 
 On the listed arrays the worst weights are D0 and REF, at 0.707 pitch, as placed. The row-placed 6-bit
 array fails with REF at 4.95 pitch.
+
+The shields check takes its three nets from its own code, never from the router's flags, so a net that
+loses its shield flag still has to be shielded. A run is a part of the net's merged metal that survives an
+opening of 1.5 um along its axis. Shorter pieces, which are via landings, pin stubs and the unit's own
+drain columns, are not checked, and the report's first line says so. The AVSS shapes in each band are
+projected onto the run's axis, and every uncovered stretch is a gap, down to one grid step. Only metal of
+the net labelled AVSS counts, so a shield piece that is not joined to AVSS leaves a gap. A net shorted to
+AVSS fails.
+
+The density check reads the block's table of average currents (``CURRENTS`` of
+``wakrim/blocks/dac6_array.py`` with ``--block``). Each net's every wire is held to the net's whole
+current, also where a branch carries only one unit's share. The width limit is I / J rounded up to the
+next nm (0.233 um for AVSS at 0.65 mA on met2). Cuts of one layer on the net are grouped into clusters,
+two cuts in one cluster when they are at most twice the cut spacing rule apart. Licon counts only on
+diffusion and tap; a gate contact carries no average current.
+
+Both checks run in pytest on the built ``dac6_array``. Their own tests hold the cases just past each
+limit (a shield gap of one grid step, a width one grid step under I / J, one cut short), and the case of
+OUT at 0.63 mA through one via cut, which fails. The planted faults ``shield_deleted`` and
+``strap_narrowed`` must fail them on ``dac6_array``.
 
 Gradient model
 --------------
@@ -738,3 +768,203 @@ The bench ``rcf`` puts 1 V of AC on DVDD, sweeps 1 kHz to 100 MHz, and prints th
 drivers' supply current and its droop at a major carry belong to the ripple and settle benches of dac6,
 which are not built yet. A test runs the bench once on the schematic with the kit's tt models and holds it
 to the hand value within 0.3 dB, and once on an ideal RC of known value.
+
+Router
+------
+
+``wakrim/route/router.py`` wires a list of nets on met1, met2 and met3. Each net gives its pins as boxes
+on a layer, its average current, a shield flag, the layers it may run on and, if it needs them, boxes it
+must keep its wires out of. The layers run in their preferred directions on the track pitches of the
+kit's technology LEF (``PITCH`` and ``DIRECTION`` in ``wakrim/tech.py``): met1 along x at 0.34 um, met2
+along y at 0.46 um and met3 along x at 0.68 um. A block may turn the layers, as long as neighbouring
+layers cross. The centre line of every pin is added to the tracks, so every pin has a node at its centre.
+
+The nets are routed one after the other in the order given. A net grows from its first pin, and each
+search, an A* search over the nodes, joins the unconnected pin nearest to a connected one. A step costs its
+length along the preferred direction and four times its length the wrong way. A layer change costs 2 um.
+A node is open to a net when the net's wire, and at a layer change its cut array's landings, keep the
+spacing rule to every shape of another net, drawn before or by the router. A pin on a layer that the net
+may not run on is left through a via. A keep-out box bars the net's wires but not its via landings. A
+pin that no search reaches is an error naming the net and the pin; a search stops after 3,000,000
+expansions and fails.
+
+A wire is as wide as the larger of the layer's least width and the net's current over the layer's limit,
+rounded up to an even number of grid steps so that it stays on the grid about its track
+(``wakrim/route/density.py``). Every layer change places ceil(I / limit) cuts in a line along the upper
+layer's direction, and each metal takes its larger enclosure along its own direction. The current-density
+table is ``CURRENT_LIMIT`` in ``wakrim/tech.py``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Layer or cut
+     - Limit
+     - OUT at 0.63 mA
+   * - met1, met2
+     - 2.8 mA/um
+     - 0.23 um
+   * - met3
+     - 6.8 mA/um
+     - 0.3 um (least width)
+   * - licon, mcon
+     - 0.36 mA a cut
+     - 2 cuts
+   * - via
+     - 0.29 mA a cut
+     - 3 cuts
+   * - via2, via3
+     - 0.48 mA a cut
+     - 2 cuts
+
+The technology LEF gives licon no limit, so licon takes the limit of mcon.
+
+A net with the shield flag moves only in the preferred direction of each layer and only where both of its
+shield lines are clear of every metal but the ground net's. The shield lines lie on the same layer, as
+wide as the ground net's current asks, at the larger of the track pitch and the net's widest landing plus
+the spacing rule plus half the shield width from the net's centre. Every run of 1 um or more gets one on
+each side, lengthened by up to 0.9 um at each end where clear, so that it crosses the shields of the run
+that meets it on the next layer. Where ground metal crosses a shield on the layer above or below, a cut
+array of the ground net's count ties the two, and a shield that only touches ground metal of its own
+layer is joined to it. Each shield must reach the ground metal that the drawing held already, through
+ties and other shields, or the route fails. After the last net, each shielded run gets a ground wire as
+wide as the run on the layer below, where that layer is free by the wide-metal spacing rule and the wire
+meets ground metal of its own layer. A run on met1 has li1 below it, which the router does not use, so it
+gets none.
+
+The router then lengthens pieces under the least area, closes gaps and notches under the spacing rule
+inside one net, and checks the spacing, width and area rules on met1 to met3 and every touch between two
+nets. A fault in any of them is an error. The route report, ``build/route/<cell>.txt``, gives for each net
+its current, the length and width of its wire on each layer, the cut count of its layer changes and its
+shield net. The layout checks do not read it. ``tests/test_router.py`` holds the report's widths and cut
+counts to the hand values above and runs the density and shields checks on small routed layouts.
+
+Routed unit array
+-----------------
+
+``wakrim/blocks/dac6_array.py`` places 10 by 10 tiles of the unit cell at a pitch of 9.2 um. The 63 units
+and the reference unit take the common-centroid placement of ``mirror_b6_w12_l3_f2``, and the outer ring
+of 36 tiles are dummy units. A dummy keeps M1, M2 and the diffusion of the unit but leaves out the switch
+gates, so that M2's drain reaches the contacted switch drains, and every terminal is tied to AVSS in li1.
+LVS drops the dummies as shorted devices. Rows alternate in orientation, so the tops of two rows (switch,
+VCASC and G pins) face one channel of 3.4 um and their bottoms (SWB pins and the tap buses) face one of
+2.72 um. Two rows and their channels take 20.4 um, 30 met3 tracks. The cell is 106.2 by 99.6 um
+(10,580 um2), with 8.28 um on the left for the switch lines and G and 6.44 um on the right for OUT, OUTB
+and VCASC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Layer
+     - Function
+   * - OUT, OUTB
+     - met3
+     - drains of the OUT and OUTB switches of the 63 units, right edge
+   * - SW0 to SW5, SWB0 to SWB5
+     - met3
+     - switch gates of bit k's 2^k units and their complements, left edge
+   * - SWREF, SWBREF
+     - met3
+     - switch gates of the reference unit, held on and off from outside, left edge
+   * - VCASC
+     - met3
+     - cascode gates of all 64 units, right edge
+   * - G
+     - met3
+     - source-nfet gates of all 64 units and both switch drains of the reference unit, which is a diode
+       through its cascode and switch, left edge
+   * - AVSS
+     - met2, met4
+     - sources, taps and dummies; the bottom ends of the outer straps and the met4 plane
+
+The subcircuit holds the unit's subcircuit and one instance a unit (``XD5_0`` to ``XD5_31`` down to
+``XD0_0`` and ``XREF``), so each unit's node P can be found by its instance name.
+
+The nets are routed in the order OUT, OUTB, VCASC, SW5 to SW0, SWB5 to SWB0, SWREF, SWBREF and G. Inside
+the array every net is kept off met2 except in a window about each of its pins, so the shielded nets run
+on met3 over the rows, one wire a row each, and the others run in the channels. OUT, OUTB and VCASC turn
+down the right edge on met2 and the switch lines and G down the left edge. The route report of the run
+below gives OUT 600 um of met3 and 69 um of met2, 63 layer changes of three via cuts and 72 of two via2
+cuts.
+
+AVSS carries the 64 units' 0.64 mA and, in dac6, the 10 uA of the cascode bias branch, 0.65 mA in the
+table, so every AVSS wire on met1 and met2 is at least 0.233 um wide and every via change holds three
+cuts. A met2 strap 2.3 um wide runs over the M1 side of each column of tiles, clear of node P's met2, with
+three via cuts onto each tile's tap bus. The met3 left free by the routing is filled with an AVSS plane
+kept 0.4 um off every other met3 shape (the wide-metal rule), with two-cut via2 arrays every 2 um onto the
+straps, and a solid met4 plane over the whole array is cut down to it every 2 um. A unit's current moves
+by gm/I = 13.1 %/V of its source potential, about 1.3 % a mV, so the straps were judged by the spread of
+the source potential of the 128 M1 fingers that an extracted run shows. The command bench
+``avss_drop`` (``benches/avss_drop.py``) reads each finger's AVSS terminal from the rc netlist, sets
+code 111111 with OUT and OUTB at 0.9 V, and prints the spread; the own row ``array_source_drop`` holds it
+to a tenth of the unit's sigma, 0.1 x 0.747 % / 13.08 %/V = 57.1 uV. A layout that was not committed read
+105 uV at tt with the straps and the met3 plane alone and 29 uV with the met4 plane added (``signoff sim``
+of the bench). The committed layout reads 34 uV, which moves a unit by 0.044 %. A test runs the bench's script on a hand-written netlist
+of known resistors and currents and holds both figures to the hand values.
+
+The bench ``array_weights`` feeds 10 uA into G and biases VCASC from the sizing's replica diode. OUT and
+OUTB are held at 0.9 V, and one ``.dc`` sweep sets code 111111 and then steers each bit alone to OUTB.
+The fall of I(OUT) is bit k's weight at full scale, and its error against 2^k times the mean unit
+current (I(OUT) at 111111 over 63), in LSB, is 2^k times its relative error. The row ``array_weights``
+takes the largest of the six, at most 0.1 LSB. The solver is KLU, which takes one operating point of the
+extracted array (some 50,000 resistors) from 28 s to under 1 s. A test runs the deck on a stand-in array
+of current sources with planted weight errors and holds each figure to the hand value.
+
+``signoff run signoff/primitives.toml`` at commit 35961d4 passed drc, lvs and pex on ``dac6_array`` and
+read, in LSB:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 11 11 11 11 11 11 10 9
+
+   * - Corner
+     - D0
+     - D1
+     - D2
+     - D3
+     - D4
+     - D5
+     - I(OUT) (uA)
+     - drop (uV)
+   * - tt
+     - 0.0011
+     - -0.0047
+     - -0.0022
+     - -0.0023
+     - -0.0010
+     - 0.0092
+     - 633.6
+     - 33.7
+   * - ss_hot_low
+     - 0.0010
+     - -0.0039
+     - -0.0019
+     - -0.0021
+     - -0.0008
+     - 0.0076
+     - 632.9
+     - 33.8
+   * - ff_cold_high
+     - 0.0013
+     - -0.0055
+     - -0.0027
+     - -0.0030
+     - -0.0013
+     - 0.0106
+     - 634.3
+     - 33.7
+   * - ff_hot_low
+     - 0.0009
+     - -0.0039
+     - -0.0019
+     - -0.0021
+     - -0.0008
+     - 0.0075
+     - 633.1
+     - 33.8
+
+The worst weight is D5 at ff_cold_high, 0.0106 LSB against the row's 0.1. The shields and density checks
+pass on the built array in pytest. The centroid check is not run on it, because the array's drains are
+the units' own nodes P and carry no weight label.

@@ -194,11 +194,13 @@ def test_shields_with_no_ground_strap_raise():
 
 # keepout
 
-@pytest.mark.parametrize("keepout", [Box(3, -2, 5, 2), Box(3, -0.68, 5, 0.68)], ids=["wide", "edges on tracks"])
-def test_keepout_holds_no_wire_of_its_net(keepout):
+@pytest.mark.parametrize("keepout, current", [(Box(3, -2, 5, 2), 0.0), (Box(3, -0.68, 5, 0.68), 0.0),
+                                               (Box(3, -0.6, 5, 0.6), 0.63)],
+                         ids=["wide", "edges on tracks", "half a wide wire"])
+def test_keepout_holds_no_wire_of_its_net(keepout, current):
     d = Drawing("keepout")
     pins = (pad(d, "A", "met1", 0, 0), pad(d, "A", "met1", 8, 0))
-    route(d, [Net("A", pins, keepout=(("met1", keepout),))])
+    route(d, [Net("A", pins, current, keepout=(("met1", keepout),))])
 
     inside = d.region("met1") & kdb.Region(nm(keepout))
     assert inside.is_empty(), str(inside)
