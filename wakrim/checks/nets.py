@@ -1,9 +1,10 @@
 """Nets of a built GDS, found by their met1, met2 and met3 labels, with their shapes layer by layer."""
-import os
 
 import klayout.db as kdb
 
 from wakrim import tech
+from wakrim.checks import rings
+from wakrim.checks.rings import CheckError
 
 METALS = ("met1", "met2", "met3")
 LAYERS = ("diff", "tap", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met1", "via", "met2", "via2",
@@ -11,31 +12,9 @@ LAYERS = ("diff", "tap", "poly", "licon_diff", "licon_poly", "li1", "mcon", "met
 STACK = ("li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
 
 
-class CheckError(Exception):
-    pass
-
-
 def load(path, cell=None):
     """The layout and its flattened cell; the single top cell when no name is given."""
-    path = os.fspath(path)
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except (RuntimeError, OSError) as error:
-        reason = (str(error).splitlines() or ["no reason given"])[0]
-        raise CheckError(f"{path}: not a readable layout ({reason})") from None
-    if cell is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(sorted(top.name for top in tops)) or "none"
-            raise CheckError(f"{path} holds {len(tops)} top cells ({names}); name one with --cell")
-        found = tops[0]
-    else:
-        found = layout.cell(cell)
-        if found is None:
-            raise CheckError(f"{path} holds no cell {cell}")
+    layout, found = rings.load(path, cell)
     found.flatten(-1, True)
     return layout, found
 

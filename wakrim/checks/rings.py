@@ -35,6 +35,7 @@ def declaration(text):
 
 
 def load(path, cell=None):
+    path = os.fspath(path)
     if not os.path.isfile(path):
         raise CheckError(f"{path}: no such file")
     layout = kdb.Layout()
@@ -50,7 +51,8 @@ def load(path, cell=None):
         return layout, top
     tops = layout.top_cells()
     if len(tops) != 1:
-        raise CheckError(f"{path} holds {len(tops)} top cells; name one with --cell")
+        names = ", ".join(sorted(top.name for top in tops)) or "none"
+        raise CheckError(f"{path} holds {len(tops)} top cells ({names}); name one with --cell")
     return layout, tops[0]
 
 

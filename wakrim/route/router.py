@@ -484,17 +484,18 @@ class Router:
     def _route_net(self, index, net):
         self._setup(index, net)
         nodes = [self._pin_node(pin) for pin in net.pins]
+        points = [(int(self.X[i]), int(self.Y[j])) for _, i, j in map(self.node, nodes)]
         tree = {nodes[0]}
         edges = set()
         done = [0]
         unreached = []
         remaining = list(range(1, len(nodes)))
+
+        def distance(p):
+            return min(abs(points[p][0] - points[q][0]) + abs(points[p][1] - points[q][1]) for q in done)
+
         while remaining:
             # the unconnected pin nearest to a connected one goes next
-            def distance(p):
-                _, pi, pj = self.node(nodes[p])
-                return min(abs(int(self.X[pi]) - int(self.X[self.node(nodes[q])[1]]))
-                           + abs(int(self.Y[pj]) - int(self.Y[self.node(nodes[q])[2]])) for q in done)
             remaining.sort(key=distance)
             p = remaining.pop(0)
             if nodes[p] in tree:
@@ -534,7 +535,6 @@ class Router:
 
     def _runs(self, edges):
         """Maximal straight runs of the in-plane edges: (layer index, axis, line, start, end) in nm."""
-        plane = self.nx * self.ny
         lines = {}
         for a, b in edges:
             ka, ia, ja = self.node(a)
