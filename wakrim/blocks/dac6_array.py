@@ -1,7 +1,5 @@
 """The routed 10 by 10 unit array of dac6: 63 units and the reference unit in the common-centroid placement of
 the 6-bit mirror array, inside a ring of 36 dummy units."""
-import math
-
 import klayout.db as kdb
 
 from wakrim import tech
@@ -180,7 +178,7 @@ def layout(sizing):
     report = router.route(d, nets, ground, area=area)
 
     # met3 plane on AVSS wherever the routing left met3 free, tied down to the met2 straps
-    plane = ground_plane(d, Box(x_left, y_low, x_right, y_high))
+    plane = ground_plane(d, area)
     tie_down(d, plane, straps, PLANE_TIE)
 
     # solid met4 plane on AVSS over the whole array, cut down to the met3 plane, so that the units' sources
@@ -213,12 +211,10 @@ def ground_plane(d, area):
     # the keep-out goes out to a 0.1 um grid, so that the plane's edges carry no small steps
     coarse = round(PLANE_GRID * nm)
     keep = kdb.Region()
-    for polygon in metal.sized(space).each():
-        b = polygon.bbox() if polygon.is_box() else None
-        for rect in ([(b.left, b.bottom, b.right, b.top)] if b else router.region_rects(kdb.Region(polygon))):
-            x1, y1 = (rect[0] // coarse) * coarse, (rect[1] // coarse) * coarse
-            x2, y2 = -(-rect[2] // coarse) * coarse, -(-rect[3] // coarse) * coarse
-            keep.insert(kdb.Box(x1, y1, x2, y2))
+    for rect in router.region_rects(metal.sized(space)):
+        x1, y1 = (rect[0] // coarse) * coarse, (rect[1] // coarse) * coarse
+        x2, y2 = -(-rect[2] // coarse) * coarse, -(-rect[3] // coarse) * coarse
+        keep.insert(kdb.Box(x1, y1, x2, y2))
     free = box - keep
     free = free.sized(-(width // 2 - 1)).sized(width // 2 - 1)
     free = free.with_area(round(R["m3.6"] * nm * nm), None, False)
@@ -258,7 +254,7 @@ def tie_up(d, plane, top, step):
     """Two-cut via3 arrays on a grid of `step` um wherever the met3 plane encloses them."""
     nm = router.NM
     size, space = round(R["via3.1"] * nm), round(R["via3.2"] * nm)
-    count = max(2, math.ceil(CURRENTS["AVSS"] / tech.CURRENT_LIMIT["via3"] - 1e-9))
+    count = density.cuts("via3", CURRENTS["AVSS"])
     span = count * size + (count - 1) * space
     enclosure = round(R["via3.5"] * nm)
     cover = plane.sized(-enclosure)

@@ -769,7 +769,7 @@ class Router:
             if k == 0 or end - start < to_nm(SHIELD_RUN):
                 continue
             layer, below = LAYERS[k], LAYERS[k - 1]
-            width = max(self.width[layer], to_nm(density.width(below, self.ground.current)))
+            width = max(to_nm(density.width(layer, net.current)), to_nm(density.width(below, self.ground.current)))
             half = width // 2
             if axis == "x":
                 box = kdb.Box(start, line - half, end, line + half)
@@ -932,7 +932,6 @@ class Router:
                 shielded.append((index, net, edges))
             self.report.nets.append(report)
         for index, net, edges in shielded:
-            self._setup(index, net)
             self._under(index, net, edges)
         self._anchored()
         self._grow_small()
