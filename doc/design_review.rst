@@ -26,8 +26,9 @@ Findings R1 to R13
      - The benches feed IREF through a pfet mirror, the fault cuts the reference cascode's gate from VCASC
        so that the mirror gate line rises to AVDD, ``rshunt`` is set, and ``linearity.py`` refuses a full
        scale under half the nominal.
-     - The dac6 faults on lvs, B1_endpoint and B6, and a linearity test with a flat transfer. Neither
-       exists yet (pending).
+     - The dac6 faults on lvs, B1_endpoint and B6, which do not exist yet (pending), and the linearity
+       tests ``test_flat_transfer_is_refused`` and ``test_flat_transfer_prints_no_figure`` in
+       ``tests/test_linearity.py``, which exist.
    * - R2
      - A row-by-row placement of the 8 by 8 array moves INL by only 0.03 to 0.05 LSB under a 10 mV/mm
        gradient, so B1 cannot tell it from the common-centroid placement.
@@ -59,8 +60,8 @@ Findings R1 to R13
        error of -126 LSB for an ideal DAC, and every step reads -1 LSB.
      - serious
      - Every figure is taken from y = V(AVDD) - V(OUT).
-     - A linearity test with an ideal falling transfer (Eoff = Egain = 0, smallest step 1 LSB). Not
-       built yet (pending).
+     - ``test_ideal_falling_transfer_reads_no_error_and_unit_steps`` in ``tests/test_linearity.py``
+       (Eoff = Egain = 0, smallest step 1 LSB, and V(OUT) taken for y is refused).
    * - R6
      - A ring check that loops over the rings it finds passes on zero rings, and a shield list taken from
        the router's flags empties when the flag is patched.
@@ -146,8 +147,9 @@ and no simulation could show it. All three hold, and the rules are written into 
      - holds
      - INL and DNL deviations are divided by the smaller of the nominal LSB and the measured endpoint LSB
        after offset and gain removal; the gain error alone stays in nominal LSB.
-     - A linearity test with a gain error of -15 LSB and a planted 0.6 LSB carry error. Not built yet
-       (pending).
+     - ``test_carry_error_at_minus_15_lsb_gain_reads_in_endpoint_lsb`` (0.600 LSB) and
+       ``test_carry_error_planted_on_a_minus_15_lsb_transfer_fails_b2`` (0.585 LSB) in
+       ``tests/test_linearity.py``.
    * - S2
      - At code 111111 OUT carries 630 uA. The kit's technology LEF allows 2.8 mA/um on met1 and met2 but
        0.29 mA for each via cut (0.36 mA for mcon, 0.48 mA for via2 and via3), so a single cut at a layer
