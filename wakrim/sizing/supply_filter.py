@@ -1,24 +1,32 @@
 import math
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from wakrim import spice
+from wakrim import spice, tech
 from wakrim.sizing import mim as mim_sizing
 from wakrim.sizing import resistors as res_sizing
 from wakrim.sizing.dac6 import SizingError, load_corners
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
+NFET = tech.DEVICES["nfet"]["model"]
 FREQUENCY = 10e6
 ATTENUATION_DB = 20.0
 POLE_MAX = 1e6
 MARGIN_DB = 1.0
 CAPACITANCE = 4e-12
-RESISTOR_W = 1.41
+RESISTOR_W = 0.35
 START = 40e3
 STEP = 1.02
 MOST_STEPS = 50
+# one finger W inside the kit's 5 to 7 um bins of nfet_01v8; L from the 4 to 8 um bins
+MOS_W = 6.0
+MOS_LENGTHS = (4.0, 6.0)
+MOST_FINGERS = 8
+MOST_PAIRS = 3
+MOST_ROUNDS = 5
 
 
 def attenuation_db(r, c, frequency=FREQUENCY):
@@ -33,10 +41,63 @@ def pole(r, c):
 
 
 @dataclass(frozen=True)
+class Gate:
+    """One nfet_01v8 finger as a capacitor from VF to DVSS at `frequency`, from the kit model's admittance."""
+    corner: str
+    w: float
+    l: float
+    c: float
+    rs: float
+
+    @property
+    def per_area(self):
+        return self.c / (self.w * self.l)
+
+    @property
+    def loss_angle(self):
+        """2 pi f Rs C: the channel's series resistance against the gate's reactance."""
+        return 2 * math.pi * FREQUENCY * self.rs * self.c
+
+
+def gate_deck(corner, w, l, folder=None):
+    return "\n".join([
+        "nfet_01v8 as a MOS capacitor, gate at the corner's supply, source, drain and body at 0",
+        spice.model_header(corner, folder),
+        "Vg g 0 dc {vdd} ac 1",
+        f"Xm 0 g 0 0 {NFET} w={w:g} l={l:g}",
+        ".control",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let y = -i(Vg)",
+        f"let c_gate = imag(y) / (2 * pi * {FREQUENCY:g})",
+        "let rs_gate = real(1 / y)",
+        "print c_gate",
+        "print rs_gate",
+        ".endc",
+        ".end",
+    ])
+
+
+def gate(corner, w, l, folder=None, workdir=None):
+    with tempfile.TemporaryDirectory() as scratch:
+        found = spice.run(gate_deck(corner, w, l, folder), workdir or scratch, ["c_gate", "rs_gate"])
+    name = corner.get("name", corner["process"])
+    c = found["c_gate"]
+    if not 1e-15 < c / (w * l) < 20e-15:
+        raise SizingError(f"nfet_01v8 {w} x {l} um at {name}: {c / (w * l) * 1e15:.3g} fF/um2 is no gate oxide")
+    return Gate(name, w, l, c, found["rs_gate"])
+
+
+@dataclass(frozen=True)
 class Corner:
     name: str
     r: float
-    c: float
+    c_mos: float
+    c_mim: float
+    gate: Gate
+
+    @property
+    def c(self):
+        return self.c_mos + self.c_mim
 
     @property
     def attenuation(self):
@@ -51,71 +112,153 @@ class Corner:
 class Filter:
     count: int
     l: float
-    plan: mim_sizing.Plan
+    mos_l: float
+    fingers: int
+    rows: int
+    capm: tuple
+    area: float
     corners: tuple
+
+    @property
+    def parameters(self):
+        return self.count, RESISTOR_W, self.l, MOS_W, self.mos_l, self.fingers, self.rows
 
     @property
     def worst(self):
         return min(self.corners, key=lambda corner: corner.attenuation)
 
     @property
+    def least_c(self):
+        return min(self.corners, key=lambda corner: corner.c)
+
+    @property
     def r_typical(self):
         return next(corner.r for corner in self.corners if corner.name == res_sizing.TYPICAL)
 
 
-def models(corners, folder=None):
-    """The res_high_po and cap_mim_m3_1 models of every corner, read once."""
-    return {name: (spice.res_high_po(corner, folder), mim_sizing.cap_mim_m3_1(corner, folder))
-            for name, corner in corners.items()}
+class Models:
+    """The res_high_po and cap_mim_m3_1 models and one simulated finger of each length, at every corner."""
+
+    def __init__(self, corners, folder=None):
+        self.corners = corners
+        self.folder = folder
+        self.passives = {name: (spice.res_high_po(corner, folder), mim_sizing.cap_mim_m3_1(corner, folder))
+                         for name, corner in corners.items()}
+        self.gates = {}
+
+    def gate(self, name, l):
+        if (name, l) not in self.gates:
+            self.gates[name, l] = gate(self.corners[name], MOS_W, l, self.folder)
+        return self.gates[name, l]
 
 
-def evaluate(count, l, plan, corners, folder=None, read=None):
-    read = read or models(corners, folder)
+def geometry(count, l, mos_l, fingers, rows):
+    """The cell's capm and area as drawn; None where the drawing refuses the sizes."""
+    from wakrim.blocks import supply_filter as block
+
+    try:
+        d, inside = block.layout(count, RESISTOR_W, l, MOS_W, mos_l, fingers, rows)
+    except ValueError:
+        return None
+    box = d.bbox()
+    return (round(inside.capm.width, 4), round(inside.capm.height, 4)), box.width * box.height
+
+
+def evaluate(count, l, mos_l, fingers, rows, models):
+    drawn = geometry(count, l, mos_l, fingers, rows)
+    if drawn is None:
+        return None
+    capm, area = drawn
     found = []
-    for name, corner in corners.items():
-        resistor_model, capacitor_model = read[name]
+    for name, corner in models.corners.items():
+        resistor_model, capacitor_model = models.passives[name]
         r = count * resistor_model.resistance(RESISTOR_W, l, corner["temp"])
-        found.append(Corner(name, r, plan.count * capacitor_model.hand(plan.side, plan.side)))
-    return Filter(count, l, plan, tuple(found))
+        finger = models.gate(name, mos_l)
+        found.append(Corner(name, r, rows * fingers * finger.c, capacitor_model.hand(*capm), finger))
+    return Filter(count, l, mos_l, fingers, rows, capm, area, tuple(found))
 
 
-def size(corners=None, folder=None):
-    """The least R, in 1.41 um segments, that with the 4 pF array keeps MARGIN_DB above the attenuation
-    rule at every corner."""
-    corners = corners or load_corners(LIMITS)
-    if res_sizing.TYPICAL not in corners:
-        raise SizingError(f"the corners hold no {res_sizing.TYPICAL}")
-    read = models(corners, folder)
-    plan = mim_sizing.plan(CAPACITANCE, read[res_sizing.TYPICAL][1])
+def smallest_capacitor(count, l, models):
+    """Of the MOS lengths, finger counts and row pairs, the smallest cell with CAPACITANCE at every corner."""
+    best = None
+    for mos_l in MOS_LENGTHS:
+        for pairs in range(1, MOST_PAIRS + 1):
+            for fingers in range(1, MOST_FINGERS + 1):
+                found = evaluate(count, l, mos_l, fingers, 2 * pairs, models)
+                if found is None or found.least_c.c < CAPACITANCE:
+                    continue
+                if best is None or (found.area, -found.least_c.c) < (best.area, -best.least_c.c):
+                    best = found
+                break
+    if best is None:
+        raise SizingError(f"no MOS capacitor up to {MOST_FINGERS} fingers and {2 * MOST_PAIRS} rows reaches "
+                          f"{CAPACITANCE * 1e12:g} pF at every corner")
+    return best
+
+
+def least_resistor(found, models):
+    """The least R, in RESISTOR_W segments, that keeps MARGIN_DB above the attenuation rule at every corner
+    with the capacitor of `found`."""
     wanted = math.sqrt(10 ** ((ATTENUATION_DB + MARGIN_DB) / 10) - 1)
     target = START
     for _ in range(MOST_STEPS):
-        count, l = res_sizing.series(target, RESISTOR_W, corner=corners[res_sizing.TYPICAL], folder=folder)
-        found = evaluate(count, l, plan, corners, folder, read)
-        if found.worst.attenuation >= ATTENUATION_DB + MARGIN_DB and all(c.pole <= POLE_MAX for c in found.corners):
-            return found
+        count, l = res_sizing.series(target, RESISTOR_W, corner=models.corners[res_sizing.TYPICAL],
+                                     folder=models.folder)
+        trial = evaluate(count, l, found.mos_l, found.fingers, found.rows, models)
+        if trial is not None:
+            if trial.worst.attenuation >= ATTENUATION_DB + MARGIN_DB and all(c.pole <= POLE_MAX for c in trial.corners):
+                return trial
 
-        # scale to what the worst corner lacks, at least one step
-        worst = found.worst
-        reached = 2 * math.pi * FREQUENCY * worst.r * worst.c
-        target *= max(STEP, wanted / reached)
+            # scale to what the worst corner lacks, at least one step
+            worst = trial.worst
+            target *= max(STEP, wanted / (2 * math.pi * FREQUENCY * worst.r * worst.c))
+        else:
+            target *= STEP
     raise SizingError(f"no R up to {target:.0f} ohm gives {ATTENUATION_DB + MARGIN_DB:g} dB at every corner")
+
+
+def size(corners=None, folder=None):
+    """The smallest MOS capacitor with the MIM over it that holds CAPACITANCE at every corner, then the least
+    RF for the margin; repeated while RF's array changes the MIM over it."""
+    corners = corners or load_corners(LIMITS)
+    if res_sizing.TYPICAL not in corners:
+        raise SizingError(f"the corners hold no {res_sizing.TYPICAL}")
+    models = Models(corners, folder)
+    count, l = res_sizing.series(START, RESISTOR_W, corner=corners[res_sizing.TYPICAL], folder=folder)
+    for _ in range(MOST_ROUNDS):
+        found = least_resistor(smallest_capacitor(count, l, models), models)
+        if (found.count, found.l) == (count, l):
+            return found
+        count, l = found.count, found.l
+    raise SizingError(f"RF and CF did not settle in {MOST_ROUNDS} rounds")
 
 
 def main():
     try:
         found = size()
-    except (SizingError, spice.ModelError, mim_sizing.SizingError) as error:
+    except (SizingError, spice.ModelError, spice.SpiceError, mim_sizing.SizingError) as error:
         print(f"supply filter sizing failed: {error}", file=sys.stderr)
         return 1
-    print(f"driver-supply filter: RF in {found.count} res_high_po segments {RESISTOR_W:g} x {found.l:g} um, "
-          f"CF {found.plan.rows} x {found.plan.columns} cap_mim_m3_1 units of {found.plan.side:g} um")
+    from wakrim.blocks import supply_filter as block
+
+    print(f"driver-supply filter {block.cell_name(*found.parameters)}")
+    print(f"RF in {found.count} res_high_po segments {RESISTOR_W:g} x {found.l:g} um; CF in {found.rows} rows of "
+          f"{found.fingers} nfet_01v8 fingers {MOS_W:g} x {found.mos_l:g} um, gate on VF, with one cap_mim_m3_1 "
+          f"{found.capm[0]:g} x {found.capm[1]:g} um over them")
     print(f"rule: at least {ATTENUATION_DB:g} dB at {FREQUENCY / 1e6:g} MHz and a pole at or under "
-          f"{POLE_MAX / 1e6:g} MHz at every corner; sized for {MARGIN_DB:g} dB more")
+          f"{POLE_MAX / 1e6:g} MHz at every corner, sized for {MARGIN_DB:g} dB more, with CF at least "
+          f"{CAPACITANCE * 1e12:g} pF at every corner")
+    print("MOS capacitance from an ngspice .ac of one finger at the corner's supply; 2 pi f Rs C is the "
+          "channel's series loss at 10 MHz")
+    print(f"    {'corner':<13} {'fF/um2':>6} {'2pifRsC':>8} {'CMOS pF':>8} {'CMIM pF':>8} {'CF pF':>6} "
+          f"{'RF kohm':>8} {'pole kHz':>8} {'loss dB':>7}")
     for corner in found.corners:
-        print(f"    {corner.name:<13} RF {corner.r / 1e3:7.2f} kohm  CF {corner.c * 1e12:6.3f} pF  "
-              f"pole {corner.pole / 1e3:6.1f} kHz  {corner.attenuation:5.2f} dB")
-    print(f"worst {found.worst.name}: {found.worst.attenuation:.2f} dB")
+        print(f"    {corner.name:<13} {corner.gate.per_area * 1e15:6.3f} {corner.gate.loss_angle:8.4f} "
+              f"{corner.c_mos * 1e12:8.3f} {corner.c_mim * 1e12:8.3f} {corner.c * 1e12:6.3f} "
+              f"{corner.r / 1e3:8.2f} {corner.pole / 1e3:8.1f} {corner.attenuation:7.2f}")
+    print(f"worst {found.worst.name}: {found.worst.attenuation:.2f} dB; least CF {found.least_c.c * 1e12:.3f} pF "
+          f"at {found.least_c.name}")
+    print(f"cell area {found.area:.0f} um2 with the deep-n-well island and the AVSS ring")
     return 0
 
 
