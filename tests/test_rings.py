@@ -5,6 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from wakrim import tech
+from wakrim.blocks import supply_filter
 from wakrim.checks import rings as check
 from wakrim.devices import rings
 from wakrim.devices.mos import ParameterError
@@ -15,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STEP = round(tech.GRID / tech.DBU)
 LEAST = round(rings.LEAST_WIDTH / tech.DBU)
 BUILDERS = {"iso_nfet_group": rings.iso_nfet_group, "iso_inverters": rings.iso_inverters}
+BUILDERS.update({cell.name: lambda cell=cell: cell for cell in supply_filter.cells()})
 DECLARED_RINGS = [(cell, net, kind) for cell, items in rings.DECLARED.items() for net, kind in items]
 
 
@@ -99,7 +101,14 @@ def test_each_ring_removed_fails(built, tmp_path, cell, net, kind):
                      lambda name, region: region - band if name in layers else region)
     passed, text = run(target, rings.DECLARED[cell])
     assert not passed
-    assert f"ring {net}:{kind}: FAIL no closed loop" in text
+
+    # a cell may hold loops of its own inside the island, such as the P+ ring of the filter's RF on DVSS
+    layout, top = check.load(target)
+    others = len(check.loops(check.Shapes(layout, top), kind))
+    if others:
+        assert f"ring {net}:{kind}: FAIL {others} closed loop(s) of {check.MATERIAL[kind]}, none with a met1 label {net}" in text
+    else:
+        assert f"ring {net}:{kind}: FAIL no closed loop" in text
     assert text.splitlines()[-1].startswith("rings: FAIL")
 
 

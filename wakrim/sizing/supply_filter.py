@@ -29,6 +29,28 @@ MOST_PAIRS = 3
 MOST_ROUNDS = 5
 
 
+def bins(folder=None):
+    """(wmin, wmax, lmin, lmax) in um of every model bin of nfet_01v8, from the kit's model file."""
+    path = spice.kit_folder(folder) / "continuous" / "models_fet.spice"
+    found = []
+    for card in spice._subckt(path, NFET):
+        if not card.lower().startswith(".model"):
+            continue
+        values = spice._assignments(card)
+        try:
+            found.append(tuple(float(values[key]) * 1e6 for key in ("wmin", "wmax", "lmin", "lmax")))
+        except (KeyError, ValueError):
+            raise spice.ModelError(f"{card.split()[1]} in {path.name} has no readable wmin, wmax, lmin and lmax") from None
+    if not found:
+        raise spice.ModelError(f"{NFET} in {path.name} holds no model bin")
+    return found
+
+
+def binned(w, l, table):
+    """True when one of the bins takes a finger of w by l um."""
+    return any(wmin - 1e-6 <= w <= wmax + 1e-6 and lmin - 1e-6 <= l <= lmax + 1e-6 for wmin, wmax, lmin, lmax in table)
+
+
 def attenuation_db(r, c, frequency=FREQUENCY):
     """Loss of a first-order RC low-pass at `frequency`, in dB, as a positive number."""
     if not (r > 0 and c > 0 and frequency > 0):
@@ -223,6 +245,10 @@ def size(corners=None, folder=None):
     corners = corners or load_corners(LIMITS)
     if res_sizing.TYPICAL not in corners:
         raise SizingError(f"the corners hold no {res_sizing.TYPICAL}")
+    table = bins(folder)
+    outside = [l for l in MOS_LENGTHS if not binned(MOS_W, l, table)]
+    if outside:
+        raise SizingError(f"nfet_01v8 {MOS_W:g} um wide and {outside[0]:g} um long is in no model bin of the kit")
     models = Models(corners, folder)
     count, l = res_sizing.series(START, RESISTOR_W, corner=corners[res_sizing.TYPICAL], folder=folder)
     for _ in range(MOST_ROUNDS):
