@@ -697,12 +697,20 @@ Driver-supply filter
 --------------------
 
 ``wakrim/blocks/supply_filter.py`` draws the RC filter that feeds the switch drivers of dac6 from DVDD.
-RF is a series array of 1.41 um res_high_po segments with a dummy on each side in a P+ ring, and CF is
-the 4 pF cap_mim_m3_1 array of 250 fF units. The resistor array lies under the capacitor's pins. Its
-last segment reaches the top plates (VF) through a via stack and a met3 wire, and its P+ ring reaches
-the bottom plates (DVSS) the same way, so the resistor's bulk is the filter's ground. In dac6 the cell
-belongs inside the deep-n-well island, where DVSS is the isolated p-well. The cell on its own sits on
-the substrate, which its ring ties to DVSS.
+CF is an nfet_01v8 MOS capacitor with its gate on VF and its source, drain and body on DVSS, with one
+cap_mim_m3_1 over it from VF to DVSS. RF is a series array of 0.35 um res_high_po segments with a dummy on
+each side, in its own P+ ring on DVSS. Both sit in an isolated p-well: a deep-n-well island whose N-ring is
+on DVDD, with a P+ ring on AVSS around it. The cell ``rcf_r10x0p35x4p015_m6x6x6x2`` holds ten 0.35 by
+4.015 um segments and two rows of six 6 by 6 um fingers under a 30 by 13.37 um MIM, in 56.4 by 20.1 um
+(1,137 um2, against 7,500 um2 for the MIM filter that it replaces).
+
+The two rows of fingers face one poly strap, whose met1 bus runs to a VF spine on the left. Every source
+and drain column runs to a P+ tap strip below or above the rows, and the tap strips run to a DVSS spine on
+the right, which also covers the left side of the resistor's ring. The MIM starts capm.11 (1.34 um) right
+of the met3 island that joins its top plate to the VF spine, and ends 30 um further, its greatest side, so
+that it leaves the right end of the rows and the resistor bare. The first head of RF reaches the VF spine
+on met2, and the last head the N-ring on met2. The N-ring carries a met1 label DVDD and the P+ ring a met1
+label AVSS, so that the rings check finds both.
 
 .. list-table::
    :header-rows: 1
@@ -711,63 +719,137 @@ the substrate, which its ring ties to DVSS.
    * - Pin
      - Function
    * - DVDD
-     - supply input, met1 on the first segment's head
+     - supply input, met2 at the right edge, on the last head of RF and the N-ring
    * - VF
-     - filtered supply of the drivers, met3 pad of the top plates
+     - filtered supply of the drivers, met3 at the left edge, from the island of the MIM top plate
    * - DVSS
-     - ground of the drivers, the bottom plates and the resistor's P+ ring, met3 tab of the sheet
+     - ground of the drivers, met3 at the bottom edge, a tail of the MIM bottom plate, which reaches the
+       tap strips through a via stack
+   * - AVSS
+     - substrate, met2 at the bottom edge, over the P+ ring
 
-``wakrim/sizing/supply_filter.py`` takes CF as the 4 pF array and chooses the least RF, in segments
-whose count and length ``wakrim/sizing/resistors.py`` picks, for which the loss at 10 MHz,
-10 log10(1 + (2 pi f RF CF)^2), is at least 21 dB at every corner. That is the rule of 20 dB with 1 dB
-kept for the model and the extraction. RF and CF at each corner come from the kit's models, and the worst
-corner is ff_cold_high, where both are low. ``python3 -m wakrim.sizing.supply_filter`` prints the table.
+``contents(d, ...)`` draws the same rows, resistor and MIM into a given drawing without the rings and
+pins, and returns the met2 end of RF on DVDD, the met3 island of VF, the met3 tail of the bottom plate, the
+box that an island's rings must enclose and the capm. ``layout`` adds the N-ring at 0.38 um from that box,
+the P+ ring at 0.38 um outside the N-ring, and the pins. The cell is listed in ``DECLARED`` of
+``wakrim/devices/rings.py`` with the rings AVSS:p and DVDD:n.
+
+Sizing
+~~~~~~
+
+``wakrim/sizing/supply_filter.py`` simulates one 6 um wide finger of each candidate length with ngspice at
+every corner, gate at the corner's supply and the rest at 0, and takes its capacitance from the imaginary
+part of the gate admittance at 10 MHz. VF sits at DVDD, so the channel is in inversion and the figure is
+near the oxide capacitance, 8.3 fF/um2 from the model's toxe of 4.148 nm. The real part gives the
+channel's series resistance, and 2 pi f Rs C at 10 MHz stays near 1e-4, so the channel's resistance does
+not matter at this length. Fingers of 6 um by 4 or 6 um lie inside the kit's 5 to 7 um and 4 to 8 um
+model bins, which the sizing reads from the model file and checks.
+
+Of the lengths, finger counts up to 8 and row pairs up to 3, the sizing keeps the smallest drawn cell whose
+CF, the fingers plus the MIM as drawn by the kit's continuous model, is at least 4 pF at every corner,
+the first cut of the architecture. A smaller CF would mean more droop on VF at a major carry, and the
+resistor costs little area, so the split is kept. It then chooses the least RF, in segments whose count
+and length ``wakrim/sizing/resistors.py`` picks, for which the loss at 10 MHz,
+10 log10(1 + (2 pi f RF CF)^2), is at least 21 dB at every corner, the rule of 20 dB with 1 dB kept for the
+model and the extraction. The worst corner is ff_cold_high, where RF and the MIM are low.
+``python3 -m wakrim.sizing.supply_filter`` prints the table below at commit 6999748.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 16 12 12 12 12 12 12 12
 
    * - Corner
-     - RF, hand (kohm)
-     - CF, hand (pF)
-     - Loss, hand (dB)
+     - MOS (fF/um2)
+     - CMOS (pF)
+     - CMIM (pF)
+     - CF (pF)
+     - RF (kohm)
+     - Pole (kHz)
+     - Loss (dB)
+   * - tt
+     - 7.899
+     - 3.412
+     - 0.815
+     - 4.228
+     - 49.58
+     - 759.3
+     - 22.42
+   * - ss_hot_low
+     - 7.801
+     - 3.370
+     - 0.918
+     - 4.288
+     - 57.46
+     - 645.9
+     - 23.82
+   * - ff_cold_high
+     - 7.971
+     - 3.443
+     - 0.718
+     - 4.162
+     - 42.76
+     - 894.3
+     - 21.00
+   * - ff_hot_low
+     - 7.815
+     - 3.376
+     - 0.918
+     - 4.294
+     - 61.29
+     - 604.7
+     - 24.39
+
+Verification
+~~~~~~~~~~~~
+
+The bench ``rcf`` puts 1 V of AC on DVDD at the corner's supply, sweeps 1 kHz to 100 MHz, and prints the
+loss to VF at 10 MHz (``attenuation_db``) and the -3 dB frequency (``pole_khz``). DVSS and AVSS are at 0,
+and VF carries no load, so it sits at DVDD. The rows ``rcf_attenuation`` (at least 20 dB) and
+``rcf_pole`` (at most 1000 kHz) hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
      - Loss, schematic (dB)
      - Loss, extracted (dB)
+     - Pole, schematic (kHz)
+     - Pole, extracted (kHz)
    * - tt
-     - 61.94
-     - 4.000
-     - 23.86
-     - 23.89
-     - 24.08
+     - 22.42
+     - 22.60
+     - 759.2
+     - 743.8
    * - ss_hot_low
-     - 74.05
-     - 4.536
-     - 26.50
-     - 26.53
-     - 26.70
+     - 23.82
+     - 23.99
+     - 645.7
+     - 633.4
    * - ff_cold_high
-     - 51.81
-     - 3.500
-     - 21.17
-     - 21.19
-     - 21.41
+     - 21.01
+     - 21.20
+     - 894.2
+     - 874.8
    * - ff_hot_low
-     - 75.21
-     - 4.536
-     - 26.63
-     - 26.67
-     - 26.83
+     - 24.39
+     - 24.56
+     - 604.6
+     - 593.3
 
-The schematic figures were made by ``signoff sim signoff/primitives.toml rcf --schematic`` and the
-extracted ones by ``signoff run signoff/primitives.toml``, both at commit 5a0bd1f. The extracted -3 dB
-frequency is 853 kHz at ff_cold_high and 456 to 626 kHz at the other corners.
+Both columns come from a configuration that lists only this cell with the ``rcf`` bench and rows of
+``signoff/primitives.toml``, at commit 6999748: ``signoff sim CONFIG rcf --schematic`` for the schematic
+and ``signoff run CONFIG`` for the extracted figures, where drc, lvs, pex and spec passed.
+``signoff run signoff/primitives.toml`` was not run on this cell. The extracted loss is 0.2 dB above the
+schematic, from the capacitance of the wiring on VF.
 
-The bench ``rcf`` puts 1 V of AC on DVDD, sweeps 1 kHz to 100 MHz, and prints the loss to VF at 10 MHz
-(``attenuation_db``) and the -3 dB frequency (``pole_khz``). The rows ``rcf_attenuation`` (at least
-20 dB) and ``rcf_pole`` (at most 1000 kHz) hold at every corner. VF carries no load in the bench. The
-drivers' supply current and its droop at a major carry belong to the ripple and settle benches of dac6,
-which are not built yet. A test runs the bench once on the schematic with the kit's tt models and holds it
-to the hand value within 0.3 dB, and once on an ideal RC of known value.
+A test runs the bench once on the schematic with the kit's tt models and holds it to the hand value within
+0.3 dB, and once on an ideal RC of known value. A second test simulates the netlist that
+``signoff extract signoff/primitives.toml rcf_r10x0p35x4p015_m6x6x6x2`` writes to ``build/extracted/``,
+drives VF at tt and takes the capacitance at VF at 10 MHz. Less the MIM by hand, it is held to the
+fingers' hand value within 10 %. At commit 6999748 it read 4.281 pF in all, and 3.466 pF against
+3.412 pF for the fingers. The drivers' supply current, the DC drop that it makes across RF and the droop
+at a major carry belong to the ripple and settle benches of dac6, which are not built yet.
 
 Router
 ------

@@ -45,14 +45,15 @@ class Contents:
 
 
 def cell_name(count, w, l, mos_w, mos_l, fingers, rows):
-    return (f"rcf_r{count}x{number(w)}x{number(l)}_m{number(mos_w)}x{number(mos_l)}x{fingers}x{rows}")
+    return f"rcf_r{count}x{number(w)}x{number(l)}_m{number(mos_w)}x{number(mos_l)}x{fingers}x{rows}"
 
 
 def mos_array(d, w, l, fingers, pairs):
     """MOS capacitor rows in pairs, each pair's two rows facing one poly strap; a P+ tap strip between pairs.
 
     Sources and drains go down (lower row) or up (upper row) to the tap strips, all on DVSS. The gate buses run
-    left to the VF spine, the tap strips right to the DVSS spine. Returns (VF spine, DVSS spine, region).
+    left to the VF spine, the tap strips right to the DVSS spine. Returns the two spines, the met1 of the
+    lowest tap strip and the box of the diffusion.
     """
     pitch = round(l + SD, 4)
     width = round(fingers * l + (fingers + 1) * SD, 4)
@@ -110,6 +111,8 @@ def contents(d, count, w, l, mos_w, mos_l, fingers, rows):
     cap_mim_m3_1 over both as far as the capm's largest side allows."""
     if rows % 2:
         raise ValueError(f"MOS capacitor rows come in facing pairs, got {rows}")
+    if count % 2:
+        raise ValueError(f"RF needs an even segment count, so that both ends are bottom heads, got {count}")
     vf_spine, dvss_spine, bottom_tap, region = mos_array(d, mos_w, mos_l, fingers, rows // 2)
 
     # RF right of the DVSS spine, its P+ ring joined to the spine
@@ -122,8 +125,6 @@ def contents(d, count, w, l, mos_w, mos_l, fingers, rows):
     ring = pin_box(res, "SUB").moved(dx, dy)
     d.rect("met1", dvss_spine.x1, dvss_spine.y1, round(ring.x1 + BUS, 4), dvss_spine.y2)
     first, last = (pin_box(res, name).moved(dx, dy) for name in ("A", "B"))
-    if count % 2:
-        raise ValueError(f"RF needs an even segment count, so that both ends are bottom heads, got {count}")
     feol = d.bbox(FEOL)
 
     # MIM over the rows and RF, clear of the VF island on the left and the DVSS stack at the bottom
