@@ -103,6 +103,23 @@ def test_model_bins(w, l, inside):
     assert sizing.binned(w, l, sizing.bins()) == inside
 
 
+@pytest.mark.parametrize("per_area, passes", [(0.99e-15, False), (1.01e-15, True), (19.9e-15, True),
+                                               (20.1e-15, False)])
+def test_gate_figure_out_of_any_oxide_fails(monkeypatch, per_area, passes):
+    monkeypatch.setattr(sizing.spice, "run", lambda *args, **kwargs: {"c_gate": per_area * 36, "rs_gate": 1.0})
+    tt = res_sizing.typical()
+    if passes:
+        assert sizing.gate(tt, 6.0, 6.0).per_area == pytest.approx(per_area)
+    else:
+        with pytest.raises(SizingError, match="no gate oxide"):
+            sizing.gate(tt, 6.0, 6.0)
+
+
+def test_finger_outside_the_bins_stops_ngspice(tmp_path):
+    with pytest.raises(spice.SpiceError, match="valid modelname"):
+        sizing.gate(res_sizing.typical(), 0.3, 6.0, workdir=tmp_path)
+
+
 def test_sized_finger_lies_in_a_bin(found):
     assert sizing.binned(sizing.MOS_W, found.mos_l, sizing.bins())
 
