@@ -2,6 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find wakrim -name '*.py')
+# the driver-supply filter, whose extracted netlist a test simulates
+FILTER := $(shell sed -n 's/^cell = "\(rcf_[^"]*\)"/\1/p' signoff/primitives.toml | head -n 1)
 
 .PHONY: all cells gradient test pytest signoff clean
 
@@ -27,6 +29,7 @@ gradient: all
 		build/compare/gds/mirror_b6_w12_l3_f2_row.gds --sizing build/sizing/dac6.json --out doc/gradient.txt
 
 pytest: all
+	$(SIGNOFF) extract signoff/primitives.toml $(FILTER)
 	$(PYTHON) -m pytest -q
 
 signoff: all
