@@ -5,13 +5,17 @@ SOURCES := $(shell find wakrim -name '*.py')
 
 .PHONY: all cells gradient test pytest signoff clean
 
-all: build/cells/list.txt
+all: build/cells/list.txt build/sizing/drivers.json
 
 build/sizing/dac6.json: wakrim/sizing/dac6.py wakrim/spice.py signoff/dac.limits.toml
 	$(PYTHON) -m wakrim.sizing.dac6
 
 build/cells/list.txt: build/sizing/dac6.json $(SOURCES)
 	$(PYTHON) -m wakrim.build --out build
+
+# the drivers' widths come from the routed array's report, which the build writes
+build/sizing/drivers.json: build/cells/list.txt
+	$(PYTHON) -m wakrim.sizing.drivers
 
 # refreshes the committed subcircuits and pin lists from a fresh build
 # a fresh build/cells, so that a renamed cell leaves no stale views behind

@@ -5,6 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from wakrim import tech
+from wakrim.blocks import drivers
 from wakrim.checks import rings as check
 from wakrim.devices import rings
 from wakrim.devices.mos import ParameterError
@@ -14,7 +15,17 @@ from wakrim.views import pins as pinlist
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STEP = round(tech.GRID / tech.DBU)
 LEAST = round(rings.LEAST_WIDTH / tech.DBU)
-BUILDERS = {"iso_nfet_group": rings.iso_nfet_group, "iso_inverters": rings.iso_inverters}
+ROUTE = os.path.join(ROOT, "build", "route", "dac6_array.txt")
+
+
+def drivers_cell():
+    if not os.path.exists(ROUTE):
+        pytest.fail(f"{ROUTE} is missing: run make first")
+    with open(ROUTE) as handle:
+        return drivers.cells(handle.read())[0]
+
+
+BUILDERS = {"iso_nfet_group": rings.iso_nfet_group, "iso_inverters": rings.iso_inverters, "dac6_drivers": drivers_cell}
 DECLARED_RINGS = [(cell, net, kind) for cell, items in rings.DECLARED.items() for net, kind in items]
 
 

@@ -85,7 +85,7 @@ def height(nfets, pfets):
 def place_side(d, side, x, dy):
     """Places the devices of one side from x; joins their drain, source and bulk buses; returns the first
     device's pins, the last drain and every gate via's x."""
-    first, drains, vias, end = None, [], [], None
+    first, vias, end = None, [], None
     for device in side:
         if end is not None:
             # implants bridged across the diff gap, so that none is narrower than nsd.1
@@ -97,7 +97,6 @@ def place_side(d, side, x, dy):
         if device.params["kind"] == "nfet":
             d.rect("met1", pins["S"].x1, pins["B"].y1, pins["S"].x2, pins["S"].y2)
         first = first or pins
-        drains.append(pins["D"])
         vias.append(round(pins["G"].x1 + GATE_VIA, 4))
         far = far_gate(d, device, x, dy)
         if far is not None:
