@@ -769,6 +769,100 @@ drivers' supply current and its droop at a major carry belong to the ripple and 
 which are not built yet. A test runs the bench once on the schematic with the kit's tt models and holds it
 to the hand value within 0.3 dB, and once on an ideal RC of known value.
 
+Switch drivers
+--------------
+
+``wakrim/blocks/drivers.py`` draws ``dac6_drivers``, the twelve inverters that drive the switch gate lines
+of ``dac6_array``, in their own deep-n-well island. For each bit k a complement inverter takes D_k to SWB_k
+and a true inverter takes SWB_k to SW_k. The pfets' sources are on VF, the filtered supply of the
+driver-supply filter, and their nwell joins the N-ring on DVDD. The nfets' sources and the isolated
+p-well are on DVSS, and a P+ ring on AVSS encloses the island. The inverters stand in one column, the true
+inverters of SW0 to SW5 at the bottom and the complement inverters of SWB0 to SWB5 above them, so that
+the outputs leave the right edge in the order of the array's switch pins. Each row holds its nfet on the
+left and its pfet, twice as wide, on the right. A device of more than four fingers is drawn as several
+devices of at most four, each with a gate contact at both ends where its last region is a source, so
+that no gate is reached through a long li strap. SWB_k runs down to its true inverter on a met3 track
+left of the nfets. Each row's sources have a strap with a via every 0.6 um, on met2 to the DVSS spine
+and on met3 to the VF spine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Pin
+     - Function
+   * - D0 to D5
+     - code inputs, met2 on the left edge
+   * - SW0 to SW5, SWB0 to SWB5
+     - switch gate lines, met2 on the right edge, from bottom to top in that order
+   * - VF
+     - supply of the pfets, met3 on the top edge
+   * - DVDD
+     - N-ring and pfet wells, met2 on the top edge and the ring's met1
+   * - DVSS
+     - nfet sources and isolated p-well, met2 on the top edge
+   * - AVSS
+     - P+ ring, met1
+
+``wakrim/sizing/drivers.py`` sizes every inverter in proportion to its load, so that each sees the same
+load per um of nfet and the six bits switch after the same delay. The load of SW_k is 2^k switch gates,
+the gate line of SW_k in ``dac6_array`` and the drivers' own routing of SW_k. The load of SWB_k adds the
+input of its true inverter. The switch gate is the charge that a 0 to 1.8 V ramp puts on the gate of
+the 1.2/0.15 um switch in two fingers at tt, with drain and source at the lowest OUT, over the swing,
+1.274 fF (the model's cgg leaves the overlap out and reads near half of it). The gate lines take their
+lengths from the router's report and the area and fringe capacitance of each metal from the kit's Magic
+tech file. The drivers' own routing is measured on the cell's layout, with twice the sidewall coupling
+of each input line to the output line beside it, and the widths are sized again until the routing moves
+by under 0.05 fF. The lightest load gets 1.5 um of nfet, the pfets are twice the nfets, L is 0.15 um and
+no finger is wider than 3 um. A narrower lightest inverter (1.0 um) left bit 0 about 10 ps behind the
+others at ss_hot_low in the extracted cell. ``python3 -m wakrim.sizing.drivers`` prints the loads, the
+widths and the 50 % delays of SW_k and SWB_k from a D_k edge at every corner of ``dac.limits.toml``,
+with the loads as capacitors and the drivers and VF at the corner's vdd.
+
+The bench ``drivers`` loads each output of the extracted cell with the array's share of its load as a
+capacitor, feeds VF and DVDD from vdd, steps every D_k at once, and prints the delay of each output
+for both directions of the D edge. ``skew_rise_ps`` and ``skew_fall_ps`` are the spread over the six bits,
+largest less smallest, the larger of the SW_k and SWB_k spreads. The rows ``driver_skew_rise`` and
+``driver_skew_fall`` allow 5.9 ps, twice the largest spread of the sizing's delays at any corner (2.92 ps
+at ss_cold_low with D falling), so that the layout may add as much skew as the widths leave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Spread, sizing, D rising (ps)
+     - Spread, sizing, D falling (ps)
+     - Spread, extracted, D rising (ps)
+     - Spread, extracted, D falling (ps)
+   * - tt
+     - 0.73
+     - 1.09
+     - 4.58
+     - 2.99
+   * - ss_hot_low
+     - 1.35
+     - 2.32
+     - 5.01
+     - 3.53
+   * - ff_cold_high
+     - 0.88
+     - 0.71
+     - 3.85
+     - 2.81
+   * - ff_hot_low
+     - 0.42
+     - 0.43
+     - 4.25
+     - 3.25
+
+The sizing figures were printed by ``python3 -m wakrim.sizing.drivers`` and the extracted ones by
+``signoff run`` on a configuration holding only ``dac6_drivers`` with the bench and rows of
+``signoff/primitives.toml``, at commit 7b1cec7, where drc, lvs and pex passed as well. The extracted
+delays are 83 to 117 ps for SW_k and 37 to 53 ps for SWB_k, about 40 % above the sizing's, from the
+cell's own wiring. Bits 1, 3 and 5 lag the even bits by 2 to 3 ps in the extracted cell, which the sizing
+does not model. The island is 31.2 by 65.3 um, 2035 um2.
+
 Router
 ------
 

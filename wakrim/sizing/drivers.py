@@ -369,7 +369,7 @@ def main():
     for layer, (area, fringe) in loads.per_um.items():
         print(f"    {layer}: {area:g} aF/um2, {fringe:g} aF/um each side")
     print()
-    print(f"widths: nfet W = load / {sizing.per_um:.3f} fF/um (the lightest load on {LIGHTEST_W:g} um), "
+    print(f"widths: nfet W = load / {sizing.per_um:.3f} fF/um (the lightest load on {LIGHTEST_W:g} um of nfet), "
           f"pfet {P_PER_N} x nfet, L = {L:g} um, fingers of at most {FINGER_MOST:g} um")
     for bit in sizing.bits:
         print(f"    bit {bit.k}: {bit.gates:2d} gates")
