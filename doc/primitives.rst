@@ -814,8 +814,10 @@ lengths from the router's report and the area and fringe capacitance of each met
 tech file. The drivers' own routing is measured on the cell's layout, with twice the sidewall coupling
 of each input line to the output line beside it, and the widths are sized again until the routing moves
 by under 0.05 fF. The lightest load gets 1.5 um of nfet, the pfets are twice the nfets, L is 0.15 um and
-no finger is wider than 3 um. A narrower lightest inverter (1.0 um) left bit 0 about 10 ps behind the
-others at ss_hot_low in the extracted cell. ``python3 -m wakrim.sizing.drivers`` prints the loads, the
+no finger is wider than 3 um. A device over 2 um has an even number of fingers, so that every drain region
+is shared by two fingers and its wiring grows with W alike in every inverter. Layouts that were never
+committed showed why: with a 1.0 um lightest inverter bit 0 lagged the others by about 10 ps at
+ss_hot_low in the extracted cell, and with odd finger counts bits 1, 3 and 5 lagged by 2 to 3 ps. ``python3 -m wakrim.sizing.drivers`` prints the loads, the
 widths and the 50 % delays of SW_k and SWB_k from a D_k edge at every corner of ``dac.limits.toml``,
 with the loads as capacitors and the drivers and VF at the corner's vdd.
 
@@ -823,7 +825,7 @@ The bench ``drivers`` loads each output of the extracted cell with the array's s
 capacitor, feeds VF and DVDD from vdd, steps every D_k at once, and prints the delay of each output
 for both directions of the D edge. ``skew_rise_ps`` and ``skew_fall_ps`` are the spread over the six bits,
 largest less smallest, the larger of the SW_k and SWB_k spreads. The rows ``driver_skew_rise`` and
-``driver_skew_fall`` allow 5.9 ps, twice the largest spread of the sizing's delays at any corner (2.92 ps
+``driver_skew_fall`` allow 5.8 ps, twice the largest spread of the sizing's delays at any corner (2.89 ps
 at ss_cold_low with D falling), so that the layout may add as much skew as the widths leave.
 
 .. list-table::
@@ -836,32 +838,32 @@ at ss_cold_low with D falling), so that the layout may add as much skew as the w
      - Spread, extracted, D rising (ps)
      - Spread, extracted, D falling (ps)
    * - tt
-     - 0.73
-     - 1.09
-     - 4.58
-     - 2.99
+     - 0.76
+     - 1.06
+     - 2.19
+     - 3.07
    * - ss_hot_low
-     - 1.35
-     - 2.32
-     - 5.01
-     - 3.53
+     - 1.43
+     - 2.30
+     - 2.82
+     - 3.14
    * - ff_cold_high
-     - 0.88
-     - 0.71
-     - 3.85
-     - 2.81
+     - 0.86
+     - 0.70
+     - 2.51
+     - 2.90
    * - ff_hot_low
-     - 0.42
-     - 0.43
-     - 4.25
-     - 3.25
+     - 0.72
+     - 0.79
+     - 2.38
+     - 3.31
 
 The sizing figures were printed by ``python3 -m wakrim.sizing.drivers`` and the extracted ones by
 ``signoff run`` on a configuration holding only ``dac6_drivers`` with the bench and rows of
-``signoff/primitives.toml``, at commit 7b1cec7, where drc, lvs and pex passed as well. The extracted
-delays are 83 to 117 ps for SW_k and 37 to 53 ps for SWB_k, about 40 % above the sizing's, from the
-cell's own wiring. Bits 1, 3 and 5 lag the even bits by 2 to 3 ps in the extracted cell, which the sizing
-does not model. The island is 31.2 by 65.3 um, 2035 um2.
+``signoff/primitives.toml``, at commit COMMIT, where drc, lvs and pex passed as well. The extracted
+delays are 30 to 117 ps over the outputs and corners, about 40 % above the sizing's, from the cell's own
+wiring. The largest systematic part left is SWB5, up to 3 ps behind SWB0 with D falling. The island is
+31.15 by 62.5 um, 1947 um2.
 
 Router
 ------

@@ -90,11 +90,12 @@ def test_committed_subcircuit_is_the_built_one(found):
 
 def test_width_rises_with_the_load(found):
     _, bits, per_um, _ = found
-    pairs = sorted([(bit.load_sw, bit.true.wn) for bit in bits] + [(bit.load_swb, bit.complement.wn) for bit in bits])
-    widths = [w for _, w in pairs]
+    pairs = sorted([(bit.load_sw, bit.true) for bit in bits] + [(bit.load_swb, bit.complement) for bit in bits])
+    widths = [inverter.wn for _, inverter in pairs]
     assert widths == sorted(widths)
-    for load, w in pairs:
-        assert w == pytest.approx(load / per_um, abs=0.02)
+    for load, inverter in pairs:
+        # each finger is snapped to the grid and may step up twice past a crowded width
+        assert inverter.wn == pytest.approx(load / per_um, abs=inverter.fingers * 0.0125)
 
 
 def test_lightest_load_on_the_least_width(found):
@@ -275,3 +276,16 @@ def test_rings_check_on_the_make_build():
 def test_declared_without_the_n_ring_fails(built):
     passed, lines = check.check(str(built), [("AVSS", "p")])
     assert not passed
+
+
+def test_finger_counts_are_even_over_the_single_finger_width():
+    assert sizing.inverter_for(1.5).fingers == 1
+    assert sizing.inverter_for(2.5).fingers == 2
+    assert sizing.inverter_for(7.0).fingers == 4
+    assert sizing.inverter_for(7.0).wn == pytest.approx(7.0)
+
+
+def test_groups_of_even_fingers():
+    assert [device.params["fingers"] for device in drivers.groups("nfet", 10, 1.0)] == [4, 4, 2]
+    assert [device.params["fingers"] for device in drivers.groups("pfet", 20, 1.0)] == [4] * 5
+    assert [device.params["fingers"] for device in drivers.groups("nfet", 1, 1.5)] == [1]

@@ -63,7 +63,9 @@ def groups(kind, fingers, finger_w):
     """A device of many fingers as side-by-side devices of at most GROUP fingers, each with its own gate
     contacts, so that no gate is reached through more than a few fingers of li and poly."""
     count = -(-fingers // GROUP)
-    sizes = [fingers // count + (1 if i < fingers % count else 0) for i in range(count)]
+    unit = 2 if fingers % 2 == 0 else 1
+    pairs = fingers // unit
+    sizes = [unit * (pairs // count + (1 if i < pairs % count else 0)) for i in range(count)]
     return [mos.mos(kind, round(size * finger_w, 4), sizing.L, fingers=size) for size in sizes]
 
 

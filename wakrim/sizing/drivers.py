@@ -24,6 +24,7 @@ L = 0.15
 LEAST_W = tech.RULES["difftap.2"]
 LIGHTEST_W = 1.5
 FINGER_MOST = 3.0
+SINGLE_MOST = 2.0
 P_PER_N = 2
 SD = round(tech.RULES["licon.1"] + 2 * tech.RULES["licon.5c"], 4)
 RAMP = 1e-9
@@ -209,7 +210,11 @@ def crowded(finger_w):
 
 
 def inverter_for(wn):
+    """Fingers and finger width for an nfet of wn. Over SINGLE_MOST the count is even, so that every drain
+    region is shared by two fingers and the drain wiring grows with W alike in every inverter."""
     fingers = max(1, math.ceil(wn / FINGER_MOST - 1e-9))
+    if wn > SINGLE_MOST:
+        fingers += fingers % 2
     finger_w = max(LEAST_W, dac6.on_grid(wn / fingers))
     while crowded(finger_w):
         finger_w = round(finger_w + dac6.GRID, 4)
