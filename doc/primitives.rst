@@ -860,7 +860,7 @@ at ss_cold_low with D falling), so that the layout may add as much skew as the w
 
 The sizing figures were printed by ``python3 -m wakrim.sizing.drivers`` and the extracted ones by
 ``signoff run`` on a configuration holding only ``dac6_drivers`` with the bench and rows of
-``signoff/primitives.toml``, at commit COMMIT, where drc, lvs and pex passed as well. The extracted
+``signoff/primitives.toml``, at commit df51bb9, where drc, lvs and pex passed as well. The extracted
 delays are 30 to 117 ps over the outputs and corners, about 40 % above the sizing's, from the cell's own
 wiring. The largest systematic part left is SWB5, up to 3 ps behind SWB0 with D falling. The island is
 31.15 by 62.5 um, 1947 um2.
