@@ -840,8 +840,8 @@ at ss_cold_low with D falling), so that the layout may add as much skew as the w
    * - tt
      - 0.76
      - 1.06
-     - 2.19
-     - 3.07
+     - 2.12
+     - 3.10
    * - ss_hot_low
      - 1.43
      - 2.30
@@ -850,17 +850,17 @@ at ss_cold_low with D falling), so that the layout may add as much skew as the w
    * - ff_cold_high
      - 0.86
      - 0.70
-     - 2.51
-     - 2.90
+     - 2.44
+     - 2.93
    * - ff_hot_low
      - 0.72
      - 0.79
-     - 2.38
-     - 3.31
+     - 2.32
+     - 3.34
 
 The sizing figures were printed by ``python3 -m wakrim.sizing.drivers`` and the extracted ones by
 ``signoff run`` on a configuration holding only ``dac6_drivers`` with the bench and rows of
-``signoff/primitives.toml``, at commit df51bb9, where drc, lvs and pex passed as well. The extracted
+``signoff/primitives.toml``, at commit 033afa6, where drc, lvs and pex passed as well. The extracted
 delays are 30 to 117 ps over the outputs and corners, about 40 % above the sizing's, from the cell's own
 wiring. The largest systematic part left is SWB5, up to 3 ps behind SWB0 with D falling. The island is
 31.15 by 62.5 um, 1947 um2.
