@@ -851,6 +851,102 @@ fingers' hand value within 10 %. At commit 6999748 it read 4.281 pF in all, and 
 3.412 pF for the fingers. The drivers' supply current, the DC drop that it makes across RF and the droop
 at a major carry belong to the ripple and settle benches of dac6, which are not built yet.
 
+Switch drivers
+--------------
+
+``wakrim/blocks/drivers.py`` draws ``dac6_drivers``, the twelve inverters that drive the switch gate lines
+of ``dac6_array``, in their own deep-n-well island. For each bit k a complement inverter takes D_k to SWB_k
+and a true inverter takes SWB_k to SW_k. The pfets' sources are on VF, the filtered supply of the
+driver-supply filter, and their nwell joins the N-ring on DVDD. The nfets' sources and the isolated
+p-well are on DVSS, and a P+ ring on AVSS encloses the island. The inverters stand in one column, the true
+inverters of SW0 to SW5 at the bottom and the complement inverters of SWB0 to SWB5 above them, so that
+the outputs leave the right edge in the order of the array's switch pins. Each row holds its nfet on the
+left and its pfet, twice as wide, on the right. A device of more than four fingers is drawn as several
+devices of at most four, each with a gate contact at both ends where its last region is a source, so
+that no gate is reached through a long li strap. SWB_k runs down to its true inverter on a met3 track
+left of the nfets. Each row's sources have a strap with a via every 0.6 um, on met2 to the DVSS spine
+and on met3 to the VF spine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Pin
+     - Function
+   * - D0 to D5
+     - code inputs, met2 on the left edge
+   * - SW0 to SW5, SWB0 to SWB5
+     - switch gate lines, met2 on the right edge, from bottom to top in that order
+   * - VF
+     - supply of the pfets, met3 on the top edge
+   * - DVDD
+     - N-ring and pfet wells, met2 on the top edge and the ring's met1
+   * - DVSS
+     - nfet sources and isolated p-well, met2 on the top edge
+   * - AVSS
+     - P+ ring, met1
+
+``wakrim/sizing/drivers.py`` sizes every inverter in proportion to its load, so that each sees the same
+load per um of nfet and the six bits switch after the same delay. The load of SW_k is 2^k switch gates,
+the gate line of SW_k in ``dac6_array`` and the drivers' own routing of SW_k. The load of SWB_k adds the
+input of its true inverter. The switch gate is the charge that a 0 to 1.8 V ramp puts on the gate of
+the 1.2/0.15 um switch in two fingers at tt, with drain and source at the lowest OUT, over the swing,
+1.274 fF (the model's cgg leaves the overlap out and reads near half of it). The gate lines take their
+lengths from the router's report and the area and fringe capacitance of each metal from the kit's Magic
+tech file. The drivers' own routing is measured on the cell's layout, with twice the sidewall coupling
+of each input line to the output line beside it, and the widths are sized again until the routing moves
+by under 0.05 fF. The lightest load gets 1.5 um of nfet, the pfets are twice the nfets, L is 0.15 um and
+no finger is wider than 3 um. A device over 2 um has an even number of fingers, so that every drain region
+is shared by two fingers and its wiring grows with W alike in every inverter. Layouts that were never
+committed showed why: with a 1.0 um lightest inverter bit 0 lagged the others by about 10 ps at
+ss_hot_low in the extracted cell, and with odd finger counts bits 1, 3 and 5 lagged by 2 to 3 ps. ``python3 -m wakrim.sizing.drivers`` prints the loads, the
+widths and the 50 % delays of SW_k and SWB_k from a D_k edge at every corner of ``dac.limits.toml``,
+with the loads as capacitors and the drivers and VF at the corner's vdd.
+
+The bench ``drivers`` loads each output of the extracted cell with the array's share of its load as a
+capacitor, feeds VF and DVDD from vdd, steps every D_k at once, and prints the delay of each output
+for both directions of the D edge. ``skew_rise_ps`` and ``skew_fall_ps`` are the spread over the six bits,
+largest less smallest, the larger of the SW_k and SWB_k spreads. The rows ``driver_skew_rise`` and
+``driver_skew_fall`` allow 5.8 ps, twice the largest spread of the sizing's delays at any corner (2.89 ps
+at ss_cold_low with D falling), so that the layout may add as much skew as the widths leave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Spread, sizing, D rising (ps)
+     - Spread, sizing, D falling (ps)
+     - Spread, extracted, D rising (ps)
+     - Spread, extracted, D falling (ps)
+   * - tt
+     - 0.76
+     - 1.06
+     - 2.12
+     - 3.10
+   * - ss_hot_low
+     - 1.43
+     - 2.30
+     - 2.82
+     - 3.14
+   * - ff_cold_high
+     - 0.86
+     - 0.70
+     - 2.44
+     - 2.93
+   * - ff_hot_low
+     - 0.72
+     - 0.79
+     - 2.32
+     - 3.34
+
+The sizing figures were printed by ``python3 -m wakrim.sizing.drivers`` and the extracted ones by
+``signoff run`` on a configuration holding only ``dac6_drivers`` with the bench and rows of
+``signoff/primitives.toml``, at commit 033afa6, where drc, lvs and pex passed as well. The extracted
+delays are 30 to 117 ps over the outputs and corners, about 40 % above the sizing's, from the cell's own
+wiring. The largest systematic part left is SWB5, up to 3 ps behind SWB0 with D falling. The island is
+31.15 by 62.5 um, 1947 um2.
+
 Router
 ------
 
