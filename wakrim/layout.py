@@ -91,12 +91,15 @@ class Drawing:
         self.cell.shapes(self.index(f"{layer}_label")).insert(text)
         self.pins.append(Pin(name, layer, box))
 
-    def place(self, other, dx, dy, mirror_x=False, upside_down=False):
+    def place(self, other, dx, dy, mirror_x=False, upside_down=False, turn=0):
         """Copies the shapes of another drawing, moved by (dx, dy), flattened into this one.
 
-        mirror_x flips the copy left to right, upside_down flips it top to bottom, both before the move.
+        mirror_x flips the copy left to right, upside_down flips it top to bottom, and turn rotates it
+        anticlockwise by a multiple of 90 degrees, all before the move.
         """
-        trans = kdb.ICplxTrans(1.0, 180 if mirror_x else 0, mirror_x != upside_down, um(dx), um(dy))
+        if turn % 90:
+            raise ValueError(f"a drawing turns by multiples of 90 degrees, not {turn}")
+        trans = kdb.ICplxTrans(1.0, ((180 if mirror_x else 0) + turn) % 360, mirror_x != upside_down, um(dx), um(dy))
         for layer in tech.LAYERS:
             if layer.endswith("_pin") or layer.endswith("_label"):
                 continue

@@ -1,7 +1,12 @@
+import klayout.db as kdb
+
 from wakrim import tech
-from wakrim.devices import mos
-from wakrim.layout import Drawing, Primitive
-from wakrim.route.vias import via1
+from wakrim.blocks import dac6_array
+from wakrim.devices import mos, rings
+from wakrim.layout import Box, Drawing, Primitive
+from wakrim.route import density, router
+from wakrim.route.router import Net, Pin
+from wakrim.route.vias import via1, via2
 from wakrim.views.spice import subckt
 
 R = tech.RULES
@@ -142,3 +147,229 @@ def unit(sizing):
     return Primitive(unit_layout(sizing), list(UNIT_PORTS), unit_schematic(sizing),
                      "wakrim/blocks/dac6.py with the sizes of wakrim/sizing/dac6.py",
                      {key: sizing[key] for key in ("m1_w", "m1_l", "m2_w", "m2_l", "sw_w", "sw_l")})
+
+
+# the assembled block
+BLOCK = "dac6"
+BITS = 6
+BLOCK_PORTS = [f"D{k}" for k in range(BITS)] + ["OUT", "OUTB", "IREF", "AVDD", "AVSS", "DVDD", "DVSS"]
+
+# nets of a part's ports that take another name in the block; the reference unit's switches sit at the drivers'
+# levels, on the filtered supply and on DVSS, so that its switch drop matches an on unit's
+RENAME = {
+    "array": {"SWREF": "VF", "SWBREF": "DVSS", "G": "IREF"},
+    "bias": {"G": "IREF"},
+    "loads": {"B": "AVSS"},
+}
+INSTANCES = {"array": "XA", "bias": "XB", "drivers": "XD", "filter": "XF", "loads": "XL"}
+
+# average currents in mA: the full scale on OUT or OUTB and on both supplies of the array, the reference and
+# the replica branch, and the drivers' switching current, far under any least width
+CURRENTS = {"OUT": 0.63, "OUTB": 0.63, "AVDD": 0.66, "AVSS": 0.67, "IREF": 0.01, "VCASC": 0.01,
+            "VF": 0.01, "DVDD": 0.01, "DVSS": 0.01}
+SHIELDED = ("OUT", "OUTB", "VCASC")
+
+RING_GAP = 1.0
+SPACE = 2.0
+DNW_SPACE = tech.RULES["dnwell.3"]
+MARGIN = 3.0
+EDGE_PIN = 0.5
+CORE_INSET = 1.0
+
+
+def block_nets(part, primitive):
+    rename = RENAME.get(part, {})
+    return tuple(rename.get(port, port) for port in primitive.ports)
+
+
+def block_schematic(parts):
+    """The subcircuits of the parts, each once, and the block's own subcircuit over them."""
+    text = "".join(parts[part].spice for part in INSTANCES)
+    devices = [(instance, block_nets(part, parts[part]), parts[part].name, {}) for part, instance in INSTANCES.items()]
+    return text + subckt(BLOCK, BLOCK_PORTS, devices)
+
+
+def _trans(dx, dy, turn=0):
+    return kdb.DCplxTrans(1.0, turn, False, dx, dy)
+
+
+def _moved(box, dx, dy, turn=0):
+    moved = kdb.DBox(box.x1, box.y1, box.x2, box.y2).transformed(_trans(dx, dy, turn))
+    return Box(round(moved.left, 4), round(moved.bottom, 4), round(moved.right, 4), round(moved.top, 4))
+
+
+class Placed:
+    """A part's drawing as placed in the block."""
+
+    def __init__(self, d, primitive, dx, dy, turn=0):
+        self.primitive = primitive
+        self.dx, self.dy, self.turn = snap(dx), snap(dy), turn
+        d.place(primitive.drawing, self.dx, self.dy, turn=turn)
+
+    def box(self, layers=None):
+        return _moved(self.primitive.drawing.bbox(layers), self.dx, self.dy, self.turn)
+
+    def pins(self, name):
+        return [(pin.layer, _moved(pin.box, self.dx, self.dy, self.turn)) for pin in self.primitive.pins
+                if pin.name == name]
+
+    def pin(self, name):
+        found = self.pins(name)
+        if not found:
+            raise ValueError(f"{self.primitive.name} has no pin {name}")
+        return found[0]
+
+
+def snap(value):
+    return round(round(value / tech.GRID) * tech.GRID, 4)
+
+
+
+def _strap_ties(d, array_box, ring, straps):
+    """met2 from every AVSS strap of the array out over the ring's met1, cut down at both ends."""
+    count = density.cuts("via", CURRENTS["AVSS"])
+    for x1, x2 in straps:
+        x = snap((x1 + x2) / 2)
+        for y_end, y_ring in ((array_box.y1, ring.metal.y1 + mos.BUS / 2), (array_box.y2, ring.metal.y2 - mos.BUS / 2)):
+            y_ring = snap(y_ring)
+            d.rect("met2", x1, min(y_end, y_ring) - 0.3, x2, max(y_end, y_ring) + 0.3)
+            dac6_array.via_array(d, "via", count, "x", x, y_ring)
+
+
+def _array_ground(primitive, placed):
+    """One pin inside every AVSS piece that the array's router and plane drew on met2 and met3, so that the
+    block's shields may tie to them."""
+    anchors = []
+    for layer, region in primitive.report.ground.items():
+        if layer not in ("met2", "met3"):
+            continue
+        for polygon in region.merged().each():
+            x1, y1, x2, y2 = next(iter(router.region_rects(kdb.Region(polygon))))
+            box = Box(*(v / router.NM for v in (x1, y1, x2, y2)))
+            anchors.append(Pin(layer, _moved(box, placed.dx, placed.dy, placed.turn)))
+    return anchors
+
+
+def block_layout(parts, sizing):
+    """Array in the middle inside the AVSS P+ ring; the drivers' island and the filter's island on the side of the
+    switch gate lines; the loads and the bias branch on the side of OUT; every net routed."""
+    d = Drawing(BLOCK)
+    array = Placed(d, parts["array"], 0, 0)
+    core = array.box()
+    ring = rings.draw_ptap_ring(d, "AVSS", rings.grown(core, RING_GAP), rings.WIDTH)
+    left = array.pins("SW0")[0][1]
+    y_pins = (min(array.pin(net)[1].y1 for net in dac6_array.SWITCH_PORTS + ["G"]) +
+              max(array.pin(net)[1].y2 for net in dac6_array.SWITCH_PORTS + ["G"])) / 2
+
+    # drivers' island beside the switch lines, the filter's island turned upright beyond it
+    drv = parts["drivers"].drawing.bbox()
+    outputs = [parts["drivers"].pins[i].box for i, pin in enumerate(parts["drivers"].pins) if pin.name.startswith("SW")]
+    centre = (min(box.y1 for box in outputs) + max(box.y2 for box in outputs)) / 2
+    drivers = Placed(d, parts["drivers"], ring.extent.x1 - SPACE - drv.x2, y_pins - centre)
+    turned = _moved(parts["filter"].drawing.bbox(), 0, 0, 90)
+    turned_dnw = _moved(parts["filter"].drawing.bbox(["dnwell"]), 0, 0, 90)
+    drv_dnw = drivers.box(["dnwell"])
+    fx = min(drivers.box().x1 - SPACE - turned.x2, drv_dnw.x1 - DNW_SPACE - turned_dnw.x2)
+    filt = Placed(d, parts["filter"], fx, ring.extent.y1 - turned.y1, turn=90)
+
+    # loads above OUT's pin, the bias branch below it
+    out_pin = array.pin("OUT")[1]
+    res = parts["loads"].drawing.bbox()
+    loads = Placed(d, parts["loads"], ring.extent.x2 + SPACE - res.x1, out_pin.y2 + 6.0 - res.y1)
+    bias_box = parts["bias"].drawing.bbox()
+    bias = Placed(d, parts["bias"], ring.extent.x2 + SPACE - bias_box.x1,
+                  array.pin("OUTB")[1].y1 - 6.0 - bias_box.y2)
+
+    # AVSS: the array's straps to the ring, the islands' and the right-hand parts' rings to it by met1 bars
+    straps = [(col * dac6_array.PITCH_X + dac6_array.STRAP[0], col * dac6_array.PITCH_X + dac6_array.STRAP[1])
+              for col in range(dac6_array.SIDE)]
+    _strap_ties(d, core, ring, straps)
+    # a met2 rail over the ring's right side, for the shields on the OUT side to tie to
+    rail = d.rect("met2", ring.metal.x2 - mos.BUS, ring.metal.y1, ring.metal.x2, ring.metal.y2)
+    x = snap((rail.x1 + rail.x2) / 2)
+    y = rail.y1 + 2.0
+    while y < rail.y2 - 1.0:
+        dac6_array.via_array(d, "via", 1, "y", x, snap(y))
+        y += 4.0
+    bars = []
+    for part in (drivers, loads, bias):
+        box = part.box()
+        _, avss = part.pin("AVSS") if part is not loads else part.pin("B")
+        y = snap((avss.y1 + avss.y2) / 2)
+        if box.x2 < ring.extent.x1:
+            bars.append(d.rect("met1", avss.x2 - 0.5, y - 0.5, ring.metal.x1 + mos.BUS, y + 0.5))
+        else:
+            bars.append(d.rect("met1", ring.metal.x2 - mos.BUS, y - 0.5, avss.x1 + 0.5, y + 0.5))
+
+    # block pins and the routing area
+    x_left = min(filt.box().x1, drivers.box().x1) - MARGIN
+    x_right = max(loads.box().x2, bias.box().x2, ring.extent.x2) + MARGIN
+    y_low = min(ring.extent.y1, filt.box().y1, bias.box().y1, drivers.box().y1) - MARGIN
+    y_high = max(ring.extent.y2, loads.box().y2, drivers.box().y2) + MARGIN
+    area = Box(snap(x_left), snap(y_low), snap(x_right), snap(y_high))
+    pins = {}
+
+    def edge(net, layer, side, y):
+        y = snap(y)
+        x = area.x1 if side == "left" else area.x2 - EDGE_PIN
+        box = Box(x, y - 0.15, x + EDGE_PIN, y + 0.15)
+        d.pin(net, layer, box)
+        pins.setdefault(net, []).insert(0, Pin(layer, box))
+
+    filter_top = filt.box().y2
+    for k in range(BITS):
+        layer, box = drivers.pin(f"D{k}")
+        edge(f"D{k}", "met2", "left", max(box.centre[1], filter_top + 2.0 + 1.38 * k))
+    edge("DVDD", "met2", "left", filt.box().y1 + 4.0)
+    edge("DVSS", "met2", "left", filt.box().y1 + 8.0)
+    edge("OUT", "met3", "right", array.pin("OUT")[1].centre[1])
+    edge("OUTB", "met3", "right", array.pin("OUTB")[1].centre[1])
+    edge("AVDD", "met2", "right", loads.box().y2 - 1.0)
+    edge("IREF", "met2", "right", bias.box().y1 + 1.0)
+
+    # nets: pins of every part on the block net its port is tied to
+    for part, placed in (("array", array), ("bias", bias), ("drivers", drivers), ("filter", filt), ("loads", loads)):
+        for port, net in zip(parts[part].ports, block_nets(part, parts[part])):
+            if net == "AVSS":
+                continue
+            for layer, box in placed.pins(port):
+                pins.setdefault(net, []).append(Pin(layer, box))
+
+    # VCASC leaves the array's met3 pin on met2 at once, so that it runs on met2 with its shields
+    vcasc = array.pin("VCASC")[1]
+    x, y = snap(vcasc.x2 + 0.6), snap(vcasc.centre[1])
+    d.rect("met3", vcasc.x1, vcasc.y1, x + 0.2, vcasc.y2)
+    via2(d, x, y, m2="y")
+    half = R["via2.1a"] / 2 + R["via2.4a"]
+    pins["VCASC"] = [pin for pin in pins["VCASC"] if pin.layer != "met3"] + \
+        [Pin("met2", Box(x - half, y - half, x + half, y + half))]
+
+    blockages = []
+    for placed in (array, drivers, filt):
+        box = placed.box()
+        inner = Box(box.x1 + CORE_INSET, box.y1 + CORE_INSET, box.x2 - CORE_INSET, box.y2 - CORE_INSET)
+        blockages += [(layer, inner) for layer in router.LAYERS]
+
+    order = ["VCASC", "OUT", "OUTB"] + [f"SW{k}" for k in reversed(range(BITS))] + \
+        [f"SWB{k}" for k in reversed(range(BITS))] + ["VF", "DVSS", "IREF", "AVDD", "DVDD"] + \
+        [f"D{k}" for k in range(BITS)]
+    missing = sorted(set(pins) - set(order))
+    if missing:
+        raise ValueError(f"the route order leaves out {', '.join(missing)}")
+    nets = []
+    for name in order:
+        shield = name in SHIELDED
+        layers = ("met2", "met3") if name == "VCASC" else router.LAYERS
+        if name in ("OUT", "OUTB"):
+            layers = ("met1", "met2", "met3")
+        crossing = name.startswith("SW") or name in ("VF", "DVSS", "DVDD") or name.startswith("D")
+        if crossing:
+            layers = ("met2", "met3")
+        usable = tuple(pin for pin in pins[name] if pin.layer in layers)
+        nets.append(Net(name, usable, CURRENTS.get(name, 0.0), shield, layers))
+    anchors = [Pin("met1", bar) for bar in bars] + [Pin("met2", rail)]
+    anchors.append(Pin("met1", Box(ring.metal.x1, ring.metal.y1, ring.metal.x2, ring.metal.y1 + mos.BUS)))
+    anchors += _array_ground(parts["array"], array)
+    ground = Net("AVSS", tuple(anchors), CURRENTS["AVSS"])
+    report = router.route(d, nets, ground, blockages=blockages, area=area)
+    return d, report

@@ -179,6 +179,9 @@ def layout(sizing):
 
     # met3 plane on AVSS wherever the routing left met3 free, tied down to the met2 straps
     plane = ground_plane(d, area)
+    report.ground["met3"] = report.ground.get("met3", kdb.Region()) + plane
+    report.ground["met2"] = report.ground.get("met2", kdb.Region()) + kdb.Region(
+        [kdb.Box(*(round(v * router.NM) for v in (s.x1, s.y1, s.x2, s.y2))) for s in straps])
     tie_down(d, plane, straps, PLANE_TIE)
 
     # solid met4 plane on AVSS over the whole array, cut down to the met3 plane, so that the units' sources

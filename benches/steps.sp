@@ -1,0 +1,29 @@
+dac6 steps: the 64-code transfer in one DC sweep
+
+* one swept source sets the code; the bench-side decoder turns it into the six DVDD-level inputs, each bit
+* read with a quarter-code offset so that a sweep value a little under an integer decodes as that integer
+.option klu
+.param iunit = 10u
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdd}
+Vref vref 0 {vdd}
+Iref pd 0 {iunit}
+XP1 pd pd vref vref sky130_fd_pr__pfet_01v8 w=4 l=2
+XP2 iref pd vref vref sky130_fd_pr__pfet_01v8 w=4 l=2
+Vcode code 0 0
+Bd0 d0 0 v = '{vdd} * (floor((v(code) + 0.25) / 1) - 2 * floor((v(code) + 0.25) / 2))'
+Bd1 d1 0 v = '{vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))'
+Bd2 d2 0 v = '{vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))'
+Bd3 d3 0 v = '{vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))'
+Bd4 d4 0 v = '{vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))'
+Bd5 d5 0 v = '{vdd} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))'
+XDUT d0 d1 d2 d3 d4 d5 out outb iref avdd 0 dvdd 0 dac6
+
+.control
+dc Vcode 0 63 1
+let y = v(avdd) - v(out)
+let full_scale_v = y[63] - y[0]
+print full_scale_v
+wrdata transfer.txt y
+.endc
+.end
