@@ -70,9 +70,9 @@ def rewrite(source, target, change=None, extra=()):
 
 def found_ring(path, net, kind):
     layout, top = check.load(path)
-    ring, text = check.find_ring(check.Shapes(layout, top), net, kind)
-    assert ring is not None, text
-    return ring
+    rings, text = check.find_ring(check.Shapes(layout, top), net, kind)
+    assert rings is not None, text
+    return rings[0]
 
 
 def run(path, declared):
@@ -325,3 +325,51 @@ def test_island_taps_dvss_in_the_dnwell_and_avss_outside():
     assert substrate.separation_check(nwell, round(tech.RULES["difftap.11"] / tech.DBU)).is_empty()
     ring = next(substrate.each())
     assert (dnwell - check.hole_of(ring)).is_empty()
+
+
+def two_groups(path, labelled=(0, 1)):
+    """Two guarded nfet groups side by side, each P+ ring carrying a met1 label AVSS if listed."""
+    group = rings.iso_nfet_group()
+    d = Drawing("two_groups")
+    pitch = round(group.drawing.bbox().width + 3.0, 2)
+    for i in range(2):
+        d.place(group.drawing, i * pitch, 0)
+        if i in labelled:
+            x, y = pin_box(group, "AVSS").moved(i * pitch, 0).centre
+            d.cell.shapes(d.index("met1_label")).insert(kdb.Text("AVSS", kdb.Trans(round(x / tech.DBU),
+                                                                                   round(y / tech.DBU))))
+    d.layout.write(str(path))
+    return path
+
+
+def test_two_rings_declared_as_two_pass(tmp_path):
+    passed, text = run(two_groups(tmp_path / "two.gds"), [("AVSS", "p", 2)])
+    assert passed, text
+    assert "2 closed loops of tap and psdm" in text
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_two_rings_declared_as_another_count_fail(tmp_path, count):
+    passed, text = run(two_groups(tmp_path / "two.gds"), [("AVSS", "p", count)])
+    assert not passed
+    assert "2 closed loop(s) of tap and psdm labelled AVSS" in text
+
+
+@pytest.mark.parametrize("labelled", [(0,), (1,)])
+def test_one_of_two_rings_unlabelled_fails(tmp_path, labelled):
+    passed, text = run(two_groups(tmp_path / "two.gds", labelled), [("AVSS", "p", 2)])
+    assert not passed
+    assert "1 closed loop(s) of tap and psdm labelled AVSS, declared as 2" in text
+
+
+def test_ring_count_is_read_and_a_garbled_count_refused():
+    assert check.declaration("AVSS:p") == ("AVSS", "p")
+    assert check.declaration("AVSS:p:2") == ("AVSS", "p", 2)
+    for text in ("AVSS:p:0", "AVSS:p:x", "AVSS:p:", "AVSS:p:-1"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            check.declaration(text)
+
+
+def test_a_ring_declared_twice_with_counts_is_refused(tmp_path):
+    passed, text = run(two_groups(tmp_path / "two.gds"), [("AVSS", "p", 2), ("AVSS", "p")])
+    assert not passed and "declared twice" in text

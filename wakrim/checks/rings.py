@@ -28,10 +28,14 @@ class Ring:
 
 
 def declaration(text):
-    net, _, kind = text.partition(":")
-    if not net or kind not in KINDS or not net.replace("_", "").isalnum():
-        raise argparse.ArgumentTypeError(f"a ring is NET:KIND with KIND one of {', '.join(KINDS)}, got {text!r}")
-    return net, kind
+    """NET:KIND, or NET:KIND:COUNT for a block that holds several rings of one net and kind."""
+    net, _, rest = text.partition(":")
+    kind, colon, count = rest.partition(":")
+    if (not net or kind not in KINDS or not net.replace("_", "").isalnum()
+            or (colon and not (count.isdigit() and int(count) >= 1))):
+        raise argparse.ArgumentTypeError(f"a ring is NET:KIND or NET:KIND:COUNT with KIND one of "
+                                         f"{', '.join(KINDS)} and COUNT at least 1, got {text!r}")
+    return (net, kind, int(count)) if count else (net, kind)
 
 
 def load(path, cell=None):
@@ -133,8 +137,8 @@ def bare_sides(polygon, contacts):
     return bare, sides
 
 
-def find_ring(shapes, net, kind):
-    """The one closed loop labelled `net`, or the reason it is not there."""
+def find_ring(shapes, net, kind, count=1):
+    """The `count` closed loops labelled `net`, or the reason they are not there."""
     candidates = loops(shapes, kind)
     if not candidates:
         return None, f"no closed loop of {MATERIAL[kind]}"
@@ -145,18 +149,23 @@ def find_ring(shapes, net, kind):
             matches.append((polygon, contacts))
     if not matches:
         return None, f"{len(candidates)} closed loop(s) of {MATERIAL[kind]}, none with a met1 label {net} on its metal"
-    if len(matches) > 1:
-        return None, f"{len(matches)} closed loops of {MATERIAL[kind]} labelled {net}, declared as one"
-    polygon, contacts = matches[0]
+    if len(matches) != count:
+        declared = "one" if count == 1 else str(count)
+        return None, f"{len(matches)} closed loop(s) of {MATERIAL[kind]} labelled {net}, declared as {declared}"
     least = round(LEAST_WIDTH / shapes.dbu)
-    narrow = kdb.Region(polygon).width_check(least)
-    if not narrow.is_empty():
-        return None, f"narrower than {LEAST_WIDTH} um in {narrow.count()} place(s)"
-    bare, sides = bare_sides(polygon, contacts)
-    if bare:
-        return None, f"{bare} of {sides} sides without licon"
-    ring = Ring(net, kind, polygon, hole_of(polygon))
-    return ring, f"one closed loop of {MATERIAL[kind]}, {contacts.count()} licons, labelled {net}"
+    rings, licons = [], 0
+    for polygon, contacts in matches:
+        narrow = kdb.Region(polygon).width_check(least)
+        if not narrow.is_empty():
+            return None, f"narrower than {LEAST_WIDTH} um in {narrow.count()} place(s)"
+        bare, sides = bare_sides(polygon, contacts)
+        if bare:
+            return None, f"{bare} of {sides} sides without licon"
+        rings.append(Ring(net, kind, polygon, hole_of(polygon)))
+        licons += contacts.count()
+    if count == 1:
+        return rings, f"one closed loop of {MATERIAL[kind]}, {licons} licons, labelled {net}"
+    return rings, f"{count} closed loops of {MATERIAL[kind]}, {licons} licons, each labelled {net}"
 
 
 def check(path, declared, cell=None):
@@ -167,9 +176,9 @@ def check(path, declared, cell=None):
             raise CheckError("no ring declared")
         seen = set()
         for item in declared:
-            if item in seen:
+            if tuple(item[:2]) in seen:
                 raise CheckError(f"ring {item[0]}:{item[1]} declared twice")
-            seen.add(item)
+            seen.add(tuple(item[:2]))
         layout, top = load(path, cell)
         shapes = Shapes(layout, top)
         gates = (shapes.region("poly") & shapes.region("diff")).merged()
@@ -179,13 +188,14 @@ def check(path, declared, cell=None):
         return False, [f"rings: FAIL {error}"]
 
     found = []
-    for net, kind in declared:
-        ring, text = find_ring(shapes, net, kind)
-        if ring is None:
+    for item in declared:
+        net, kind = item[:2]
+        rings, text = find_ring(shapes, net, kind, item[2] if len(item) > 2 else 1)
+        if rings is None:
             failed += 1
             lines.append(f"ring {net}:{kind}: FAIL {text}")
         else:
-            found.append(ring)
+            found += rings
             lines.append(f"ring {net}:{kind}: pass {text}")
 
     dnwell = shapes.region("dnwell")
@@ -213,8 +223,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wakrim.checks.rings",
                                      description="guard rings and device domains of a built GDS")
     parser.add_argument("gds")
-    parser.add_argument("--ring", action="append", type=declaration, required=True, metavar="NET:KIND",
-                        help="a declared ring, KIND p (P+ ring) or n (deep-n-well N-ring)")
+    parser.add_argument("--ring", action="append", type=declaration, required=True, metavar="NET:KIND[:COUNT]",
+                        help="a declared ring, KIND p (P+ ring) or n (deep-n-well N-ring), COUNT loops of it (default 1)")
     parser.add_argument("--cell", help="the cell to check (default: the only top cell)")
     args = parser.parse_args(argv)
     passed, lines = check(args.gds, args.ring, args.cell)

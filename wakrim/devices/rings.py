@@ -20,8 +20,8 @@ NWELL_WIDTH = round(R["nwell.6"] + R["nwell.5"], 4)
 DECLARED = {
     "iso_nfet_group": [("AVSS", "p")],
     "iso_inverters": [("AVSS", "p"), ("DVDD", "n")],
-    "rcf_r10x0p35x4p015_m6x6x6x2": [("AVSS", "p"), ("DVDD", "n")],
     "dac6_drivers": [("AVSS", "p"), ("DVDD", "n")],
+    "rcf_r10x0p35x4p015_m6x6x6x2": [("AVSS", "p"), ("DVDD", "n")],
 }
 
 
