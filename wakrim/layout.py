@@ -91,6 +91,11 @@ class Drawing:
         self.cell.shapes(self.index(f"{layer}_label")).insert(text)
         self.pins.append(Pin(name, layer, box))
 
+    def label(self, name, layer, x, y):
+        """A bare label, naming the net under it without making it a pin."""
+        text = kdb.Text(name, kdb.Trans(round(x / tech.DBU), round(y / tech.DBU)))
+        self.cell.shapes(self.index(f"{layer}_label")).insert(text)
+
     def place(self, other, dx, dy, mirror_x=False, upside_down=False, turn=0):
         """Copies the shapes of another drawing, moved by (dx, dy), flattened into this one.
 

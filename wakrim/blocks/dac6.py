@@ -1,7 +1,7 @@
 import klayout.db as kdb
 
 from wakrim import tech
-from wakrim.blocks import dac6_array
+from wakrim.blocks import dac6_array, supply_filter
 from wakrim.devices import mos, rings
 from wakrim.layout import Box, Drawing, Primitive
 from wakrim.route import density, router
@@ -165,16 +165,17 @@ INSTANCES = {"array": "XA", "bias": "XB", "drivers": "XD", "filter": "XF", "load
 
 # average currents in mA: the full scale on OUT or OUTB and on both supplies of the array, the reference and
 # the replica branch, and the drivers' switching current, far under any least width
-CURRENTS = {"OUT": 0.63, "OUTB": 0.63, "AVDD": 0.66, "AVSS": 0.67, "IREF": 0.01, "VCASC": 0.01,
+CURRENTS = {"OUT": 0.63, "OUTB": 0.63, "AVDD": 0.66, "AVSS": supply_filter.AVSS_MA, "IREF": 0.01, "VCASC": 0.01,
             "VF": 0.01, "DVDD": 0.01, "DVSS": 0.01}
 SHIELDED = ("OUT", "OUTB", "VCASC")
 
 RING_GAP = 1.0
 SPACE = 2.0
 DNW_SPACE = tech.RULES["dnwell.3"]
-MARGIN = 3.0
+MARGIN = 1.5
 EDGE_PIN = 0.5
 CORE_INSET = 1.0
+SHIELD_GAP = 0.2
 
 
 def block_nets(part, primitive):
@@ -212,6 +213,17 @@ class Placed:
     def pins(self, name):
         return [(pin.layer, _moved(pin.box, self.dx, self.dy, self.turn)) for pin in self.primitive.pins
                 if pin.name == name]
+
+    def labels(self, layer, names):
+        """(name, x, y) of the part's labels on `layer` that carry one of `names`, as placed."""
+        drawing = self.primitive.drawing
+        found = []
+        for text in drawing.cell.shapes(drawing.index(f"{layer}_label")).each():
+            if text.text_string in names:
+                point = kdb.DPoint(text.text_pos.x * tech.DBU, text.text_pos.y * tech.DBU)
+                moved = _trans(self.dx, self.dy, self.turn) * point
+                found.append((text.text_string, round(moved.x, 4), round(moved.y, 4)))
+        return found
 
     def pin(self, name):
         found = self.pins(name)
@@ -289,7 +301,7 @@ def block_layout(parts, sizing):
     x = snap((rail.x1 + rail.x2) / 2)
     y = rail.y1 + 2.0
     while y < rail.y2 - 1.0:
-        dac6_array.via_array(d, "via", 1, "y", x, snap(y))
+        dac6_array.via_array(d, "via", density.cuts("via", CURRENTS["AVSS"]), "y", x, snap(y))
         y += 4.0
     bars = []
     for part in (drivers, loads, bias):
@@ -300,6 +312,29 @@ def block_layout(parts, sizing):
             bars.append(d.rect("met1", avss.x2 - 0.5, y - 0.5, ring.metal.x1 + mos.BUS, y + 0.5))
         else:
             bars.append(d.rect("met1", ring.metal.x2 - mos.BUS, y - 0.5, avss.x1 + 0.5, y + 0.5))
+
+    # the filter's ring to the array's ring on met2, under the drivers' island
+    _, pad = filt.pin("AVSS")
+    y = snap(pad.centre[1])
+    x = snap(ring.metal.x1 + mos.BUS / 2)
+    width = max(density.width("met2", CURRENTS["AVSS"]), pad.height)
+    bars.append(d.rect("met2", pad.x1, y - width / 2, x + 0.5, y + width / 2))
+    dac6_array.via_array(d, "via", density.cuts("via", CURRENTS["AVSS"]), "y", x, y)
+
+    # the rings check finds each island's rings by their labels, which the parts carry on met1
+    for part in (drivers, filt, bias):
+        for name, x, y in part.labels("met1", ("AVSS", "DVDD")):
+            d.label(name, "met1", x, y)
+
+    # AVSS shields beside the loads' OUT and OUTB pads, down to the loads' own ring
+    ring_b = loads.pin("B")[1]
+    pads = sorted((loads.pin("OUT")[1], loads.pin("OUTB")[1]), key=lambda box: box.x1)
+    shield = density.width("met1", CURRENTS["AVSS"])
+    gap = SHIELD_GAP
+    columns = [pads[0].x1 - gap - shield, (pads[0].x2 + pads[1].x1 - shield) / 2, pads[1].x2 + gap]
+    top = max(pad.y2 for pad in pads) + 0.2
+    for x in columns:
+        d.rect("met1", snap(x), ring_b.y1, snap(x + shield), top)
 
     # block pins and the routing area
     x_left = min(filt.box().x1, drivers.box().x1) - MARGIN
@@ -337,12 +372,21 @@ def block_layout(parts, sizing):
 
     # VCASC leaves the array's met3 pin on met2 at once, so that it runs on met2 with its shields
     vcasc = array.pin("VCASC")[1]
-    x, y = snap(vcasc.x2 + 0.6), snap(vcasc.centre[1])
-    d.rect("met3", vcasc.x1, vcasc.y1, x + 0.2, vcasc.y2)
-    via2(d, x, y, m2="y")
+    x_vcasc, y_vcasc = snap(vcasc.x2 + 0.6), snap(vcasc.centre[1])
+    d.rect("met3", vcasc.x1, vcasc.y1, x_vcasc + 0.2, vcasc.y2)
+    via2(d, x_vcasc, y_vcasc, m2="y")
+    # the array's shields beside VCASC run on over the stub
+    nm = router.NM
+    window = kdb.Region(kdb.Box(round((vcasc.x2 - 0.01) * nm), round((y_vcasc - 1.2) * nm), round(vcasc.x2 * nm),
+                                round((y_vcasc + 1.2) * nm)))
+    for rect in router.region_rects(parts["array"].report.ground["met3"].moved(
+            round(array.dx * nm), round(array.dy * nm)) & window.sized(round(0.3 * nm), 0)):
+        y1, y2 = rect[1] / nm, rect[3] / nm
+        if R["m3.1"] <= y2 - y1 < 0.5:
+            d.rect("met3", vcasc.x2 - 0.1, y1, x_vcasc + 0.5, y2)
     half = R["via2.1a"] / 2 + R["via2.4a"]
     pins["VCASC"] = [pin for pin in pins["VCASC"] if pin.layer != "met3"] + \
-        [Pin("met2", Box(x - half, y - half, x + half, y + half))]
+        [Pin("met2", Box(x_vcasc - half, y_vcasc - half, x_vcasc + half, y_vcasc + half))]
 
     blockages = []
     for placed in (array, drivers, filt):
@@ -367,9 +411,15 @@ def block_layout(parts, sizing):
             layers = ("met2", "met3")
         usable = tuple(pin for pin in pins[name] if pin.layer in layers)
         nets.append(Net(name, usable, CURRENTS.get(name, 0.0), shield, layers))
-    anchors = [Pin("met1", bar) for bar in bars] + [Pin("met2", rail)]
+    anchors = [Pin("met2" if bar is bars[-1] else "met1", bar) for bar in bars] + [Pin("met2", rail)]
     anchors.append(Pin("met1", Box(ring.metal.x1, ring.metal.y1, ring.metal.x2, ring.metal.y1 + mos.BUS)))
     anchors += _array_ground(parts["array"], array)
     ground = Net("AVSS", tuple(anchors), CURRENTS["AVSS"])
     report = router.route(d, nets, ground, blockages=blockages, area=area)
+
+    # internal nets named where the checks and the benches look for them
+    d.label("VCASC", "met2", x_vcasc, y_vcasc)
+    for net in ("VF",) + tuple(f"SW{k}" for k in range(BITS)) + tuple(f"SWB{k}" for k in range(BITS)):
+        layer, box = (filt if net == "VF" else drivers).pin(net)
+        d.label(net, layer, *box.centre)
     return d, report

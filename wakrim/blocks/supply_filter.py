@@ -8,6 +8,7 @@ from wakrim.devices import mim, resistor, rings
 from wakrim.devices.mim import MODEL as MIM_MODEL
 from wakrim.devices.mos import BUS, SD, mcon_row, number, poly_strap, sd_column, tap_strip
 from wakrim.layout import Box, Drawing, Primitive, pin_box, up
+from wakrim.route import density
 from wakrim.route.vias import via1, via2
 from wakrim.sizing import supply_filter as sizing
 from wakrim.views.spice import subckt
@@ -30,6 +31,8 @@ ISLAND_OVER = 0.1
 # via2 and via3 stay this far off the capm; the kit asks capm.5 for via3 and nothing tighter for via2
 VIA_CLEAR = 0.5
 CLEAR = rings.CLEAR
+# dac6's AVSS current in mA, which the density check asks of every AVSS cut in the block
+AVSS_MA = 0.67
 FEOL = ("diff", "tap", "poly", "nsdm", "psdm", "npc", "rpm", "poly_res", "licon", "li1", "mcon", "met1")
 
 
@@ -189,7 +192,11 @@ def layout(count, w, l, mos_w, mos_l, fingers, rows):
     avss_metal = Box(p_ring.metal.x1, p_ring.metal.y1, p_ring.metal.x2, round(p_ring.metal.y1 + BUS, 4))
     ax = round(inside.vf.x2 + R["capm.11"], 4)
     avss = d.rect("met2", ax, edge.y1, round(ax + 2 * WIRE, 4), avss_metal.y2)
-    for cx in (round(ax + WIRE / 2, 4), round(ax + 1.5 * WIRE, 4)):
+    # one row of cuts from the pin down to the ring, as many as dac6's AVSS current asks at a layer change
+    pitch = R["via.1a"] + R["via.2"]
+    count = density.cuts("via", AVSS_MA)
+    for k in range(count):
+        cx = round(ax + WIRE + (k - (count - 1) / 2) * pitch, 4)
         via1(d, cx, avss_metal.centre[1], m1="x", m2="y")
     label(d, "DVDD", "met1", Box(x - 0.1, n_ring.metal.y2 - BUS, x + 0.1, n_ring.metal.y2))
     label(d, "AVSS", "met1", avss_metal)
