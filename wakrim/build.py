@@ -4,7 +4,7 @@ import os
 import sys
 
 from wakrim.arrays import capacitors, mirror, resistors, steering
-from wakrim.blocks import dac6, dac6_array, drivers, supply_filter
+from wakrim.blocks import dac6, dac6_array, dac6_bias, drivers, supply_filter
 from wakrim.devices import rings
 from wakrim.devices.mos import mos
 from wakrim.sizing import dac6 as dac6_sizing
@@ -22,19 +22,28 @@ MOS_CELLS = [
 
 
 def primitives(sizing_path=dac6_sizing.OUTPUT):
+    """Every primitive, and the parts of dac6 among them by their role in the block."""
     sizing = dac6_sizing.load(sizing_path)
+    values = dataclasses.asdict(sizing)
     cells = [mos(*row) for row in MOS_CELLS]
-    cells.append(dac6.unit(dataclasses.asdict(sizing)))
-    cells += mirror.cells(dataclasses.asdict(sizing))
+    cells.append(dac6.unit(values))
+    cells += mirror.cells(values)
     cells += rings.cells()
-    cells += steering.cells(dataclasses.asdict(sizing))
+    cells += steering.cells(values)
     cells += capacitors.cells()
-    cells += resistors.cells(dataclasses.asdict(sizing))
-    cells += supply_filter.cells()
-    array = dac6_array.array(dataclasses.asdict(sizing))
+    cells += resistors.cells(values)
+    filters = supply_filter.cells()
+    cells += filters
+    array = dac6_array.array(values)
     cells.append(array)
-    cells += drivers.cells(array.report.text())
-    return cells
+    switch_drivers = drivers.cells(array.report.text())
+    cells += switch_drivers
+    bias = dac6_bias.bias(values)
+    cells.append(bias)
+    loads = resistors.pair_name(sizing.load_w, sizing.load_l, 1)
+    parts = {"array": array, "bias": bias, "drivers": switch_drivers[0], "filter": filters[0],
+             "loads": next(cell for cell in cells if cell.name == loads)}
+    return cells, parts
 
 
 def comparisons(sizing_path=dac6_sizing.OUTPUT):
@@ -62,7 +71,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     names = []
-    for primitive in primitives():
+    cells, parts = primitives()
+    for primitive in cells + [dac6.block(parts)]:
         write(primitive, args.out)
         names.append(primitive.name)
     # arrays drawn only to be compared with a listed cell, never signed off

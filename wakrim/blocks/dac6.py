@@ -262,7 +262,7 @@ def _array_ground(primitive, placed):
     return anchors
 
 
-def block_layout(parts, sizing):
+def block_layout(parts):
     """Array in the middle inside the AVSS P+ ring; the drivers' island and the filter's island on the side of the
     switch gate lines; the loads and the bias branch on the side of OUT; every net routed."""
     d = Drawing(BLOCK)
@@ -423,3 +423,11 @@ def block_layout(parts, sizing):
         layer, box = (filt if net == "VF" else drivers).pin(net)
         d.label(net, layer, *box.centre)
     return d, report
+
+
+def block(parts):
+    d, report = block_layout(parts)
+    primitive = Primitive(d, list(BLOCK_PORTS), block_schematic(parts),
+                          "wakrim/blocks/dac6.py from its parts", {"bits": BITS})
+    primitive.report = report
+    return primitive
