@@ -10,7 +10,7 @@ dac6 unit array: weight of each bit against the mean unit, every bit on OUT
 Vdd vdd 0 {vdd}
 Iref vdd g {iunit}
 Ib vdd vcasc {iunit}
-XMB vcasc vcasc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1.7
+XMB vcasc vcasc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=3.7
 Vout out 0 {vout}
 Voutb outb 0 {vout}
 Vsel sel 0 0

@@ -17,7 +17,7 @@ DECK = """avss spread of the unit array at code 111111
 Vdd vdd 0 {{vdd}}
 Iref vdd g {{iunit}}
 Ib vdd vcasc {{iunit}}
-XMB vcasc vcasc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1.7
+XMB vcasc vcasc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=3.7
 Vout out 0 {{vout}}
 Voutb outb 0 {{vout}}
 Von on 0 {{vdd}}

@@ -24,7 +24,7 @@ XDUT out avdd x gp gn 0 steer_w1p2_l0p15_f2
 
 * cascode and its replica bias, as in the unit bench
 Ib avdd vcasc {iunit}
-XMB vcasc vcasc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1.7
+XMB vcasc vcasc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=3.7
 XM2 x vcasc p 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
 Isink p 0 {iunit}
 

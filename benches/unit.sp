@@ -26,7 +26,7 @@ XR16 g avdd dvdd 0 vcasc g 0 dac6_unit
 
 * cascode bias replica branch
 Ib avdd vcasc {iunit}
-XMB vcasc vcasc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1.7
+XMB vcasc vcasc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=3.7
 
 * unit under test, switched to OUT; OUT swept from the lowest OUT to AVDD
 Vsweep sweep 0 0

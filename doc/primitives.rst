@@ -385,7 +385,7 @@ under 30 mV, which is 3 kohm.
 The bench ``steer_kick`` sets the pair as at code 111111. GP is at DVDD and GN at 0 V. OUT is held by an
 ideal source at AVDD minus the full-scale current (630 uA) through the sized load (res_high_po,
 1.41 by 5.685 um) at the corner. X is the drain of the sized cascode (4/0.5 um), whose gate is biased by
-the replica diode (1/1.7 um) and whose source sinks 10 uA. A further 10 uA is fed into OUT, so the source
+the replica diode (2/3.7 um) and whose source sinks 10 uA. A further 10 uA is fed into OUT, so the source
 on OUT carries only the charge that the step moves. GP then steps up by 1 % of DVDD in 100 ps. The
 current of the OUT source is integrated from 0.95 ns to 3 ns, less its mean before the step, and divided
 by the step. The result (``c_signed_ff``) is the coupling capacitance from the gate of the on switch to

@@ -4,7 +4,7 @@ import os
 import sys
 
 from wakrim.arrays import capacitors, mirror, resistors, steering
-from wakrim.blocks import dac6, dac6_array, supply_filter
+from wakrim.blocks import dac6, dac6_array, dac6_bias, supply_filter
 from wakrim.devices import rings
 from wakrim.devices.mos import mos
 from wakrim.sizing import dac6 as dac6_sizing
@@ -32,6 +32,7 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     cells += resistors.cells(dataclasses.asdict(sizing))
     cells += supply_filter.cells()
     cells.append(dac6_array.array(dataclasses.asdict(sizing)))
+    cells.append(dac6_bias.bias(dataclasses.asdict(sizing)))
     return cells
 
 

@@ -256,6 +256,11 @@ def nfet_01v8_mismatch(folder=None):
         raise ModelError(f"{device} in models_fet.spice does not scale {coefficient} by 1/sqrt(l*w*mult)")
     if "delvto" not in assignments:
         raise ModelError(f"{device} in models_fet.spice has no delvto")
+    return MismatchModel(_avt(folder, device), assignments["delvto"])
+
+
+def _avt(folder, device):
+    coefficient = f"sw_mm_vth0_{device}"
     table = _parameters(folder / "continuous" / "models_global.spice")
     if coefficient not in table:
         raise ModelError(f"models_global.spice defines no {coefficient}")
@@ -264,7 +269,27 @@ def nfet_01v8_mismatch(folder=None):
     avt = float(table[coefficient]) * 1e3
     if not 0.1 < avt < 100:
         raise ModelError(f"models_global.spice gives {coefficient} = {avt:g} mV um, out of any plausible range")
-    return MismatchModel(avt, assignments["delvto"])
+    return avt
+
+
+def pfet_01v8_mismatch(folder=None):
+    """The pfet's threshold mismatch: unlike the nfet's, the kit adds it to delvto after the geometry factors,
+    so it scales with 1/sqrt(l*w*mult) alone."""
+    folder = kit_folder(folder)
+    device = "sky130_fd_pr__pfet_01v8"
+    coefficient = f"sw_mm_vth0_{device}"
+    cards = _subckt(folder / "continuous" / "models_fet.spice", device)
+    assignments = {}
+    for card in cards:
+        assignments.update(_assignments(card))
+    if "delvto" not in assignments:
+        raise ModelError(f"{device} in models_fet.spice has no delvto")
+    delvto = assignments["delvto"].replace(" ", "")
+    term = re.search(rf"\)\+{coefficient}\*[\w*(),.]*?/sqrt\(l\*w\*mult\)$", delvto, re.I)
+    if not term:
+        raise ModelError(f"{device} in models_fet.spice does not add {coefficient}/sqrt(l*w*mult) to delvto "
+                         "outside its geometry factors")
+    return MismatchModel(_avt(folder, device), "1")
 
 
 def avt_nfet_01v8(folder=None):

@@ -20,6 +20,7 @@ NWELL_WIDTH = round(R["nwell.6"] + R["nwell.5"], 4)
 DECLARED = {
     "iso_nfet_group": [("AVSS", "p")],
     "iso_inverters": [("AVSS", "p"), ("DVDD", "n")],
+    "dac6_bias": [("AVSS", "p")],
 }
 
 

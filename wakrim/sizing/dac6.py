@@ -23,6 +23,7 @@ UNITS = 2**BITS - 1
 IUNIT = 10e-6
 SWING = 1.0
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 LOAD = "sky130_fd_pr__res_high_po"
 
 HEADROOM_MARGIN = 0.05
@@ -48,6 +49,13 @@ MB_WIDTHS = (0.5, 1.0, 2.0)
 MB_RATIOS = tuple(range(140, 205, 5))
 REPLICA_SIGMAS = 2
 MB_FINGERS = 1
+MP_SIZES = ((8.0, 2.0), (12.0, 3.0), (16.0, 4.0))
+CHUNK = 13
+MP_FINGER_W = 4.0
+DECAP_W = 8.0
+DECAP_L = 4.0
+DECAP_LEAST = 1e-12
+DECAP_FREQUENCY = 1e6
 LOAD_W = 1.41
 
 
@@ -74,6 +82,15 @@ class Sizing:
     mb_w: float
     mb_l: float
     mb_fingers: int
+    mp_w: float
+    mp_l: float
+    mp_fingers: int
+    cap_g_w: float
+    cap_g_l: float
+    cap_g_fingers: int
+    cap_vcasc_w: float
+    cap_vcasc_l: float
+    cap_vcasc_fingers: int
     load_w: float
     load_l: float
     avt_mv_um: float
@@ -84,6 +101,8 @@ class Sizing:
     overdrive_target: float
     switch_drop: float
     cascode_margin: float
+    cascode_margin_needed: float
+    avt_pfet_mv_um: float
     r_load_by_corner: dict
     out_min_by_corner: dict
     vcasc: dict
@@ -91,6 +110,11 @@ class Sizing:
     vdsat_m1: dict
     vds_m2: dict
     vdsat_m2: dict
+    vg: dict
+    i_bias: dict
+    vds_mn: dict
+    cap_g: dict
+    cap_vcasc: dict
 
 
 @dataclass(frozen=True)
@@ -202,15 +226,40 @@ def device_deck(corner, m1_widths, switch_widths, out_min, dvdd_min, contact):
     return deck(f"dac6 sizing devices at {corner['name']}", corner, body, first + second), figures
 
 
-def stack_deck(corner, m1_w, sw_w, out_min, candidates, contact):
+def pprobe(instance, parameter):
+    return f"@m.{instance}.m{PFET}[{parameter}]"
+
+
+def pfet(instance, drain, gate, source, w, l, fingers=1, bulk="avdd"):
+    return f"{instance} {drain} {gate} {source} {bulk} {PFET} w={w:g} l={l:g} nf={fingers}"
+
+
+def mp_fingers(w):
+    return max(1, int(round(w / MP_FINGER_W)))
+
+
+def bias_branch(k, gate, vcasc, m1_w, mb, mp):
+    """MN copies the unit's M1 from the gate line, MP1 and MP2 mirror its current into the diode MB."""
+    return [
+        nfet(f"xmn{k}", f"a{k}", gate, "0", m1_w, M1_L, M1_FINGERS),
+        pfet(f"xmp1_{k}", f"a{k}", f"a{k}", "avdd", mp[0], mp[1], mp_fingers(mp[0])),
+        pfet(f"xmp2_{k}", f"b{k}", f"a{k}", "avdd", mp[0], mp[1], mp_fingers(mp[0])),
+        f"vib{k} b{k} {vcasc} 0",
+        nfet(f"xmb{k}", vcasc, vcasc, "0", mb[0], mb[1], MB_FINGERS),
+    ]
+
+
+STACK_FIGURES = ("vcasc", "vds1", "vdsat1", "vds2", "vdsat2", "iout", "vg", "ib", "vdsn", "vdsatn", "gmib", "gmip")
+
+
+def stack_deck(corner, m1_w, sw_w, out_min, candidates, contact, start=0):
     body, control, figures = [f"vdvdd dvdd 0 {corner['vdd']:g}", f"vavdd avdd 0 {corner['vdd']:g}"], ["op"], []
-    for k, (w, l) in enumerate(candidates):
+    for k, (mb, mp) in enumerate(candidates, start):
         body += [
             f"iref{k} avdd g{k} {IUNIT:g}",
             nfet(f"xr1_{k}", f"r{k}", f"g{k}", "0", m1_w, M1_L, M1_FINGERS),
             nfet(f"xr2_{k}", f"g{k}", f"vc{k}", f"r{k}", M2_W, M2_L),
-            f"ib{k} avdd vc{k} {IUNIT:g}",
-            nfet(f"xmb{k}", f"vc{k}", f"vc{k}", "0", w, l, MB_FINGERS),
+            *bias_branch(k, f"g{k}", f"vc{k}", m1_w, mb, mp),
             nfet(f"xm1_{k}", f"s{k}", f"g{k}", "0", m1_w, M1_L, M1_FINGERS),
             nfet(f"xm2_{k}", f"x{k}", f"vc{k}", f"s{k}", M2_W, M2_L),
             *switch(f"xm3_{k}", f"out{k}", "dvdd", f"x{k}", sw_w, contact),
@@ -219,9 +268,23 @@ def stack_deck(corner, m1_w, sw_w, out_min, candidates, contact):
         ]
         control += [f"let c{k}_vcasc = v(vc{k})", f"let c{k}_vds1 = v(s{k})", f"let c{k}_vdsat1 = {probe(f'xm1_{k}', 'vdsat')}",
                     f"let c{k}_vds2 = v(x{k}) - v(s{k})", f"let c{k}_vdsat2 = {probe(f'xm2_{k}', 'vdsat')}",
-                    f"let c{k}_iout = i(vout{k})", f"print c{k}_vcasc c{k}_vds1 c{k}_vdsat1 c{k}_vds2 c{k}_vdsat2 c{k}_iout"]
-        figures += [f"c{k}_{name}" for name in ("vcasc", "vds1", "vdsat1", "vds2", "vdsat2", "iout")]
+                    f"let c{k}_iout = i(vout{k})", f"let c{k}_vg = v(g{k})", f"let c{k}_ib = i(vib{k})",
+                    f"let c{k}_vdsn = v(a{k})", f"let c{k}_vdsatn = {probe(f'xmn{k}', 'vdsat')}",
+                    f"let c{k}_gmib = {probe(f'xmb{k}', 'gm')} / {probe(f'xmb{k}', 'id')}",
+                    f"let c{k}_gmip = abs({pprobe(f'xmp1_{k}', 'gm')} / {pprobe(f'xmp1_{k}', 'id')})",
+                    "print " + " ".join(f"c{k}_{name}" for name in STACK_FIGURES)]
+        figures += [f"c{k}_{name}" for name in STACK_FIGURES]
     return deck(f"dac6 sizing cascode bias at {corner['name']}", corner, body, control), figures
+
+
+def decap_deck(corner, bias):
+    """One decap finger of DECAP_W/DECAP_L on AVSS, its gate at each net's bias; C from the gate's admittance."""
+    body, control, figures = [], ["ac lin 1 {0:g} {0:g}".format(DECAP_FREQUENCY)], []
+    for net, volts in bias.items():
+        body += [f"v{net} {net} 0 dc {volts:.6f} ac 1", nfet(f"xc{net}", "0", net, "0", DECAP_W, DECAP_L)]
+        control += [f"let cap_{net} = -imag(i(v{net})) / (2 * pi * {DECAP_FREQUENCY:g})", f"print cap_{net}"]
+        figures.append(f"cap_{net}")
+    return deck(f"dac6 sizing decap at {corner['name']}", corner, body, control), figures
 
 
 def _run(text, figures, scratch, name):
@@ -303,7 +366,7 @@ def _unit_area(result, k, m1_w, mismatch):
     gm_over_i = result[f"m{k}_gmi"]
     finger_w = m1_w / M1_FINGERS
     factor = mismatch.geometry_factor(finger_w, M1_L)
-    sigma = gm_over_i * avt * factor * 1e-3 / math.sqrt(m1_w * M1_L)
+    sigma = unit_sigma(gm_over_i, m1_w, mismatch)
     carry = CARRY_SIGMAS * math.sqrt(UNITS) * sigma
     if carry >= CARRY_LIMIT_LSB:
         raise SizingError(f"M1 {m1_w:g}/{M1_L:g} gives {carry:.3f} LSB at the major carry, over {CARRY_LIMIT_LSB} LSB")
@@ -330,6 +393,10 @@ def mb_candidates():
     return [(w, on_grid(w * ratio / 100)) for w in MB_WIDTHS for ratio in MB_RATIOS]
 
 
+def candidates(mp):
+    return [(mb, mp) for mb in mb_candidates()]
+
+
 def _margins(results, k):
     found = {}
     for name, result in results.items():
@@ -339,36 +406,114 @@ def _margins(results, k):
     return found
 
 
-def _cascode(results, avt):
-    candidates = mb_candidates()
-    scored = []
-    for k, (w, l) in enumerate(candidates):
-        margin = min(_margins(results, k).values())
-        # MB's own threshold error moves VCASC one for one, so both margins must cover it.
-        needed = REPLICA_SIGMAS * avt * 1e-3 / math.sqrt(w * l * MB_FINGERS)
-        if margin >= needed:
-            scored.append((margin, k))
-    if not scored:
+def branch_sigma(sigma_unit, avt_pfet, mp, gm_over_i_pfet):
+    """sigma(I)/I of MB's current: MN's own error, as one unit's, and MP1 against MP2."""
+    pfet = gm_over_i_pfet * avt_pfet * 1e-3 / math.sqrt(mp[0] * mp[1])
+    return math.sqrt(sigma_unit**2 + 2 * pfet**2)
+
+
+def needed_margin(avt, mb, sigma_current, gm_over_i_mb):
+    """MB's threshold error moves VCASC one for one, and its current error by sigma(I)/I over its gm/I, so
+    both margins must cover the two together."""
+    threshold = avt * 1e-3 / math.sqrt(mb[0] * mb[1] * MB_FINGERS)
+    return REPLICA_SIGMAS * math.sqrt(threshold**2 + (sigma_current / gm_over_i_mb) ** 2)
+
+
+def _needed(results, k, mb, mp, avt, avt_pfet, sigma_unit):
+    return max(needed_margin(avt, mb, branch_sigma(sigma_unit, avt_pfet, mp, result[f"c{k}_gmip"]), result[f"c{k}_gmib"])
+               for result in results.values())
+
+
+def _saturated(results, k):
+    return all(result[f"c{k}_vdsn"] - result[f"c{k}_vdsatn"] >= CASCODE_MARGIN for result in results.values())
+
+
+def choose(scored):
+    """Among (pfet area, margin, needed, k), the smallest pfet for which some MB holds its needed margin,
+    then the MB with the largest worst margin."""
+    holding = [row for row in scored if row[1] >= row[2]]
+    if not holding:
         return None
-    margin, k = max(scored)
-    picked = {name: {key: result[f"c{k}_{key}"] for key in ("vcasc", "vds1", "vdsat1", "vds2", "vdsat2", "iout")}
-              for name, result in results.items()}
-    return candidates[k], margin, picked
+    area = min(row[0] for row in holding)
+    return max((row for row in holding if row[0] == area), key=lambda row: row[1])
 
 
-def _cascode_step(mb, margin, picked, out, avt, rejected):
-    sigma = avt * 1e-3 / math.sqrt(mb[0] * mb[1] * MB_FINGERS)
-    rows = [f"M1 {width:g}/{M1_L:g}: no MB in the grid holds both margins at every corner" for width in rejected]
-    rows.append(f"chosen MB {mb[0]:g}/{mb[1]:g} um, {MB_FINGERS} finger, M2 {M2_W:g}/{M2_L:g} um; worst margin "
-                f"{margin * 1e3:.1f} mV against {REPLICA_SIGMAS} x {sigma * 1e3:.1f} mV")
+def _cascode(results, found, avt, avt_pfet, sigma_unit):
+    scored = []
+    for k, (mb, mp) in enumerate(found):
+        if not _saturated(results, k):
+            continue
+        margin = min(_margins(results, k).values())
+        scored.append((mp[0] * mp[1], margin, _needed(results, k, mb, mp, avt, avt_pfet, sigma_unit), k))
+    best = choose(scored)
+    if best is None:
+        return None
+    _, margin, needed, k = best
+    picked = {name: {key: result[f"c{k}_{key}"] for key in STACK_FIGURES} for name, result in results.items()}
+    return found[k], margin, needed, picked
+
+
+def _cascode_step(mb, mp, margin, needed, picked, out, avt, avt_pfet, sigma_unit, rejected, smaller):
+    threshold = avt * 1e-3 / math.sqrt(mb[0] * mb[1] * MB_FINGERS)
+    rows = [f"M1 {width:g}/{M1_L:g}: no MB and pfet in the grid hold both margins at every corner" for width in rejected]
+    rows += [f"pfets {w:g}/{l:g}: no MB in the grid holds its needed margin at every corner" for w, l in smaller]
+    rows.append(f"chosen MB {mb[0]:g}/{mb[1]:g} um, {MB_FINGERS} finger, M2 {M2_W:g}/{M2_L:g} um; MP1 and MP2 "
+                f"{mp[0]:g}/{mp[1]:g} um in {mp_fingers(mp[0])} fingers (AVT {avt_pfet:.3f} mV um)")
+    for name, values in picked.items():
+        current = branch_sigma(sigma_unit, avt_pfet, mp, values["gmip"])
+        rows.append(f"{name:<13} I(MB) {values['ib'] * 1e6:6.3f} uA  Vds(MN) {values['vdsn']:.3f}  Vdsat(MN) "
+                    f"{values['vdsatn']:.3f}  gm/I MB {values['gmib']:.2f} MP {values['gmip']:.2f} /V  sigma(I)/I "
+                    f"{current * 100:.3f} %  needed {needed_margin(avt, mb, current, values['gmib']) * 1e3:.1f} mV")
+    rows.append(f"worst margin {margin * 1e3:.1f} mV against {REPLICA_SIGMAS} x sqrt(sigma_Vt(MB)^2 + (sigma(I)/I / "
+                f"(gm/I)_MB)^2) = {needed * 1e3:.1f} mV, sigma_Vt(MB) {threshold * 1e3:.2f} mV, MN's sigma(I)/I "
+                f"{sigma_unit * 100:.3f} %")
     for name, values in picked.items():
         rows.append(f"{name:<13} VCASC {values['vcasc']:.3f}  Vds(M1) {values['vds1']:.3f}  Vdsat(M1) {values['vdsat1']:.3f}  "
                     f"Vds(M2) {values['vds2']:.3f}  Vdsat(M2) {values['vdsat2']:.3f}  OUT {out[name]:.3f} V")
     widths = ", ".join(f"{w:g}" for w in MB_WIDTHS)
-    return Step("cascode", f"VCASC = gate of a diode-connected MB at {IUNIT * 1e6:g} uA; with OUT at each corner's lowest OUT, "
-                f"Vds(M1) - Vdsat(M1) - {CASCODE_MARGIN * 1e3:g} mV and Vds(M2) - Vdsat(M2) at least {REPLICA_SIGMAS} sigma "
-                f"of MB's threshold; MB W in {widths} um, L/W {MB_RATIOS[0] / 100:g} to {MB_RATIOS[-1] / 100:g}, "
-                "largest worst margin", rows)
+    pfets = ", ".join(f"{w:g}/{l:g}" for w, l in MP_SIZES)
+    return Step("cascode", f"VCASC = gate of a diode-connected MB fed by MN, a copy of M1 on the gate line, through the "
+                f"pfet mirror MP1 and MP2; with OUT at each corner's lowest OUT, Vds(M1) - Vdsat(M1) - "
+                f"{CASCODE_MARGIN * 1e3:g} mV and Vds(M2) - Vdsat(M2) at least {REPLICA_SIGMAS} sigma of VCASC from "
+                f"MB's threshold and the branch's current error, and Vds(MN) - Vdsat(MN) at least "
+                f"{CASCODE_MARGIN * 1e3:g} mV; MB W in {widths} um, L/W {MB_RATIOS[0] / 100:g} to "
+                f"{MB_RATIOS[-1] / 100:g}, pfets {pfets} um tried from the smallest; the first pfet that holds, then the largest worst margin",
+                rows)
+
+
+def unit_sigma(gm_over_i, m1_w, mismatch):
+    factor = mismatch.geometry_factor(m1_w / M1_FINGERS, M1_L)
+    return gm_over_i * mismatch.avt_mv_um * factor * 1e-3 / math.sqrt(m1_w * M1_L)
+
+
+def decap_fingers(per_finger):
+    """Fingers of DECAP_W/DECAP_L for at least DECAP_LEAST at the corner of the least capacitance."""
+    least = min(per_finger.values())
+    if least <= 0:
+        raise SizingError(f"a decap finger reads {least:g} F")
+    return int(math.ceil(DECAP_LEAST / least - 1e-9))
+
+
+def _decaps(results):
+    fingers = {net: decap_fingers({name: result[f"cap_{net}"] for name, result in results.items()})
+               for net in ("g", "vcasc")}
+    totals = {net: {name: fingers[net] * result[f"cap_{net}"] for name, result in results.items()} for net in fingers}
+    return fingers, totals
+
+
+def _decap_step(fingers, totals, picked, results):
+    rows = []
+    for name, result in results.items():
+        rows.append(f"{name:<13} G at {picked[name]['vg']:.3f} V: {result['cap_g'] * 1e15:6.1f} fF a finger, "
+                    f"{totals['g'][name] * 1e12:.3f} pF;  VCASC at {picked[name]['vcasc']:.3f} V: "
+                    f"{result['cap_vcasc'] * 1e15:6.1f} fF a finger, {totals['vcasc'][name] * 1e12:.3f} pF")
+    for net, label in (("g", "G"), ("vcasc", "VCASC")):
+        worst_name = min(totals[net], key=totals[net].get)
+        rows.append(f"{label}: {fingers[net]} fingers of {DECAP_W:g}/{DECAP_L:g} um, least {totals[net][worst_name] * 1e12:.3f} pF "
+                    f"at {worst_name}")
+    return Step("decaps", f"nfet MOS capacitors from G and VCASC to AVSS, gate capacitance of the kit model at "
+                f"{DECAP_FREQUENCY / 1e6:g} MHz with the gate at the net's bias of each corner, at least "
+                f"{DECAP_LEAST * 1e12:g} pF at every corner", rows)
 
 
 def _each_corner(job, names):
@@ -392,6 +537,7 @@ def _size(corners, scratch, verbose):
     out_min = out[worst_name]
     mismatch = spice.nfet_01v8_mismatch()
     avt = mismatch.avt_mv_um
+    avt_pfet = spice.pfet_01v8_mismatch().avt_mv_um
 
     m1_widths = [M1_START_W + M1_STEP_W * k for k in range(int(round((M1_MAX_W - M1_START_W) / M1_STEP_W)) + 1)]
     dvdd_min = min(corner["vdd"] for corner in corners.values())
@@ -406,43 +552,75 @@ def _size(corners, scratch, verbose):
     sw_w, switch_drop, switches = _switch(devices, out_min, dvdd_min, contact)
     sums, fits, target = _overdrive(overdrive_results, m1_widths, switch_drop, out_min)
 
-    def stack_at(m1_w, name):
-        text, figures = stack_deck(corners[name], m1_w, sw_w, out[name], mb_candidates(), contact)
-        return _run(text, figures, scratch, f"stack_{name}_m1_{m1_w:g}")
+    def stack(m1_w, found):
+        chunks = [(name, start) for name in corners for start in range(0, len(found), CHUNK)]
 
-    rejected, found = [], None
+        def job(chunk):
+            name, start = chunk
+            text, figures = stack_deck(corners[name], m1_w, sw_w, out[name], found[start:start + CHUNK], contact, start)
+            return _run(text, figures, scratch, f"stack_{name}_m1_{m1_w:g}_{found[0][1][0]:g}_{start}")
+
+        results = {name: {} for name in corners}
+        for (name, _), values in _each_corner(job, chunks).items():
+            results[name].update(values)
+        return results
+
+    rejected, found, smaller = [], None, []
     for m1_w in fits:
-        found = _cascode(_each_corner(partial(stack_at, m1_w), list(corners)), avt)
+        sigma_unit = unit_sigma(devices[TYPICAL][f"m{m1_widths.index(m1_w)}_gmi"], m1_w, mismatch)
+        smaller = []
+        for mp in sorted(MP_SIZES, key=lambda size: size[0] * size[1]):
+            tried = candidates(mp)
+            found = _cascode(stack(m1_w, tried), tried, avt, avt_pfet, sigma_unit)
+            if found:
+                break
+            smaller.append(mp)
         if found:
             break
         rejected.append(m1_w)
     if not found:
-        raise SizingError(f"no M1 up to {fits[-1]:g} um and no MB in the grid hold the cascode margins at every corner")
-    mb, margin, bias = found
+        raise SizingError(f"no M1 up to {fits[-1]:g} um and no MB and pfet in the grid hold the cascode margins at "
+                          "every corner")
+    (mb, mp), margin, needed, bias = found
     overdrive = _overdrive_step(sums, fits, target, switch_drop, m1_w, OVERDRIVE_CORNERS)
-    cascode = _cascode_step(mb, margin, bias, out, avt, rejected)
     gm_over_i, sigma, carry, unit_area = _unit_area(devices[TYPICAL], m1_widths.index(m1_w), m1_w, mismatch)
+    cascode = _cascode_step(mb, mp, margin, needed, bias, out, avt, avt_pfet, sigma, rejected, smaller)
+
+    def decaps_at(name):
+        text, figures = decap_deck(corners[name], {"g": bias[name]["vg"], "vcasc": bias[name]["vcasc"]})
+        return _run(text, figures, scratch, f"decap_{name}")
+
+    decap_results = _each_corner(decaps_at, list(corners))
+    cap_fingers, cap_totals = _decaps(decap_results)
+    decaps = _decap_step(cap_fingers, cap_totals, bias, decap_results)
 
     if verbose:
-        for step in (full_scale, headroom, overdrive, unit_area, cascode, switches, load):
+        for step in (full_scale, headroom, overdrive, unit_area, cascode, decaps, switches, load):
             print(f"{step.name}: {step.rule}")
             for row in step.result:
                 print(f"    {row}")
             print()
 
+    def by_corner(key):
+        return {name: values[key] for name, values in bias.items()}
+
     return Sizing(
         iunit=IUNIT, units=UNITS, ifs=ifs, r_load=r_load, r_load_max=resistance[worst_name], out_min=out_min,
         worst_headroom_corner=worst_name, m1_w=on_grid(m1_w), m1_l=on_grid(M1_L), m1_fingers=M1_FINGERS,
         m2_w=on_grid(M2_W), m2_l=on_grid(M2_L), sw_w=on_grid(sw_w), sw_l=on_grid(SWITCH_L),
-        mb_w=on_grid(mb[0]), mb_l=on_grid(mb[1]), mb_fingers=MB_FINGERS, load_w=on_grid(LOAD_W), load_l=load_l,
+        mb_w=on_grid(mb[0]), mb_l=on_grid(mb[1]), mb_fingers=MB_FINGERS,
+        mp_w=on_grid(mp[0]), mp_l=on_grid(mp[1]), mp_fingers=mp_fingers(mp[0]),
+        cap_g_w=on_grid(DECAP_W), cap_g_l=on_grid(DECAP_L), cap_g_fingers=cap_fingers["g"],
+        cap_vcasc_w=on_grid(DECAP_W), cap_vcasc_l=on_grid(DECAP_L), cap_vcasc_fingers=cap_fingers["vcasc"],
+        load_w=on_grid(LOAD_W), load_l=load_l,
         avt_mv_um=avt, gm_over_i=gm_over_i, sigma_i_rel=sigma, carry_sigma_lsb=carry,
         overdrive_sum=sums[m1_w][2], overdrive_target=target, switch_drop=switch_drop, cascode_margin=margin,
+        cascode_margin_needed=needed, avt_pfet_mv_um=avt_pfet,
         r_load_by_corner=resistance, out_min_by_corner=out,
-        vcasc={name: values["vcasc"] for name, values in bias.items()},
-        vds_m1={name: values["vds1"] for name, values in bias.items()},
-        vdsat_m1={name: values["vdsat1"] for name, values in bias.items()},
-        vds_m2={name: values["vds2"] for name, values in bias.items()},
-        vdsat_m2={name: values["vdsat2"] for name, values in bias.items()},
+        vcasc=by_corner("vcasc"), vds_m1=by_corner("vds1"), vdsat_m1=by_corner("vdsat1"),
+        vds_m2=by_corner("vds2"), vdsat_m2=by_corner("vdsat2"), vg=by_corner("vg"),
+        i_bias=by_corner("ib"), vds_mn=by_corner("vdsn"),
+        cap_g=cap_totals["g"], cap_vcasc=cap_totals["vcasc"],
     )
 
 

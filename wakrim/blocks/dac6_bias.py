@@ -1,0 +1,179 @@
+"""Cascode bias of dac6: MN copies the unit's source nfet from the gate line G, the pfet mirror MP1 and MP2
+feeds its current into the diode MB, whose gate is VCASC, and nfet MOS capacitors hold G and VCASC to AVSS."""
+from wakrim import tech
+from wakrim.devices import mos
+from wakrim.devices.rings import CLEAR, WIDTH, draw_ptap_ring, grown, placed
+from wakrim.layout import Box, Drawing, Primitive, pin_box, up
+from wakrim.route.vias import via1
+from wakrim.views.spice import subckt
+
+R = tech.RULES
+NFET = tech.DEVICES["nfet"]["model"]
+PFET = tech.DEVICES["pfet"]["model"]
+NAME = "dac6_bias"
+PORTS = ["G", "VCASC", "AVDD", "AVSS"]
+GATE = "PG"
+KEYS = ("m1_w", "m1_l", "m1_fingers", "mp_w", "mp_l", "mp_fingers", "mb_w", "mb_l", "mb_fingers",
+        "cap_g_w", "cap_g_l", "cap_g_fingers", "cap_vcasc_w", "cap_vcasc_l", "cap_vcasc_fingers")
+ROW_GAP = 0.6
+NFET_GAP = 0.5
+PFET_GAP = 0.4
+WELL_GAP = 0.6
+PIN = 0.3
+
+
+def sizes(sizing):
+    missing = [key for key in KEYS if key not in sizing]
+    if missing:
+        raise KeyError(f"sizing lacks {', '.join(missing)}")
+    return {key: sizing[key] for key in KEYS}
+
+
+def devices(sizing):
+    """(name, kind, total W, L, fingers, drain, gate, source, bulk) of every device, in drawing order."""
+    s = sizes(sizing)
+    return [
+        ("MN", "nfet", s["m1_w"], s["m1_l"], s["m1_fingers"], GATE, "G", "AVSS", "AVSS"),
+        ("MP1", "pfet", s["mp_w"], s["mp_l"], s["mp_fingers"], GATE, GATE, "AVDD", "AVDD"),
+        ("MP2", "pfet", s["mp_w"], s["mp_l"], s["mp_fingers"], "VCASC", GATE, "AVDD", "AVDD"),
+        ("MB", "nfet", s["mb_w"], s["mb_l"], s["mb_fingers"], "VCASC", "VCASC", "AVSS", "AVSS"),
+        ("CG", "nfet", s["cap_g_w"] * s["cap_g_fingers"], s["cap_g_l"], s["cap_g_fingers"], "AVSS", "G", "AVSS", "AVSS"),
+        ("CV", "nfet", s["cap_vcasc_w"] * s["cap_vcasc_fingers"], s["cap_vcasc_l"], s["cap_vcasc_fingers"], "AVSS",
+         "VCASC", "AVSS", "AVSS"),
+    ]
+
+
+def schematic(sizing):
+    """One instance a finger, drain and source alternating as the device code draws them."""
+    rows = []
+    for name, kind, w, l, fingers, drain, gate, source, bulk in devices(sizing):
+        finger_w = mos.check(kind, w, l, fingers, 0)
+        model = NFET if kind == "nfet" else PFET
+        for i in range(fingers):
+            nets = (drain, gate, source, bulk) if i % 2 == 0 else (source, gate, drain, bulk)
+            rows.append((f"X{name}_{i + 1}", nets, model, {"w": finger_w, "l": l}))
+    return subckt(NAME, PORTS, rows)
+
+
+def tie(d, a, b):
+    """met1 from box a to box b over the span of a, for two buses of one net stacked in y."""
+    d.rect("met1", a.x1, min(a.y1, b.y1), a.x2, max(a.y2, b.y2))
+
+
+def diode(d, pins):
+    """Drain bus run left over the gate pad's column and down into it, so the gate takes the drain's net."""
+    gate, drain = pins["G"], pins["D"]
+    d.rect("met1", gate.x1, drain.y1, drain.x2, drain.y2)
+    d.rect("met1", gate.x1, gate.y1, gate.x2, drain.y2)
+
+
+def layout(sizing):
+    built = {name: mos.mos(kind, w, l, fingers, 0) for name, kind, w, l, fingers, *_ in devices(sizing)}
+    d = Drawing(NAME)
+    pins = {}
+
+    def put(name, x, y, flip=False):
+        primitive = built[name]
+        d.place(primitive.drawing, x, y, upside_down=flip)
+        pins[name] = {p.name: placed(p.box, x, y, flip) for p in primitive.pins}
+        return placed(primitive.drawing.bbox(), x, y, flip)
+
+    # capacitors upside down along the bottom, their taps facing the row above
+    cg = built["CG"].drawing.bbox()
+    cg_box = put("CG", 0, cg.y2, flip=True)
+    cv_box = put("CV", up(cg_box.x2 + NFET_GAP - built["CV"].drawing.bbox().x1), cg.y2, flip=True)
+
+    # MN, MP1, MP2 and MB in one row, the pfets in one nwell
+    lowest = min(built[name].drawing.bbox().y1 for name in ("MN", "MP1", "MP2", "MB"))
+    y = up(max(cg_box.y2, cv_box.y2) + ROW_GAP - lowest)
+    x = 0.0
+    boxes = {}
+    for name, gap in (("MN", WELL_GAP), ("MP1", PFET_GAP), ("MP2", WELL_GAP), ("MB", 0)):
+        x = up(x - built[name].drawing.bbox().x1)
+        boxes[name] = put(name, x, y)
+        x = boxes[name].x2 + gap
+    well_low = min(boxes[name].y1 for name in ("MP1", "MP2"))
+    well_high = max(boxes[name].y2 for name in ("MP1", "MP2"))
+    d.rect("nwell", boxes["MP1"].x1, well_low, boxes["MP2"].x2, well_high)
+
+    mn, mp1, mp2, mb = pins["MN"], pins["MP1"], pins["MP2"], pins["MB"]
+
+    # MP1 and MB as diodes
+    diode(d, mp1)
+    diode(d, mb)
+
+    # PG: MN's drain over to MP1's gate column, MP1's drain on to MP2's gate
+    column = mp1["G"]
+    d.rect("met1", mn["D"].x1, mn["D"].y1, column.x2, mn["D"].y2)
+    d.rect("met1", column.x1, mp1["D"].y1, column.x2, mn["D"].y2)
+    d.rect("met1", mp1["D"].x2 - mos.BUS, mp1["D"].y1, mp2["G"].x2, mp1["D"].y2)
+    d.rect("met1", mp2["G"].x1, mp2["G"].y1, mp2["G"].x2, mp1["D"].y2)
+
+    # VCASC: MP2's drain bus on to MB's gate column
+    d.rect("met1", mp2["D"].x1, mp2["D"].y1, mb["G"].x2, mp2["D"].y2)
+    d.rect("met1", mb["G"].x1, mb["G"].y1, mb["G"].x2, mp2["D"].y2)
+
+    # sources to bulk; the capacitors' drains to their sources
+    for name in ("MN", "MP1", "MP2", "MB"):
+        tie(d, pins[name]["S"], pins[name]["B"])
+    for name in ("CG", "CV"):
+        cap = pins[name]
+        tie(d, cap["S"], cap["B"])
+        drain = cap["D"]
+        d.rect("met1", drain.x2 - mos.BUS, drain.y1, drain.x2, cap["S"].y2)
+        d.rect("met1", cap["S"].x1, cap["S"].y1, drain.x2, cap["S"].y2)
+    d.rect("met1", mp1["B"].x1, mp1["B"].y1, mp2["B"].x2, mp1["B"].y2)
+
+    # MN's and MB's buses down to the capacitors' buses, every one on AVSS
+    d.rect("met1", mn["B"].x1, pins["CG"]["B"].y1, mn["B"].x1 + mos.BUS, mn["B"].y2)
+    d.rect("met1", mb["B"].x2 - mos.BUS, pins["CV"]["B"].y1, mb["B"].x2, mb["B"].y2)
+
+    # guard ring on AVSS, joined by the capacitors' drain buses and the row's bulk buses
+    inner = grown(d.bbox(), CLEAR)
+    inner = Box(inner.x1, inner.y1, inner.x2, inner.y2)
+    ring = draw_ptap_ring(d, "AVSS", inner, WIDTH)
+    for name in ("CG", "CV"):
+        drain = pins[name]["D"]
+        d.rect("met1", drain.x2 - mos.BUS, ring.metal.y1, drain.x2, drain.y2)
+    left, right = pins["CG"]["B"], pins["CV"]["B"]
+    d.rect("met1", ring.metal.x1, left.y1, left.x2, left.y2)
+    d.rect("met1", right.x1, right.y1, ring.metal.x2, right.y2)
+
+    # G on met2: MN's gate down to CG's gate, out to the left edge
+    edge = ring.extent
+    g_top, g_bottom = mn["G"], pins["CG"]["G"]
+    gx = round((g_top.x1 + g_top.x2) / 2, 4)
+    for box in (g_top, g_bottom):
+        via1(d, gx, round((box.y1 + box.y2) / 2, 4), m1="x")
+    half = R["via.1a"] / 2 + R["m2.4"]
+    d.rect("met2", gx - half, g_bottom.centre[1], gx + half, g_top.centre[1])
+    g_y = round(round(g_bottom.centre[1] / tech.GRID) * tech.GRID, 4)
+    d.rect("met2", edge.x1, g_y - PIN / 2, gx, g_y + PIN / 2)
+    d.pin("G", "met2", Box(edge.x1, g_y - PIN / 2, edge.x1 + PIN, g_y + PIN / 2))
+
+    # VCASC on met2: CV's gate up to MP2's drain bus, out to the right edge
+    v_bottom = pins["CV"]["G"]
+    vx = round((v_bottom.x1 + v_bottom.x2) / 2, 4)
+    if not mp2["D"].x1 + half <= vx <= mp2["D"].x2 - half:
+        raise ValueError(f"CV's gate at x = {vx} um lies outside MP2's drain bus")
+    v_top_y = round((mp2["D"].y1 + mp2["D"].y2) / 2, 4)
+    v_bottom_y = round((v_bottom.y1 + v_bottom.y2) / 2, 4)
+    via1(d, vx, v_top_y, m1="x")
+    via1(d, vx, v_bottom_y, m1="x")
+    d.rect("met2", vx - half, v_bottom_y, vx + half, v_top_y)
+    v_y = up((cv_box.y2 + min(boxes[name].y1 for name in boxes)) / 2)
+    d.rect("met2", vx - half, v_y - PIN / 2, edge.x2, v_y + PIN / 2)
+    d.pin("VCASC", "met2", Box(edge.x2 - PIN, v_y - PIN / 2, edge.x2, v_y + PIN / 2))
+
+    # AVDD on met2: up from the pfets' joined bulk bus to the top edge
+    ax = up((mp1["B"].x2 + mp2["B"].x1) / 2)
+    a_y = round((mp1["B"].y1 + mp1["B"].y2) / 2, 4)
+    via1(d, ax, a_y, m1="x")
+    d.rect("met2", ax - PIN / 2, a_y, ax + PIN / 2, edge.y2)
+    d.pin("AVDD", "met2", Box(ax - PIN / 2, edge.y2 - PIN, ax + PIN / 2, edge.y2))
+    return d
+
+
+def bias(sizing):
+    return Primitive(layout(sizing), list(PORTS), schematic(sizing),
+                     "wakrim/blocks/dac6_bias.py with the sizes of wakrim/sizing/dac6.py", sizes(sizing))
