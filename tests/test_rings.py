@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 
@@ -5,16 +6,19 @@ import klayout.db as kdb
 import pytest
 
 from wakrim import tech
+from wakrim.blocks import dac6_bias
 from wakrim.checks import rings as check
 from wakrim.devices import rings
 from wakrim.devices.mos import ParameterError
 from wakrim.layout import Box
+from wakrim.sizing import dac6 as dac6_sizing
 from wakrim.views import pins as pinlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STEP = round(tech.GRID / tech.DBU)
 LEAST = round(rings.LEAST_WIDTH / tech.DBU)
-BUILDERS = {"iso_nfet_group": rings.iso_nfet_group, "iso_inverters": rings.iso_inverters}
+BUILDERS = {"iso_nfet_group": rings.iso_nfet_group, "iso_inverters": rings.iso_inverters,
+            "dac6_bias": lambda: dac6_bias.bias(dataclasses.asdict(dac6_sizing.load()))}
 DECLARED_RINGS = [(cell, net, kind) for cell, items in rings.DECLARED.items() for net, kind in items]
 
 

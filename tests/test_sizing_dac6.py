@@ -66,7 +66,8 @@ def test_sizes(sizing):
     assert (sizing.m1_w, sizing.m1_l, sizing.m1_fingers) == (12.0, 3.0, 2)
     assert (sizing.m2_w, sizing.m2_l) == (4.0, 0.5)
     assert (sizing.sw_w, sizing.sw_l) == (1.2, 0.15)
-    for name in ("m1_w", "m1_l", "m2_w", "m2_l", "sw_w", "sw_l", "mb_w", "mb_l", "load_w", "load_l"):
+    for name in ("m1_w", "m1_l", "m2_w", "m2_l", "sw_w", "sw_l", "mb_w", "mb_l", "mp_w", "mp_l", "cap_g_w", "cap_g_l",
+                 "cap_vcasc_w", "cap_vcasc_l", "load_w", "load_l"):
         assert on_grid(getattr(sizing, name)), name
     assert sizing.overdrive_sum < sizing.out_min - 0.05
     assert sizing.switch_drop < 0.03
@@ -132,6 +133,7 @@ def test_load_fails_on_a_garbled_file(sizing, tmp_path):
 # unit schematic against the sizing operating point
 def unit_schematic(sizing, vdd):
     nfet = "sky130_fd_pr__nfet_01v8"
+    pfet = "sky130_fd_pr__pfet_01v8"
     others = (sizing.units - 1) * sizing.iunit
     return [
         f"vavdd avdd 0 {vdd}",
@@ -139,7 +141,9 @@ def unit_schematic(sizing, vdd):
         f"iref avdd g {sizing.iunit}",
         f"xr1 r g 0 0 {nfet} w={sizing.m1_w} l={sizing.m1_l} nf={sizing.m1_fingers}",
         f"xr2 g vcasc r 0 {nfet} w={sizing.m2_w} l={sizing.m2_l}",
-        f"ib avdd vcasc {sizing.iunit}",
+        f"xmn pg g 0 0 {nfet} w={sizing.m1_w} l={sizing.m1_l} nf={sizing.m1_fingers}",
+        f"xmp1 pg pg avdd avdd {pfet} w={sizing.mp_w} l={sizing.mp_l} nf={sizing.mp_fingers}",
+        f"xmp2 vcasc pg avdd avdd {pfet} w={sizing.mp_w} l={sizing.mp_l} nf={sizing.mp_fingers}",
         f"xmb vcasc vcasc 0 0 {nfet} w={sizing.mb_w} l={sizing.mb_l} nf={sizing.mb_fingers}",
         f"xm1 s g 0 0 {nfet} w={sizing.m1_w} l={sizing.m1_l} nf={sizing.m1_fingers}",
         f"xm2 x vcasc s 0 {nfet} w={sizing.m2_w} l={sizing.m2_l}",
@@ -158,9 +162,9 @@ def test_unit_operating_point_at_ff_hot_low(sizing, tmp_path):
     control = [
         "op",
         "let out_v = v(out)", "let vcasc_v = v(vcasc)", "let vds1 = v(s)", "let vds2 = v(x) - v(s)",
-        "let drop = v(out) - v(x)", "let iunit = i(vunit)",
+        "let drop = v(out) - v(x)", "let iunit = i(vunit)", "let vg_v = v(g)",
         f"let vdsat1 = {probe.format('xm1', 'vdsat')}", f"let vdsat2 = {probe.format('xm2', 'vdsat')}",
-        "print out_v vcasc_v vds1 vds2 drop iunit vdsat1 vdsat2",
+        "print out_v vcasc_v vds1 vds2 drop iunit vdsat1 vdsat2 vg_v",
     ]
     deck = "\n".join(["* dac6 unit at ff_hot_low", spice.model_header(corner).rstrip(), *unit_schematic(sizing, corner["vdd"]),
                       ".control", *control, ".endc", ".end", ""])
@@ -169,6 +173,7 @@ def test_unit_operating_point_at_ff_hot_low(sizing, tmp_path):
     assert point["out_v"] == pytest.approx(sizing.out_min, abs=0.003)
     assert point["iunit"] == pytest.approx(sizing.iunit, rel=0.02)
     assert point["vcasc_v"] == pytest.approx(sizing.vcasc[CORNER], abs=0.002)
+    assert point["vg_v"] == pytest.approx(sizing.vg[CORNER], abs=0.002)
     assert point["vds1"] == pytest.approx(sizing.vds_m1[CORNER], abs=0.002)
     assert point["vdsat1"] == pytest.approx(sizing.vdsat_m1[CORNER], abs=0.002)
     assert point["vds2"] == pytest.approx(sizing.vds_m2[CORNER], abs=0.005)
@@ -210,3 +215,115 @@ def test_series_contacts_by_hand():
     assert dac6.switch_series(1.4, 185.0) == pytest.approx(92.5 + 46.25)
     with pytest.raises(dac6.SizingError, match="no room for a contact"):
         dac6.switch_series(0.5, 185.0)
+
+
+# cascode bias branch
+def test_pfet_avt():
+    pfet = spice.pfet_01v8_mismatch()
+    assert pfet.avt_mv_um == pytest.approx(5.856, abs=1e-9)
+    assert pfet.geometry_factor(4, 3) == 1
+
+
+def nokit(folder, delvto, coefficient="5.856e-03"):
+    continuous = folder / "continuous"
+    continuous.mkdir()
+    (continuous / "models_fet.spice").write_text(
+        ".subckt  sky130_fd_pr__pfet_01v8  d g s b  mult=1\n"
+        f".param  l = 1 w = 1 nf = 1\nMsky130_fd_pr__pfet_01v8 d g s b pshort_model l = {{l}} w = {{w}}\n"
+        f"+ delvto = {{{delvto}}}\n.ends\n")
+    (continuous / "models_global.spice").write_text(
+        f".param\n+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = {coefficient} ;  Pmos VT\n")
+    return folder
+
+
+KIT_DELVTO = ("(sw_vth0_sky130_fd_pr__pfet_01v8+sw_vth0_sky130_fd_pr__pfet_01v8_mc)*(0.0230*8/l+0.9770)+"
+              "sw_mm_vth0_sky130_fd_pr__pfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)")
+
+
+def test_pfet_reader_on_a_copy_of_the_kit_s_form(tmp_path):
+    assert spice.pfet_01v8_mismatch(nokit(tmp_path, KIT_DELVTO)).avt_mv_um == pytest.approx(5.856)
+
+
+@pytest.mark.parametrize("delvto, coefficient, message", [
+    # the term inside the geometry factors would scale with them, which the reader does not model
+    ("(sw_vth0_sky130_fd_pr__pfet_01v8+sw_mm_vth0_sky130_fd_pr__pfet_01v8*AGAUSS(0,1.0,1)/sqrt(l*w*mult))*(0.0230*8/l+0.9770)",
+     "5.856e-03", "outside its geometry factors"),
+    ("(sw_vth0_sky130_fd_pr__pfet_01v8)*(0.0230*8/l+0.9770)", "5.856e-03", "outside its geometry factors"),
+    (KIT_DELVTO, "5.856e-3x", "not a number"),
+    (KIT_DELVTO, "5.856e+03", "plausible"),
+])
+def test_pfet_reader_refuses_another_form(tmp_path, delvto, coefficient, message):
+    with pytest.raises(spice.ModelError, match=message):
+        spice.pfet_01v8_mismatch(nokit(tmp_path, delvto, coefficient))
+
+
+def test_pfet_reader_without_a_model_file_fails(tmp_path):
+    with pytest.raises(spice.ModelError):
+        spice.pfet_01v8_mismatch(tmp_path)
+
+
+def test_branch_sigma_by_hand():
+    # MN as one unit, 0.747 %; each pfet 5.93 /V x 5.856 mV um / sqrt(12 x 3 um2) = 0.5788 %, two of them
+    assert dac6.branch_sigma(0.00747, 5.856, (12, 3), 5.93) == pytest.approx(
+        math.sqrt(0.00747**2 + 2 * 0.005788**2), rel=1e-3)
+    assert dac6.branch_sigma(0.00747, 5.856, (12, 3), 5.93) == pytest.approx(0.011081, rel=1e-3)
+
+
+def test_needed_margin_by_hand():
+    # MB 2/3.7: 3.356 mV um / sqrt(7.4 um2) = 1.2337 mV; 1.1081 % over 3.58 /V = 3.0952 mV;
+    # 2 x sqrt(1.2337^2 + 3.0952^2) mV = 6.664 mV
+    assert dac6.needed_margin(3.356, (2, 3.7), 0.011081, 3.58) == pytest.approx(6.664e-3, rel=1e-3)
+    # without the branch's error only MB's threshold is left, as in the rule before the branch
+    assert dac6.needed_margin(3.356, (2, 3.7), 0.0, 3.58) == pytest.approx(2 * 1.2337e-3, rel=1e-3)
+
+
+def test_margin_just_short_is_rejected():
+    needed = 6.664e-3
+    assert dac6.choose([(36, needed - 1e-6, needed, 0)]) is None
+    assert dac6.choose([(36, needed, needed, 0)]) == (36, needed, needed, 0)
+
+
+def test_choice_takes_the_smallest_pfet_then_the_largest_margin_in_both_orders():
+    small_low, small_high, large = (16, 0.007, 0.006, 0), (16, 0.008, 0.006, 1), (36, 0.012, 0.005, 2)
+    short = (9, 0.005, 0.006, 3)
+    for rows in ([small_low, small_high, large, short], [short, large, small_high, small_low]):
+        assert dac6.choose(rows) == small_high
+    assert dac6.choose([large, short]) == large
+    assert dac6.choose([short]) is None
+
+
+def test_branch_holds_the_margins_at_every_corner(sizing):
+    assert sizing.cascode_margin >= sizing.cascode_margin_needed
+    threshold = sizing.avt_mv_um * 1e-3 / math.sqrt(sizing.mb_w * sizing.mb_l * sizing.mb_fingers)
+    assert sizing.cascode_margin_needed > 2 * threshold
+    for name in dac6.load_corners():
+        assert sizing.vds_mn[name] >= sizing.vdsat_mn[name] + 0.05, name
+        # MN sits at a higher Vds than the reference's M1, so the branch runs a little above 10 uA
+        assert 10e-6 < sizing.i_bias[name] < 10.6e-6, name
+
+
+def test_needed_margin_from_the_sizing_s_figures(sizing):
+    needed = {name: dac6.needed_margin(sizing.avt_mv_um, (sizing.mb_w, sizing.mb_l), dac6.branch_sigma(
+        sizing.sigma_i_rel, sizing.avt_pfet_mv_um, (sizing.mp_w, sizing.mp_l), sizing.gm_over_i_mp[name]),
+        sizing.gm_over_i_mb[name]) for name in dac6.load_corners()}
+    assert sizing.cascode_margin_needed == pytest.approx(max(needed.values()), rel=1e-9)
+    # MB's gm/I is least at the hot corners, where VCASC moves most for a current error
+    assert max(needed, key=needed.get) in ("ss_hot_low", "ff_hot_low")
+
+
+def test_decaps_hold_a_picofarad_at_every_corner(sizing):
+    for name in dac6.load_corners():
+        for total, fingers, w, l in ((sizing.cap_g[name], sizing.cap_g_fingers, sizing.cap_g_w, sizing.cap_g_l),
+                                     (sizing.cap_vcasc[name], sizing.cap_vcasc_fingers, sizing.cap_vcasc_w,
+                                      sizing.cap_vcasc_l)):
+            assert total >= 1e-12, name
+            # against the oxide alone, 3.9 x 8.854e-12 F/m / 4.15 nm = 8.3 fF/um2
+            assert 0.6 * 8.3e-15 < total / (fingers * w * l) < 8.3e-15, name
+
+
+def test_decap_fingers_round_up_in_both_orders():
+    assert dac6.decap_fingers({"a": 0.2e-12, "b": 0.25e-12}) == 5
+    assert dac6.decap_fingers({"b": 0.25e-12, "a": 0.2e-12}) == 5
+    assert dac6.decap_fingers({"a": 0.1999e-12}) == 6
+    with pytest.raises(dac6.SizingError):
+        dac6.decap_fingers({"a": 0.0})

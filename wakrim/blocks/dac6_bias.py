@@ -138,6 +138,9 @@ def layout(sizing):
     left, right = pins["CG"]["B"], pins["CV"]["B"]
     d.rect("met1", ring.metal.x1, left.y1, left.x2, left.y2)
     d.rect("met1", right.x1, right.y1, ring.metal.x2, right.y2)
+    # MN's and MB's sources straight out to the ring's sides, so that their 10 uA keep off the capacitors' buses
+    d.rect("met1", ring.metal.x1, mn["B"].y1, mn["B"].x2, mn["B"].y2)
+    d.rect("met1", mb["B"].x1, mb["B"].y1, ring.metal.x2, mb["B"].y2)
 
     # G on met2: MN's gate down to CG's gate, out to the left edge
     edge = ring.extent

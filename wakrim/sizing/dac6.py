@@ -113,6 +113,9 @@ class Sizing:
     vg: dict
     i_bias: dict
     vds_mn: dict
+    vdsat_mn: dict
+    gm_over_i_mb: dict
+    gm_over_i_mp: dict
     cap_g: dict
     cap_vcasc: dict
 
@@ -619,7 +622,8 @@ def _size(corners, scratch, verbose):
         r_load_by_corner=resistance, out_min_by_corner=out,
         vcasc=by_corner("vcasc"), vds_m1=by_corner("vds1"), vdsat_m1=by_corner("vdsat1"),
         vds_m2=by_corner("vds2"), vdsat_m2=by_corner("vdsat2"), vg=by_corner("vg"),
-        i_bias=by_corner("ib"), vds_mn=by_corner("vdsn"),
+        i_bias=by_corner("ib"), vds_mn=by_corner("vdsn"), vdsat_mn=by_corner("vdsatn"), gm_over_i_mb=by_corner("gmib"),
+        gm_over_i_mp=by_corner("gmip"),
         cap_g=cap_totals["g"], cap_vcasc=cap_totals["vcasc"],
     )
 
