@@ -968,3 +968,97 @@ read, in LSB:
 The worst weight is D5 at ff_cold_high, 0.0106 LSB against the row's 0.1. The shields and density checks
 pass on the built array in pytest. The centroid check is not run on it, because the array's drains are
 the units' own nodes P and carry no weight label.
+
+Cascode bias
+------------
+
+``wakrim/blocks/dac6_bias.py`` draws the branch that makes VCASC from the reference current, with the
+sizes of ``wakrim/sizing/dac6.py``. MN is a copy of the unit's source nfet (12/3 um in two fingers) with
+its gate on the gate line G. It sinks the current of the diode-connected pfet MP1, and MP2 mirrors it
+into the diode-connected nfet MB (2/3.7 um), whose gate and drain are VCASC. MP1 and MP2 are 12/3 um in
+three fingers each and share one nwell, which their bulk taps hold at AVDD. MN takes no cascode from
+VCASC, because that loop has a stable state with no current. Two nfet MOS capacitors hold the two bias
+nets to AVSS, CG on G and CV on VCASC, each five fingers of 8/4 um with drain, source and bulk on AVSS.
+The capacitors lie along the bottom, upside down, so their taps face the row of MN, MP1, MP2 and MB, and a
+P+ ring on AVSS encloses everything. The cell is 46.6 by 20.7 um (963 um2), of which 320 um2 is the
+capacitors' gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Layer
+     - Function
+   * - G
+     - met2
+     - gates of MN and CG, left edge
+   * - VCASC
+     - met2
+     - drain of MP2, gate and drain of MB, gate of CV, right edge
+   * - AVDD
+     - met2
+     - sources and nwell of MP1 and MP2, top edge
+   * - AVSS
+     - met1
+     - the guard ring, which every nfet's source and tap and the capacitors' terminals join, bottom edge
+
+The sizing's cascode step simulates this branch in place of an ideal 10 uA, so the error of MN's drain
+voltage and of the pfet mirror is part of each corner's margins. MN's drain sits at AVDD less the pfet's
+source-gate voltage, 0.25 to 0.63 V against about 0.2 V for the reference unit's M1, so the branch runs
+1.2 to 5.1 % above 10 uA. The margin rule takes the branch's mismatch too. MN adds one unit's sigma(I)/I
+(0.747 %), and MP1 against MP2 adds sqrt(2) times gm/I times AVT / sqrt(W L), with AVT = 5.856 mV um read
+from the pfet's model as ``spice.pfet_01v8_mismatch``. The kit adds the pfet's term to delvto outside its
+geometry factors, so the reader takes a geometry factor of one. The needed margin is 2 x sqrt(sigma_Vt(MB)^2
++ (sigma(I)/I / (gm/I)_MB)^2), the largest of every corner. The pfets are tried from 8/2 um upwards, and
+the first size for which some MB holds its needed margin is taken with the MB of the largest worst margin.
+The capacitors are sized from the gate capacitance of the kit's model at 1 MHz, with the gate at the net's
+bias at each corner, to at least 1 pF at every corner.
+
+The bench ``bias_mirror`` draws 10 uA at G through a bench unit, a diode-connected source nfet (12/3 um)
+through its cascode (4/0.5 um), whose gate is the cell's VCASC, and an on switch. The current into the
+VCASC diode is read from a copy of MB in the bench whose gate and drain are held at V(VCASC) by a
+voltage-controlled source, so the reading draws nothing from the net. The bench prints the deviation from
+10 uA in percent. The row ``bias_mirror`` takes the sizing's largest systematic deviation (5.104 % at
+ff_cold_high) plus the slack of the worst cascode margin as current at the least gm/I of MB,
+(8.32 - 6.66) mV x 3.58 /V = 0.59 %, so at most 5.69 %. The row ``bias_mirror_hot`` holds the hot
+low-supply corners, where the margins are tightest, to 1.849 + 0.59 = 2.44 %. A test runs the deck with a
+stand-in cell that feeds a known current into MB and holds the figure to it in both senses.
+
+``signoff run`` of a configuration with this cell and bench alone, on the layout of commit 12c7aff, passed
+drc, lvs and pex and read, with the schematic's figure beside it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - I(MB) (uA)
+     - deviation (%)
+     - schematic (%)
+     - VCASC (V)
+   * - tt
+     - 10.338
+     - 3.376
+     - 2.996
+     - 0.960
+   * - ss_hot_low
+     - 10.165
+     - 1.653
+     - 1.371
+     - 0.998
+   * - ff_cold_high
+     - 10.561
+     - 5.607
+     - 5.110
+     - 0.931
+   * - ff_hot_low
+     - 10.216
+     - 2.159
+     - 1.861
+     - 0.950
+
+The extracted cell reads 0.3 to 0.5 % more than the schematic. Shorting the AVSS resistors of the
+extracted netlist takes ff_cold_high back to 5.09 %. MB's source terminal reaches the AVSS pin through
+about 100 ohm of contacts and wires, which lifts VCASC by about 1 mV at 10 uA. Straps from MN's and MB's
+buses straight to the ring's sides changed the figure by less than 0.001 %.
