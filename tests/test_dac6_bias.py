@@ -176,3 +176,19 @@ def test_rows_follow_the_sizing(rows, sized):
     hot = rows["bias_mirror_hot"]
     assert sorted(hot["corners"]) == ["ff_hot_low", "ss_hot_low"]
     assert hot["max"] == pytest.approx(max(deviation[n] for n in hot["corners"]) + slack, abs=0.01)
+
+
+# the sizing's cascode step
+def test_stack_deck_feeds_mb_from_the_branch_not_an_ideal_source():
+    corner = dac6_sizing.load_corners()["tt"]
+    found = dac6_sizing.candidates((12.0, 3.0))[:2]
+    text, figures = dac6_sizing.stack_deck(corner, 12, 1.2, 0.8, found, 185.0, start=5)
+    lines = text.splitlines()
+    for k in (5, 6):
+        assert not [line for line in lines if re.match(rf"i\w* \S+ vc{k} ", line)], "an ideal source feeds VCASC"
+        assert f"xmn{k} a{k} g{k} 0 0 {NFET} w=12 l=3 nf=2" in lines
+        assert f"xmp1_{k} a{k} a{k} avdd avdd {PFET} w=12 l=3 nf=3" in lines
+        assert f"xmp2_{k} b{k} a{k} avdd avdd {PFET} w=12 l=3 nf=3" in lines
+        assert f"vib{k} b{k} vc{k} 0" in lines
+        assert all(f"c{k}_{name}" in figures for name in ("ib", "vdsn", "vdsatn", "gmib", "gmip"))
+    assert "c4_ib" not in figures and "c7_ib" not in figures
