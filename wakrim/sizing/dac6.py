@@ -50,6 +50,8 @@ MB_RATIOS = tuple(range(140, 205, 5))
 REPLICA_SIGMAS = 2
 MB_FINGERS = 1
 MP_SIZES = ((8.0, 2.0), (12.0, 3.0), (16.0, 4.0))
+# an operating point of 39 branches in one deck takes ngspice 2 s and one of 156 over a minute, so the
+# stack runs in decks of 13
 CHUNK = 13
 MP_FINGER_W = 4.0
 DECAP_W = 8.0
