@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 
@@ -5,11 +6,12 @@ import klayout.db as kdb
 import pytest
 
 from wakrim import tech
-from wakrim.blocks import drivers, supply_filter
+from wakrim.blocks import dac6_bias, drivers, supply_filter
 from wakrim.checks import rings as check
 from wakrim.devices import rings
 from wakrim.devices.mos import ParameterError
 from wakrim.layout import Box
+from wakrim.sizing import dac6 as dac6_sizing
 from wakrim.views import pins as pinlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -25,9 +27,12 @@ def drivers_cell():
         return drivers.cells(handle.read())[0]
 
 
-BUILDERS = {"iso_nfet_group": rings.iso_nfet_group, "iso_inverters": rings.iso_inverters, "dac6_drivers": drivers_cell}
+BUILDERS = {"iso_nfet_group": rings.iso_nfet_group, "iso_inverters": rings.iso_inverters, "dac6_drivers": drivers_cell,
+            "dac6_bias": lambda: dac6_bias.bias(dataclasses.asdict(dac6_sizing.load()))}
 BUILDERS.update({cell.name: lambda cell=cell: cell for cell in supply_filter.cells()})
-DECLARED_RINGS = [(cell, net, kind) for cell, items in rings.DECLARED.items() for net, kind in items]
+# the assembled block is checked on its build by tests/test_dac6_block.py
+DECLARED_RINGS = [(cell, item[0], item[1]) for cell, items in rings.DECLARED.items() if cell in BUILDERS
+                  for item in items]
 
 
 @pytest.fixture(scope="module")

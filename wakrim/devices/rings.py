@@ -22,6 +22,7 @@ DECLARED = {
     "iso_inverters": [("AVSS", "p"), ("DVDD", "n")],
     "dac6_drivers": [("AVSS", "p"), ("DVDD", "n")],
     "rcf_r10x0p35x4p015_m6x6x6x2": [("AVSS", "p"), ("DVDD", "n")],
+    "dac6_bias": [("AVSS", "p")],
 }
 
 
