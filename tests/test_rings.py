@@ -1,4 +1,5 @@
 import dataclasses
+import argparse
 import math
 import os
 
@@ -10,7 +11,7 @@ from wakrim.blocks import dac6_bias, drivers, supply_filter
 from wakrim.checks import rings as check
 from wakrim.devices import rings
 from wakrim.devices.mos import ParameterError
-from wakrim.layout import Box
+from wakrim.layout import Box, Drawing, pin_box
 from wakrim.sizing import dac6 as dac6_sizing
 from wakrim.views import pins as pinlist
 
@@ -91,7 +92,7 @@ def box_um(x1, y1, x2, y2):
 
 # the check on whole cells
 
-@pytest.mark.parametrize("cell", sorted(rings.DECLARED))
+@pytest.mark.parametrize("cell", sorted(BUILDERS))
 def test_both_cells_pass(built, cell):
     passed, text = run(built[cell], rings.DECLARED[cell])
     assert passed, text

@@ -307,3 +307,48 @@ def test_module_runs_from_the_command_line(tmp_path):
         done = subprocess.run([sys.executable, "-m", "wakrim.checks.shields", path], cwd=ROOT, capture_output=True,
                               text=True)
         assert done.returncode == code, done.stdout + done.stderr
+
+
+# parts of a block, whose own wiring is left out
+
+def stub_bus(length):
+    """The clean met1 bus with an unshielded met2 stub of `length` um rising from OUT at x = 5."""
+    bus = Bus()
+    x, y, half = 5.0, bus.centre(1), 0.13
+    bus.shapes.append(("via", Box(x - 0.075, y - 0.075, x + 0.075, y + 0.075)))
+    bus.shapes.append(("met1", Box(x - half, y - half, x + half, y + half)))
+    bus.shapes.append(("met2", Box(x - half, y - half, x + half, round(y - half + length, 4))))
+    return bus, x, y - half
+
+
+@pytest.mark.parametrize("outside, passes", [(shields.SEGMENT - STEP, True), (shields.SEGMENT, False)])
+def test_metal_inside_a_part_is_left_out_and_the_rest_checked(tmp_path, outside, passes):
+    bus, x, y = stub_bus(4.0)
+    # the part covers the stub's top, so that `outside` um of it stay in the routed wiring
+    top = round(y + outside, 4)
+    parts = [("bias", (x - 1.0, top, x + 1.0, y + 5.0))]
+    passed, lines = shields.check(bus.write(tmp_path / "bus.gds"), parts=parts)
+    text = "\n".join(lines)
+    assert passed == passes, text
+    assert "metal inside a part's own cell is not checked: bias" in text
+
+
+def test_a_part_that_misses_the_stub_leaves_it_checked(tmp_path):
+    bus, x, y = stub_bus(4.0)
+    passed, lines = shields.check(bus.write(tmp_path / "bus.gds"), parts=[("bias", (x + 1.0, y, x + 3.0, y + 5.0))])
+    assert not passed
+    assert "worst gap 4.000 um on met2" in "\n".join(lines)
+
+
+@pytest.mark.parametrize("text", ["bias", "bias=1,2,3", "bias=1,2,x,4", "=1,2,3,4", "bias=3,2,1,4", "bias=1,4,3,2"])
+def test_garbled_part_is_refused(text):
+    import argparse
+    with pytest.raises(argparse.ArgumentTypeError):
+        shields.part_box(text)
+
+
+def test_part_from_the_command_line(tmp_path, capsys):
+    bus, x, y = stub_bus(4.0)
+    path = bus.write(tmp_path / "bus.gds")
+    assert shields.main([path]) == 1
+    assert shields.main([path, "--part", f"bias={x - 1.0},{y},{x + 1.0},{y + 5.0}"]) == 0

@@ -59,6 +59,10 @@ def write(primitive, out):
         handle.write(spice.header(primitive.source) + primitive.spice)
     with open(os.path.join(out, "cells", f"{primitive.name}.pins"), "w") as handle:
         handle.write(pins.write(primitive))
+    placed = getattr(primitive, "parts", None)
+    if placed is not None:
+        with open(os.path.join(out, "cells", f"{primitive.name}.parts"), "w") as handle:
+            handle.write(dac6.parts_text(primitive))
     report = getattr(primitive, "report", None)
     if report is not None:
         os.makedirs(os.path.join(out, "route"), exist_ok=True)

@@ -1,9 +1,9 @@
 import klayout.db as kdb
 
 from wakrim import tech
-from wakrim.blocks import dac6_array, supply_filter
+from wakrim.blocks import dac6_array, dac6_bias, supply_filter
 from wakrim.devices import mos, rings
-from wakrim.layout import Box, Drawing, Primitive
+from wakrim.layout import Box, Drawing, Primitive, pin_box
 from wakrim.route import density, router
 from wakrim.route.router import Net, Pin
 from wakrim.route.vias import via1, via2
@@ -165,7 +165,7 @@ INSTANCES = {"array": "XA", "bias": "XB", "drivers": "XD", "filter": "XF", "load
 
 # average currents in mA: the full scale on OUT or OUTB and on both supplies of the array, the reference and
 # the replica branch, and the drivers' switching current, far under any least width
-CURRENTS = {"OUT": 0.63, "OUTB": 0.63, "AVDD": 0.66, "AVSS": supply_filter.AVSS_MA, "IREF": 0.01, "VCASC": 0.01,
+CURRENTS = {"OUT": 0.63, "OUTB": 0.63, "AVDD": dac6_bias.AVDD_MA, "AVSS": supply_filter.AVSS_MA, "IREF": 0.01, "VCASC": 0.01,
             "VF": 0.01, "DVDD": 0.01, "DVSS": 0.01}
 SHIELDED = ("OUT", "OUTB", "VCASC")
 
@@ -173,7 +173,7 @@ RING_GAP = 1.0
 SPACE = 2.0
 DNW_SPACE = tech.RULES["dnwell.3"]
 MARGIN = 1.5
-EDGE_PIN = 0.5
+EDGE_PIN = 0.8
 CORE_INSET = 1.0
 SHIELD_GAP = 0.2
 
@@ -288,9 +288,10 @@ def block_layout(parts):
     out_pin = array.pin("OUT")[1]
     res = parts["loads"].drawing.bbox()
     loads = Placed(d, parts["loads"], ring.extent.x2 + SPACE - res.x1, out_pin.y2 + 6.0 - res.y1)
-    bias_box = parts["bias"].drawing.bbox()
+    bias_box = _moved(parts["bias"].drawing.bbox(), 0, 0, 90)
+    bias_pin = _moved(pin_box(parts["bias"], "VCASC"), 0, 0, 90)
     bias = Placed(d, parts["bias"], ring.extent.x2 + SPACE - bias_box.x1,
-                  array.pin("OUTB")[1].y1 - 6.0 - bias_box.y2)
+                  array.pin("VCASC")[1].centre[1] - bias_pin.centre[1], turn=90)
 
     # AVSS: the array's straps to the ring, the islands' and the right-hand parts' rings to it by met1 bars
     straps = [(col * dac6_array.PITCH_X + dac6_array.STRAP[0], col * dac6_array.PITCH_X + dac6_array.STRAP[1])
@@ -310,6 +311,10 @@ def block_layout(parts):
         y = snap((avss.y1 + avss.y2) / 2)
         if box.x2 < ring.extent.x1:
             bars.append(d.rect("met1", avss.x2 - 0.5, y - 0.5, ring.metal.x1 + mos.BUS, y + 0.5))
+        elif avss.height > avss.width:
+            # a pin along the far side of a turned part: its ring's near side lies as far in from the near edge
+            reach = box.x1 + (box.x2 - avss.x2) + avss.width
+            bars.append(d.rect("met1", ring.metal.x2 - mos.BUS, y - 0.5, reach, y + 0.5))
         else:
             bars.append(d.rect("met1", ring.metal.x2 - mos.BUS, y - 0.5, avss.x1 + 0.5, y + 0.5))
 
@@ -370,23 +375,17 @@ def block_layout(parts):
             for layer, box in placed.pins(port):
                 pins.setdefault(net, []).append(Pin(layer, box))
 
-    # VCASC leaves the array's met3 pin on met2 at once, so that it runs on met2 with its shields
+    # the array's shields beside VCASC run on past its pin, so that the block's shields join them
     vcasc = array.pin("VCASC")[1]
-    x_vcasc, y_vcasc = snap(vcasc.x2 + 0.6), snap(vcasc.centre[1])
-    d.rect("met3", vcasc.x1, vcasc.y1, x_vcasc + 0.2, vcasc.y2)
-    via2(d, x_vcasc, y_vcasc, m2="y")
-    # the array's shields beside VCASC run on over the stub
     nm = router.NM
+    y_vcasc = snap(vcasc.centre[1])
     window = kdb.Region(kdb.Box(round((vcasc.x2 - 0.01) * nm), round((y_vcasc - 1.2) * nm), round(vcasc.x2 * nm),
                                 round((y_vcasc + 1.2) * nm)))
     for rect in router.region_rects(parts["array"].report.ground["met3"].moved(
             round(array.dx * nm), round(array.dy * nm)) & window.sized(round(0.3 * nm), 0)):
         y1, y2 = rect[1] / nm, rect[3] / nm
         if R["m3.1"] <= y2 - y1 < 0.5:
-            d.rect("met3", vcasc.x2 - 0.1, y1, x_vcasc + 0.5, y2)
-    half = R["via2.1a"] / 2 + R["via2.4a"]
-    pins["VCASC"] = [pin for pin in pins["VCASC"] if pin.layer != "met3"] + \
-        [Pin("met2", Box(x_vcasc - half, y_vcasc - half, x_vcasc + half, y_vcasc + half))]
+            d.rect("met3", vcasc.x2 - 0.1, y1, vcasc.x2 + 0.5, y2)
 
     blockages = []
     for placed in (array, drivers, filt):
@@ -418,16 +417,44 @@ def block_layout(parts):
     report = router.route(d, nets, ground, blockages=blockages, area=area)
 
     # internal nets named where the checks and the benches look for them
-    d.label("VCASC", "met2", x_vcasc, y_vcasc)
+    d.label("VCASC", "met3", *vcasc.centre)
     for net in ("VF",) + tuple(f"SW{k}" for k in range(BITS)) + tuple(f"SWB{k}" for k in range(BITS)):
         layer, box = (filt if net == "VF" else drivers).pin(net)
         d.label(net, layer, *box.centre)
-    return d, report
+    owned = {"bias": bias.box(), "loads": loads.box(), "drivers": drivers.box(), "filter": filt.box()}
+    return d, report, owned
 
 
 def block(parts):
-    d, report = block_layout(parts)
+    d, report, owned = block_layout(parts)
     primitive = Primitive(d, list(BLOCK_PORTS), block_schematic(parts),
                           "wakrim/blocks/dac6.py from its parts", {"bits": BITS})
     primitive.report = report
+    primitive.parts = owned
     return primitive
+
+
+def parts_text(primitive):
+    """The placed parts' boxes, whose own device wiring the shields check of the block leaves out."""
+    lines = [f"# generated by wakrim.build from {primitive.source}; do not edit",
+             f"# cell {primitive.name}, one row a placed part: name x1 y1 x2 y2 (um)"]
+    lines += [f"{name} {box.x1:.3f} {box.y1:.3f} {box.x2:.3f} {box.y2:.3f}" for name, box in primitive.parts.items()]
+    return "\n".join(lines) + "\n"
+
+
+def read_parts(text):
+    """(name, (x1, y1, x2, y2)) of every row of a parts file."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            if len(words) != 5:
+                raise ValueError
+            found.append((words[0], tuple(float(word) for word in words[1:])))
+        except ValueError:
+            raise ValueError(f"parts line {number}: expected 'name x1 y1 x2 y2', got {line!r}") from None
+    if not found:
+        raise ValueError("parts file holds no part")
+    return found

@@ -4,6 +4,7 @@ from wakrim import tech
 from wakrim.devices import mos
 from wakrim.devices.rings import CLEAR, WIDTH, draw_ptap_ring, grown, placed
 from wakrim.layout import Box, Drawing, Primitive, pin_box, up
+from wakrim.route import density
 from wakrim.route.vias import via1
 from wakrim.views.spice import subckt
 
@@ -20,6 +21,8 @@ NFET_GAP = 0.5
 PFET_GAP = 0.4
 WELL_GAP = 0.6
 PIN = 0.3
+# dac6's AVDD current in mA: the full scale through the loads and the bias branch
+AVDD_MA = 0.66
 
 
 def sizes(sizing):
@@ -171,7 +174,12 @@ def layout(sizing):
     # AVDD on met2: up from the pfets' joined bulk bus to the top edge
     ax = up((mp1["B"].x2 + mp2["B"].x1) / 2)
     a_y = round((mp1["B"].y1 + mp1["B"].y2) / 2, 4)
-    via1(d, ax, a_y, m1="x")
+    # as many cuts as dac6's AVDD current asks at a layer change, since the block's density check holds every
+    # AVDD cut to it
+    pitch = R["via.1a"] + R["via.2"]
+    count = density.cuts("via", AVDD_MA)
+    for k in range(count):
+        via1(d, round(ax + (k - (count - 1) / 2) * pitch, 4), a_y, m1="x", m2="x")
     d.rect("met2", ax - PIN / 2, a_y, ax + PIN / 2, edge.y2)
     d.pin("AVDD", "met2", Box(ax - PIN / 2, edge.y2 - PIN, ax + PIN / 2, edge.y2))
     return d

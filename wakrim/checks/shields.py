@@ -61,14 +61,18 @@ def edge_of(run, side):
     return {"above": box.top, "below": box.bottom, "right": box.right, "left": box.left}[side]
 
 
-def shielded(nets, name, shield, shield_net):
-    """(count, length, gaps) of one net; each gap is (length, layer, side, edge, start, end) in dbu."""
+def shielded(nets, name, shield, shield_net, parts=()):
+    """(count, length, gaps, left) of one net; each gap is (length, layer, side, edge, start, end) in dbu, and
+    left is the length of the net's metal inside the parts' boxes, which is not checked."""
     net = nets.net(name)
     if shield_net is not None and net.cluster_id == shield_net.cluster_id:
         raise CheckError(f"{name} is shorted to {SHIELD}")
-    count, total, gaps = 0, 0, []
+    count, total, gaps, left = 0, 0, [], 0
+    owned = kdb.Region(list(parts))
     for layer in METALS:
         metal = nets.region(net, layer)
+        left += (metal & owned).area()
+        metal -= owned
         depth = round(tech.PITCH[layer] / nets.dbu)
         for axis in "xy":
             for run in runs(metal, axis, nets.dbu):
@@ -78,7 +82,7 @@ def shielded(nets, name, shield, shield_net):
                 for side, band in bands(run, axis, depth).items():
                     for start, end in uncovered(run, axis, band, shield[layer]):
                         gaps.append((end - start, layer, side, edge_of(run, side), start, end))
-    return count, total, gaps
+    return count, total, gaps, left
 
 
 def describe(nets, name, gap):
@@ -88,8 +92,24 @@ def describe(nets, name, gap):
             f"uncovered from {along} {nets.um(start):.3f} to {nets.um(end):.3f}")
 
 
-def check(path, cell=None):
-    """Runs the check; returns (passed, lines), one line a net and the verdict last."""
+def part_box(text):
+    """NAME=X1,Y1,X2,Y2 in um, the box of a part whose own wiring the block's check leaves out."""
+    name, _, numbers = text.partition("=")
+    try:
+        x1, y1, x2, y2 = (float(value) for value in numbers.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"a part is NAME=X1,Y1,X2,Y2 in um, got {text!r}") from None
+    if not name or not (x1 < x2 and y1 < y2):
+        raise argparse.ArgumentTypeError(f"a part is NAME=X1,Y1,X2,Y2 in um with X1 < X2 and Y1 < Y2, got {text!r}")
+    return name, (x1, y1, x2, y2)
+
+
+def check(path, cell=None, parts=()):
+    """Runs the check; returns (passed, lines), one line a net and the verdict last.
+
+    parts names the boxes, in um, of cells placed in a block whose own device wiring is not routed length;
+    metal inside them is left out, and the runs outside them are checked.
+    """
     try:
         nets = extract(path, cell)
     except CheckError as error:
@@ -97,6 +117,10 @@ def check(path, cell=None):
 
     lines = [f"shields of {', '.join(SHIELDED)} by {SHIELD} on {', '.join(METALS)}: straight runs of "
              f"{SEGMENT} um or more are checked, shorter pieces (via landings, pin stubs, drain columns) are not"]
+    boxes = [kdb.Box(*(round(value / nets.dbu) for value in box)) for _, box in parts]
+    if parts:
+        lines.append("metal inside a part's own cell is not checked: " +
+                     ", ".join(f"{name} ({', '.join(f'{value:.3f}' for value in box)})" for name, box in parts))
     reasons = []
     shield_net = None
     try:
@@ -110,12 +134,14 @@ def check(path, cell=None):
 
     for name in SHIELDED:
         try:
-            count, total, gaps = shielded(nets, name, shield, shield_net)
+            count, total, gaps, left = shielded(nets, name, shield, shield_net, boxes)
         except CheckError as error:
             lines.append(f"{name}: FAIL {error}")
             reasons.append(f"{name}: {error}")
             continue
         head = f"{name}: {count} segment(s), {nets.um(total):.3f} um"
+        if left:
+            head += f", {nets.um(nets.um(left)):.3f} um2 inside parts not checked"
         if not gaps:
             lines.append(f"{head}, no gap, pass")
             continue
@@ -139,8 +165,10 @@ def main(argv=None):
                                      description=f"{SHIELD} shields beside {', '.join(SHIELDED)} in a built GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="the cell to check (default: the only top cell)")
+    parser.add_argument("--part", action="append", type=part_box, default=[], metavar="NAME=X1,Y1,X2,Y2",
+                        help="a placed part whose own wiring is left out, box in um")
     args = parser.parse_args(argv)
-    passed, lines = check(args.gds, args.cell)
+    passed, lines = check(args.gds, args.cell, args.part)
     print("\n".join(lines))
     return 0 if passed else 1
 

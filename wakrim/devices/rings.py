@@ -16,13 +16,15 @@ CLEAR = R["nsd.1"]
 WIDTH = LEAST_WIDTH
 NWELL_WIDTH = round(R["nwell.6"] + R["nwell.5"], 4)
 
-# rings that the rings check looks for in each cell, as (net, kind)
+# rings that the rings check looks for in each cell, as (net, kind) or (net, kind, count); dac6 holds the array's
+# P+ ring and the outer P+ rings of the drivers, the filter, the bias and the loads, and the two islands' N-rings
 DECLARED = {
     "iso_nfet_group": [("AVSS", "p")],
     "iso_inverters": [("AVSS", "p"), ("DVDD", "n")],
     "dac6_drivers": [("AVSS", "p"), ("DVDD", "n")],
     "rcf_r10x0p35x4p015_m6x6x6x2": [("AVSS", "p"), ("DVDD", "n")],
     "dac6_bias": [("AVSS", "p")],
+    "dac6": [("AVSS", "p", 5), ("DVDD", "n", 2)],
 }
 
 
