@@ -18,9 +18,11 @@ Bd3 d3 0 v = '{vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) 
 Bd4 d4 0 v = '{vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))'
 Bd5 d5 0 v = '{vdd} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))'
 XDUT d0 d1 d2 d3 d4 d5 out outb iref avdd 0 dvdd 0 dac6
+.nodeset v(out)=1.3 v(outb)=1.3 v(iref)=0.68 v(xdut.vcasc)=0.95
 
 .control
 dc Vcode 0 63 1
+rusage all
 let y = v(avdd) - v(out)
 let full_scale_v = y[63] - y[0]
 print full_scale_v

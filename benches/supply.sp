@@ -17,9 +17,11 @@ Vd3 d3 0 {vdd}
 Vd4 d4 0 {vdd}
 Vd5 d5 0 {vdd}
 XDUT d0 d1 d2 d3 d4 d5 out outb iref avdd 0 dvdd 0 dac6
+.nodeset v(out)=0.8 v(outb)=1.8 v(iref)=0.68 v(xdut.vcasc)=0.95
 
 .control
 op
+rusage all
 let iavdd_ma = -1e3 * i(Vavdd)
 let idvdd_ua = -1e6 * i(Vdvdd)
 let iref_ua = -1e6 * i(Vref)

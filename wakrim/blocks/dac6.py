@@ -176,6 +176,8 @@ MARGIN = 1.5
 EDGE_PIN = 0.8
 CORE_INSET = 1.0
 SHIELD_GAP = 0.2
+# least width of metal that the wide-metal spacing rules (m1.3ab, m2.3ab, m3.3cd) apply to
+WIDE = 3.0
 
 
 def block_nets(part, primitive):
@@ -388,6 +390,15 @@ def block_layout(parts):
             d.rect("met3", vcasc.x2 - 0.1, y1, vcasc.x2 + 0.5, y2)
 
     blockages = []
+
+    # wide metal asks for more than the least spacing, so the router keeps that much more off it
+    for layer in router.LAYERS:
+        half = round(WIDE / 2 * nm) - 1
+        wide = d.region(layer).sized(-half).sized(half)
+        extra = round((router.WIDE_SPACE[layer] - router.SPACE[layer]) * nm)
+        band = wide.sized(extra) - wide
+        blockages += [(layer, Box(*(v / nm for v in rect))) for rect in router.region_rects(band)]
+
     for placed in (array, drivers, filt):
         box = placed.box()
         inner = Box(box.x1 + CORE_INSET, box.y1 + CORE_INSET, box.x2 - CORE_INSET, box.y2 - CORE_INSET)
