@@ -17,7 +17,9 @@ Vd3 d3 0 {vdd}
 Vd4 d4 0 {vdd}
 Vd5 d5 0 {vdd}
 XDUT d0 d1 d2 d3 d4 d5 out outb iref avdd 0 dvdd 0 dac6
-.nodeset v(out)=0.8 v(outb)=1.8 v(iref)=0.68 v(xdut.vcasc)=0.95
+.nodeset v(out)=0.8 v(outb)=1.8 v(iref)=0.68 v(xdut.vcasc)=0.95 v(xdut.vf)={vdd}
++ v(xdut.sw0)={vdd} v(xdut.sw1)={vdd} v(xdut.sw2)={vdd} v(xdut.sw3)={vdd} v(xdut.sw4)={vdd} v(xdut.sw5)={vdd}
++ v(xdut.swb0)=0 v(xdut.swb1)=0 v(xdut.swb2)=0 v(xdut.swb3)=0 v(xdut.swb4)=0 v(xdut.swb5)=0
 
 .control
 op
