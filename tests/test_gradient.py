@@ -124,10 +124,9 @@ def test_inl_grows_linearly_with_the_gradient(six_bit):
 
 
 def sizing_file(path, gm_over_i=GM_OVER_I):
-    fields = {field.name: 0.0 for field in dataclasses.fields(dac6_sizing.Sizing)}
-    fields.update(units=63, m1_fingers=2, mb_fingers=1, worst_headroom_corner="ff_hot_low", gm_over_i=gm_over_i,
-                  r_load_by_corner={}, out_min_by_corner={}, vcasc={}, vds_m1={}, vdsat_m1={}, vds_m2={},
-                  vdsat_m2={})
+    blank = {float: 0.0, int: 0, str: "", dict: {}}
+    fields = {field.name: blank[field.type] for field in dataclasses.fields(dac6_sizing.Sizing)}
+    fields.update(units=63, m1_fingers=2, mb_fingers=1, worst_headroom_corner="ff_hot_low", gm_over_i=gm_over_i)
     path.write_text(json.dumps(fields))
     return path
 
