@@ -1,8 +1,240 @@
 dac6
 ====
 
-Rules for the parts of dac6 that are not built yet. Each rule stands in ``signoff/pending`` under
-``wakrim:review`` until the part and its test exist.
+dac6 is the 6-bit binary-weighted current-steering DAC. ``wakrim/blocks/dac6.py`` assembles it from five
+parts, each a primitive signed off on its own in ``signoff/primitives.toml`` and described in the
+primitives reference. The block's subcircuit is written from the topology (``block_schematic``), apart from
+its layout (``block_layout``), and ``make cells`` commits it as ``cells/dac6.spice`` with the parts'
+subcircuits ahead of it. Nothing in the block is an ideal element.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 50
+
+   * - Pin
+     - Direction
+     - Domain
+     - Layer and edge
+     - Function
+   * - D0 to D5
+     - input
+     - DVDD
+     - met2, left
+     - code, D5 is the MSB
+   * - OUT
+     - output
+     - AVDD
+     - met3, right
+     - AVDD at code 0, AVDD minus the full scale at code 63
+   * - OUTB
+     - output
+     - AVDD
+     - met3, right
+     - complementary output
+   * - IREF
+     - input
+     - AVDD
+     - met2, right
+     - 10 uA reference current into the chip; it is the gate line G of the unit array
+   * - AVDD, AVSS
+     - supply
+     - analog
+     - met2, right; met1 on the array's P+ ring
+     - loads, bias branch, array and guard rings
+   * - DVDD, DVSS
+     - supply
+     - digital
+     - met2, left
+     - driver-supply filter, drivers, the islands' N-rings and isolated p-wells
+
+Parts
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - Instance
+     - Cell
+     - Function
+   * - XA
+     - ``dac6_array``
+     - 63 units and the reference unit in the common-centroid placement, with a ring of dummy units
+   * - XB
+     - ``dac6_bias``
+     - VCASC from the diode MB, fed 10 uA from the gate line through MN and the pfet mirror MP1, MP2;
+       MOS decoupling capacitors on G and on VCASC
+   * - XD
+     - ``dac6_drivers``
+     - for each bit a complement inverter (D_k to SWB_k) and a true inverter (SWB_k to SW_k) on VF, nfets
+       in a deep-n-well island
+   * - XF
+     - ``rcf_r10x0p35x4p015_m6x6x6x2``
+     - the drivers' supply VF from DVDD through RF, with CF as an nfet MOS capacitor and a MIM over it, in a
+       deep-n-well island
+   * - XL
+     - ``res_pair_w1p41_l5p685_d1``
+     - the loads from OUT and OUTB to AVDD, bulk on AVSS
+
+IREF is the array's gate line G, so the reference current enters the reference unit, a diode through its
+own cascode and switch. The reference unit's switch gates sit on VF and DVSS, the levels of an on and an
+off switch of the units, so that its switch drop matches theirs. The true inverter of each bit takes its
+input from the complement inverter's output, so on a rising D_k both switches of the bit's units are off
+for about one inverter delay, and on a falling D_k both are on for as long.
+
+Floorplan
+---------
+
+The unit array lies in the middle inside a P+ ring on AVSS. The drivers' island faces the array's switch
+gate lines on its left, and the filter's island stands turned upright beyond it, a deep-n-well spacing
+(dnwell.3, 6.3 um) away. The loads sit above OUT's pin on the right, and the bias cell, turned upright,
+sits below them with its VCASC pin facing the array's. The placed parts' boxes are written to
+``build/cells/dac6.parts``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Part
+     - lower left (um)
+     - upper right (um)
+   * - filter
+     - (-66.650, -2.160)
+     - (-46.510, 54.290)
+   * - drivers
+     - (-43.090, 17.245)
+     - (-11.940, 79.745)
+   * - array with its ring
+     - (-9.760, -1.980)
+     - (99.425, 100.760)
+   * - bias
+     - (101.605, 6.970)
+     - (122.285, 53.530)
+   * - loads
+     - (101.605, 55.450)
+     - (110.715, 67.325)
+
+The block is 191.9 by 103.7 um, 19,873 um2 by signoff's lvs figure, under the 20,000 um2 of S_area. The
+first driver-supply filter of 4 pF of MIM and 40 kohm alone took 7,500 um2. The filter now holds 4.2 pF in
+a MOS capacitor with a MIM over it in 1,137 um2.
+
+Routing
+-------
+
+``wakrim/route/router.py`` routes every signal and supply net of the block except AVSS, in the order
+VCASC, OUT, OUTB, the switch lines from SW5 down and from SWB5 down, VF, DVSS, IREF, AVDD, DVDD and the
+inputs. OUT and OUTB run with AVSS shields on met3 to their pins and reach the loads' met1 pads. VCASC
+runs shielded from the array's pin over the bias cell's pin, on met3 across the ring and met2 down to
+the pin. Every net that crosses into an island (the switch lines, VF, DVSS, DVDD and the inputs) is held
+to met2 and met3. The router keeps its wires the wide-metal spacing (m1.3ab, m2.3ab, m3.3cd) off every
+shape 3 um wide or more, such as the array's met3 plane.
+
+AVSS is drawn, not routed. met2 from every strap of the array runs out over the ring and is cut down to
+it at both ends; a met2 rail over the ring's right side carries the shields' ties. met1 bars join the
+rings of the drivers, the loads and the bias to the array's ring, and a met2 bar joins the filter's ring
+to it under the drivers' island. Short AVSS shields on met1 stand beside and between the loads' OUT and
+OUTB pads. Every cut on AVSS and AVDD, in the parts too, is as many as the block's current asks at a layer
+change (three via cuts for 0.67 mA and 0.66 mA).
+
+Layout checks
+-------------
+
+The project's layout checks run on the built ``build/gds/dac6.gds`` in ``tests/test_dac6_block.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Check
+     - On dac6
+   * - rings
+     - declared as five AVSS P+ rings (the array's and the outer rings of the drivers, the filter, the bias
+       and the loads) and two DVDD N-rings; the block copies the parts' ring labels so that each ring is
+       found by its own label, and every gate lies inside a ring of its domain
+   * - shields
+     - OUT, OUTB and VCASC over the block's routed wiring, with the metal inside the placed parts' boxes
+       left out; run over the whole block, the check fails on the bias cell's own VCASC wiring (MB, MP2's
+       drain and CV's gate, runs up to 22.9 um), which has no shield and is listed in ``signoff/pending``
+   * - density
+     - the block's current table (``CURRENTS`` in ``wakrim/blocks/dac6.py``) on every wire and layer change
+   * - centroid
+     - not run on dac6. The check finds each weight's units by labelled drain nets, and the block's unit
+       drains are each unit's own node P. It stands open in ``signoff/pending``
+
+DC convergence on the extracted block
+-------------------------------------
+
+The extracted dac6 holds about 69,500 resistors and 4,900 capacitors on 6,051 circuit equations, and a
+KLU factorization of its matrix takes 33 to 45 ms on this machine. Each Newton iteration costs that much,
+so the number of iterations of a run sets its time. Signoff's rc netlist of ``dac6_array`` alone, with the
+rest of the block as schematic, gave the same picture on 4,410 equations.
+
+A plain ``.dc`` sweep over the 64 codes fell into dynamic gmin stepping at 31 of the 64 points. The causes
+were found on the schematic deck and on the array's extraction, with ngspice-45 and its source
+(``dctrcurv.c``, ``niiter.c``, ``cktop.c``) read beside the runs.
+
+* An operating point from ngspice's junction initialisation does not converge in Newton's method, even
+  for one unit on a resistive load. A 0.15 um switch as a follower above the 3 um source nfet fails
+  without gmin stepping, and the same stack with a switch of 0.25 um or longer converges. Nodesets on OUT,
+  OUTB, IREF and VCASC let the cold start converge on the schematic. On the extracted block the drivers'
+  filtered supply VF needs its nodeset too, or the cold start falls back to gmin stepping.
+* Between two codes ngspice continues from the previous point. At every step on which D0 falls, and at the
+  carries, that Newton solve never converges. ngspice raises any iteration limit under 100 to 100
+  (``niiter.c``), so the step costs 101 wasted iterations and then a cold start (about 22 more). itl2,
+  abstol and vntol therefore leave the count unchanged. Tying VF to DVDD, or the reference unit's switch
+  gate to DVDD, removes the failures at D0, so an iterate of a switching inverter that pulls VF down
+  through the filter's 62 kohm, and with it the reference switch and the gate line, is the likely
+  mechanism. ngspice's predictor, which extrapolates each device's voltages from the last two points, is
+  not the cause, because repeating every code left the failures in place.
+
+The steps bench therefore sweeps the code as the outer source of a nested ``.dc`` whose inner source is a
+dummy of one point. ngspice starts each outer step afresh from the nodesets (``dctrcurv.c``), so every
+code costs a cold start of about 20 iterations and none falls into gmin stepping. Runs of one
+``ngspice -b`` at tt, with the iterations from ``rusage all``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 16 16
+
+   * - Deck
+     - gmin steppings
+     - iterations
+     - ngspice time (s)
+     - netlist
+   * - plain sweep, no nodesets
+     - 31
+     - 14,985
+     - 10 to 12
+     - schematic
+   * - plain sweep, nodesets on OUT, OUTB, IREF, VCASC
+     - 0
+     - 4,209
+     - 1.8
+     - schematic
+   * - the same
+     - 0
+     - 4,121
+     - 193
+     - array extracted, rest schematic
+   * - nested sweep, the same nodesets
+     - 0
+     - 1,428
+     - 69
+     - array extracted, rest schematic
+   * - nested sweep, nodesets with VF (the bench)
+     - 0
+     - 1,375
+     - 66
+     - dac6 extracted
+
+The outputs of the nested sweep agree with the plain sweep's within 0.0003 mV at every code. Every point
+needs at least two iterations before ngspice tests convergence, so 64 codes need about 130 iterations, some
+6 s, even from a perfect start. The run budget of 5 s for the steps bench cannot be met on this extraction
+by any change to the bench. The supply bench needs its nodesets on the switch lines too, at their code
+111111 levels, and then converges in 15 iterations.
 
 Linearity figures
 -----------------

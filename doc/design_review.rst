@@ -26,9 +26,10 @@ Findings R1 to R13
      - The benches feed IREF through a pfet mirror, the fault cuts the reference cascode's gate from VCASC
        so that the mirror gate line rises to AVDD, ``rshunt`` is set, and ``linearity.py`` refuses a full
        scale under half the nominal.
-     - The dac6 faults on lvs, B1_endpoint and B6, which do not exist yet (pending), and the linearity
-       tests ``test_flat_transfer_is_refused`` and ``test_flat_transfer_prints_no_figure`` in
-       ``tests/test_linearity.py``, which exist.
+     - The faults ``cascode_bias_open_lvs`` and ``cascode_bias_open_supply`` of ``signoff/dac.toml``, on
+       lvs and B6, and the linearity tests ``test_flat_transfer_is_refused`` and
+       ``test_flat_transfer_prints_no_figure`` in ``tests/test_linearity.py``. The entry on B1_endpoint
+       waits for the ramp bench (pending).
    * - R2
      - A row-by-row placement of the 8 by 8 array moves INL by only 0.03 to 0.05 LSB under a 10 mV/mm
        gradient, so B1 cannot tell it from the common-centroid placement.
@@ -98,8 +99,9 @@ Findings R1 to R13
      - serious
      - Steps and carry are single ``.dc`` sweeps, the ramp has an explicit time step, runs have budgets,
        and the cause of gmin stepping is found on the first extraction.
-     - ``.ci/run`` timed on 2 cores, with each part's time in the table below. The dac6 benches do not
-       exist yet (pending).
+     - ``.ci/run`` timed on 2 cores, with each part's time in the table below. The cause of the gmin
+       stepping and the times of the supply and steps benches are in the dac6 reference (DC convergence)
+       and below; the ramp, carry, settle, ripple and gradient benches do not exist yet (pending).
    * - R10
      - For a 3sigma row ``spec/values.csv`` holds only mean minus and plus 3 sigma.
      - minor

@@ -165,8 +165,8 @@ INSTANCES = {"array": "XA", "bias": "XB", "drivers": "XD", "filter": "XF", "load
 
 # average currents in mA: the full scale on OUT or OUTB and on both supplies of the array, the reference and
 # the replica branch, and the drivers' switching current, far under any least width
-CURRENTS = {"OUT": 0.63, "OUTB": 0.63, "AVDD": dac6_bias.AVDD_MA, "AVSS": supply_filter.AVSS_MA, "IREF": 0.01, "VCASC": 0.01,
-            "VF": 0.01, "DVDD": 0.01, "DVSS": 0.01}
+CURRENTS = {"OUT": 0.63, "OUTB": 0.63, "AVDD": dac6_bias.AVDD_MA, "AVSS": supply_filter.AVSS_MA,
+            "IREF": 0.01, "VCASC": 0.01, "VF": 0.01, "DVDD": 0.01, "DVSS": 0.01}
 SHIELDED = ("OUT", "OUTB", "VCASC")
 
 RING_GAP = 1.0
@@ -176,6 +176,8 @@ MARGIN = 1.5
 EDGE_PIN = 0.8
 CORE_INSET = 1.0
 SHIELD_GAP = 0.2
+LOAD_RISE = 6.0
+INPUT_PITCH = 1.38
 # least width of metal that the wide-metal spacing rules (m1.3ab, m2.3ab, m3.3cd) apply to
 WIDE = 3.0
 
@@ -238,7 +240,6 @@ def snap(value):
     return round(round(value / tech.GRID) * tech.GRID, 4)
 
 
-
 def _strap_ties(d, array_box, ring, straps):
     """met2 from every AVSS strap of the array out over the ring's met1, cut down at both ends."""
     count = density.cuts("via", CURRENTS["AVSS"])
@@ -271,7 +272,6 @@ def block_layout(parts):
     array = Placed(d, parts["array"], 0, 0)
     core = array.box()
     ring = rings.draw_ptap_ring(d, "AVSS", rings.grown(core, RING_GAP), rings.WIDTH)
-    left = array.pins("SW0")[0][1]
     y_pins = (min(array.pin(net)[1].y1 for net in dac6_array.SWITCH_PORTS + ["G"]) +
               max(array.pin(net)[1].y2 for net in dac6_array.SWITCH_PORTS + ["G"])) / 2
 
@@ -289,7 +289,7 @@ def block_layout(parts):
     # loads above OUT's pin, the bias branch below it
     out_pin = array.pin("OUT")[1]
     res = parts["loads"].drawing.bbox()
-    loads = Placed(d, parts["loads"], ring.extent.x2 + SPACE - res.x1, out_pin.y2 + 6.0 - res.y1)
+    loads = Placed(d, parts["loads"], ring.extent.x2 + SPACE - res.x1, out_pin.y2 + LOAD_RISE - res.y1)
     bias_box = _moved(parts["bias"].drawing.bbox(), 0, 0, 90)
     bias_pin = _moved(pin_box(parts["bias"], "VCASC"), 0, 0, 90)
     bias = Placed(d, parts["bias"], ring.extent.x2 + SPACE - bias_box.x1,
@@ -361,7 +361,7 @@ def block_layout(parts):
     filter_top = filt.box().y2
     for k in range(BITS):
         layer, box = drivers.pin(f"D{k}")
-        edge(f"D{k}", "met2", "left", max(box.centre[1], filter_top + 2.0 + 1.38 * k))
+        edge(f"D{k}", "met2", "left", max(box.centre[1], filter_top + 2.0 + INPUT_PITCH * k))
     edge("DVDD", "met2", "left", filt.box().y1 + 4.0)
     edge("DVSS", "met2", "left", filt.box().y1 + 8.0)
     edge("OUT", "met3", "right", array.pin("OUT")[1].centre[1])
@@ -370,12 +370,15 @@ def block_layout(parts):
     edge("IREF", "met2", "right", bias.box().y1 + 1.0)
 
     # nets: pins of every part on the block net its port is tied to
+    owners = {}
     for part, placed in (("array", array), ("bias", bias), ("drivers", drivers), ("filter", filt), ("loads", loads)):
         for port, net in zip(parts[part].ports, block_nets(part, parts[part])):
             if net == "AVSS":
                 continue
             for layer, box in placed.pins(port):
-                pins.setdefault(net, []).append(Pin(layer, box))
+                pin = Pin(layer, box)
+                pins.setdefault(net, []).append(pin)
+                owners[pin] = part
 
     # the array's shields beside VCASC run on past its pin, so that the block's shields join them
     vcasc = array.pin("VCASC")[1]
@@ -420,6 +423,9 @@ def block_layout(parts):
         if crossing:
             layers = ("met2", "met3")
         usable = tuple(pin for pin in pins[name] if pin.layer in layers)
+        lost = {owners[pin] for pin in pins[name] if pin in owners} - {owners[pin] for pin in usable if pin in owners}
+        if lost:
+            raise ValueError(f"{name} reaches {', '.join(sorted(lost))} by no pin on {', '.join(layers)}")
         nets.append(Net(name, usable, CURRENTS.get(name, 0.0), shield, layers))
     anchors = [Pin("met2" if bar is bars[-1] else "met1", bar) for bar in bars] + [Pin("met2", rail)]
     anchors.append(Pin("met1", Box(ring.metal.x1, ring.metal.y1, ring.metal.x2, ring.metal.y1 + mos.BUS)))
