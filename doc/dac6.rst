@@ -164,6 +164,88 @@ The project's layout checks run on the built ``build/gds/dac6.gds`` in ``tests/t
      - not run on dac6. The check finds each weight's units by labelled drain nets, and the block's unit
        drains are each unit's own node P. It stands open in ``signoff/pending``
 
+Sign-off
+--------
+
+``signoff/dac.toml`` includes the locked ``signoff/dac.limits.toml`` and signs off dac6 with rc
+parasitics: drc, lvs, pex, the committed subcircuit and pin list against the build, the benches and the
+faults. ``[spice] options`` sets ``rshunt`` so that a floating node settles instead of stopping a run.
+Every bench feeds IREF through a pfet mirror (4/2 um) from an ideal 10 uA on a supply of its own, so IREF
+cannot rise above the supply and the reference current is not counted in AVDD's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 24 20
+
+   * - Bench
+     - Stimulus
+     - Figures
+     - Row
+   * - supply
+     - DC operating point at code 111111
+     - ``iavdd_ma``; ``idvdd_ua``, ``iref_ua``, ``vout`` and ``vref_gate`` beside it
+     - B6
+   * - steps
+     - one nested ``.dc`` over the 64 codes, decoded in the bench from the swept source; ``transfer.txt``
+       holds y = V(AVDD) - V(OUT) at each code
+     - ``full_scale_v``, and ``min_step_lsb`` from ``linearity.py`` as the post script
+     - B3
+
+``tests/test_bench_dac6.py`` runs both decks on a stand-in block of six switched sinks with ideal loads.
+The ideal block reads back every code in order with steps of exactly one LSB, a bit order swapped in
+the decoder reads a step of -1 LSB, a carry weight of 31.01 and of 30.99 units reads the step worked out by
+hand on either side of B3's limit, and the supply deck counts the loads' 630 uA and not the reference's.
+
+B6 on the extracted block (``signoff sim signoff/dac.toml supply``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - AVDD current (mA)
+     - V(OUT) (V)
+     - V(IREF) (V)
+   * - tt
+     - 0.6514
+     - 0.782
+     - 0.687
+   * - ss_hot_low
+     - 0.6477
+     - 0.420
+     - 0.662
+   * - ff_cold_high
+     - 0.6541
+     - 1.118
+     - 0.703
+   * - ss_cold_low
+     - 0.6481
+     - 0.507
+     - 0.735
+   * - ff_hot_low
+     - 0.6482
+     - 0.401
+     - 0.629
+
+The AVDD current is the full scale of the 63 units, which follow the reference current, and the two
+branches of MP1 and MP2, about 10 uA each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - Fault
+     - Must fail
+     - Planted in a copy, rebuilt
+   * - cascode_bias_open_lvs
+     - lvs
+     - the array's router leaves the reference unit's cascode gate off VCASC, and the schematic keeps it on
+       VCASC; lvs reports a layout net of one nfet gate that the schematic lacks
+   * - cascode_bias_open_supply
+     - spec:B6
+     - the cascode gate is cut in the layout and in the schematic alike; the reference branch stops, the
+       bench's mirror pulls IREF to the supply, and the AVDD current reads 0.88 to 1.60 mA over the corners
+
 DC convergence on the extracted block
 -------------------------------------
 
