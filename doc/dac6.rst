@@ -107,9 +107,9 @@ sits below them with its VCASC pin facing the array's. The placed parts' boxes a
    * - drivers
      - (-43.090, 17.245)
      - (-11.940, 79.745)
-   * - array with its ring
-     - (-9.760, -1.980)
-     - (99.425, 100.760)
+   * - array with its ring (tap)
+     - (-9.815, -2.035)
+     - (99.480, 100.635)
    * - bias
      - (101.605, 6.970)
      - (122.285, 53.530)
@@ -117,9 +117,9 @@ sits below them with its VCASC pin facing the array's. The placed parts' boxes a
      - (101.605, 55.450)
      - (110.715, 67.325)
 
-The block is 191.9 by 103.7 um, 19,873 um2 by signoff's lvs figure, under the 20,000 um2 of S_area. The
-first driver-supply filter of 4 pF of MIM and 40 kohm alone took 7,500 um2. The filter now holds 4.2 pF in
-a MOS capacitor with a MIM over it in 1,137 um2.
+The block's cell is 191.9 by 103.7 um, and signoff's lvs figure for its area is 19,873 um2, under the
+20,000 um2 of S_area. The first driver-supply filter of 4 pF of MIM and 40 kohm alone took 7,500 um2. The
+filter now holds 4.2 pF in a MOS capacitor with a MIM over it in 1,137 um2.
 
 Routing
 -------
@@ -189,14 +189,20 @@ cannot rise above the supply and the reference current is not counted in AVDD's.
      - one nested ``.dc`` over the 64 codes, decoded in the bench from the swept source; ``transfer.txt``
        holds y = V(AVDD) - V(OUT) at each code
      - ``full_scale_v``, and ``min_step_lsb`` from ``linearity.py`` as the post script
-     - B3
+     - B3, not yet in ``signoff/dac.toml``
 
 ``tests/test_bench_dac6.py`` runs both decks on a stand-in block of six switched sinks with ideal loads.
 The ideal block reads back every code in order with steps of exactly one LSB, a bit order swapped in
 the decoder reads a step of -1 LSB, a carry weight of 31.01 and of 30.99 units reads the step worked out by
 hand on either side of B3's limit, and the supply deck counts the loads' 630 uA and not the reference's.
 
-B6 on the extracted block (``signoff sim signoff/dac.toml supply``):
+The steps bench is not listed in ``signoff/dac.toml`` yet, because at ff_cold_high it falls into gmin
+stepping at every code (see DC convergence below) and one run takes about 40 minutes. Run by hand with
+the bench in the configuration, it read a smallest step of 1.005 LSB at tt (nominal) and 1.108 to 1.169
+LSB over 40 samples at ff_hot_low (``signoff sim signoff/dac.toml steps --corner ff_hot_low``, at commit
+220d6fd), against B3's limit of 0 LSB. B3 stands open in ``signoff/pending`` with these figures.
+
+B6 on the extracted block (``signoff sim signoff/dac.toml supply``, at commit 0c84cd1):
 
 .. list-table::
    :header-rows: 1
@@ -266,11 +272,12 @@ were found on the schematic deck and on the array's extraction, with ngspice-45 
 * Between two codes ngspice continues from the previous point. At every step on which D0 falls, and at the
   carries, that Newton solve never converges. ngspice raises any iteration limit under 100 to 100
   (``niiter.c``), so the step costs 101 wasted iterations and then a cold start (about 22 more). itl2,
-  abstol and vntol therefore leave the count unchanged. Tying VF to DVDD, or the reference unit's switch
-  gate to DVDD, removes the failures at D0, so an iterate of a switching inverter that pulls VF down
-  through the filter's 62 kohm, and with it the reference switch and the gate line, is the likely
-  mechanism. ngspice's predictor, which extrapolates each device's voltages from the last two points, is
-  not the cause, because repeating every code left the failures in place.
+  abstol and vntol therefore leave the count unchanged. On the schematic deck with D0 alone toggled, tying
+  VF to DVDD, or the reference unit's switch gate to DVDD, removes the failures. An iterate of a
+  switching inverter that pulls VF down through the filter's resistor, and with it the reference switch
+  and the gate line, is therefore the likely mechanism. ngspice's predictor, which extrapolates each
+  device's voltages from the last two points, is not the cause, because repeating every code left the
+  failures in place.
 
 The steps bench therefore sweeps the code as the outer source of a nested ``.dc`` whose inner source is a
 dummy of one point. ngspice starts each outer step afresh from the nodesets (``dctrcurv.c``), so every
@@ -312,11 +319,17 @@ code costs a cold start of about 20 iterations and none falls into gmin stepping
      - 66
      - dac6 extracted
 
-The outputs of the nested sweep agree with the plain sweep's within 0.0003 mV at every code. Every point
-needs at least two iterations before ngspice tests convergence, so 64 codes need about 130 iterations, some
-6 s, even from a perfect start. The run budget of 5 s for the steps bench cannot be met on this extraction
-by any change to the bench. The supply bench needs its nodesets on the switch lines too, at their code
-111111 levels, and then converges in 15 iterations.
+On the array's extraction the outputs of the nested sweep agree with the plain sweep's within 0.0003 mV
+at every code. At ff_cold_high (-40 C, 1.98 V) neither start works on the extracted block. A cold start
+converges in 17 iterations only when the nodesets also hold every switch line at its level for that code,
+and a continuation from the previous code fails at every step, rising bits alone included, so each code
+falls into gmin stepping (about 500 iterations, 25 s). Nodesets on the switch lines cannot follow the code
+inside one ``.dc``, and rshunt from 1e7 to 1e9 ohm, gmin of 1e-9, gminfactor, gminsteps, source stepping
+and noopiter each left a code in gmin or source stepping. Every point needs at least two iterations before
+ngspice tests convergence, so 64 codes need about 130 iterations, some 6 s, even from a perfect start.
+The run budget of 5 s for the steps bench cannot be met on this extraction by any change to the bench.
+The supply bench needs its nodesets on the switch lines too, at their code 111111 levels, and then
+converges in 15 iterations at every corner.
 
 Linearity figures
 -----------------
