@@ -329,7 +329,7 @@ and noopiter each left a code in gmin or source stepping. Every point needs at l
 ngspice tests convergence, so 64 codes need about 130 iterations, some 6 s, even from a perfect start.
 The run budget of 5 s for the steps bench cannot be met on this extraction by any change to the bench.
 The supply bench needs its nodesets on the switch lines too, at their code 111111 levels, and then
-converges in 15 iterations at every corner.
+converges in 14 to 17 iterations at every corner.
 
 Linearity figures
 -----------------

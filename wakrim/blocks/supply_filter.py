@@ -197,7 +197,7 @@ def layout(count, w, l, mos_w, mos_l, fingers, rows):
     count = density.cuts("via", AVSS_MA)
     for k in range(count):
         cx = round(ax + WIRE + (k - (count - 1) / 2) * pitch, 4)
-        via1(d, cx, avss_metal.centre[1], m1="x", m2="y")
+        via1(d, cx, avss_metal.centre[1], m1="x", m2="x")
     label(d, "DVDD", "met1", Box(x - 0.1, n_ring.metal.y2 - BUS, x + 0.1, n_ring.metal.y2))
     label(d, "AVSS", "met1", avss_metal)
     d.pin("DVDD", "met2", Box(round(edge.x2 - WIRE, 4), dvdd.y1, edge.x2, dvdd.y2))
