@@ -197,7 +197,7 @@ the decoder reads a step of -1 LSB, a carry weight of 31.01 and of 30.99 units r
 hand on either side of B3's limit, and the supply deck counts the loads' 630 uA and not the reference's.
 
 The steps bench is not listed in ``signoff/dac.toml`` yet, because at ff_cold_high it falls into gmin
-stepping at every code (see DC convergence below) and one run takes about 40 minutes. Run by hand with
+stepping at every code (see DC convergence below) and one run takes about 40 minutes. Run outside CI with
 the bench in the configuration, it read a smallest step of 1.005 LSB at tt (nominal) and 1.108 to 1.169
 LSB over 40 samples at ff_hot_low (``signoff sim signoff/dac.toml steps --corner ff_hot_low``, at commit
 220d6fd), against B3's limit of 0 LSB. B3 stands open in ``signoff/pending`` with these figures.

@@ -212,3 +212,46 @@ At commit 35961d4, which adds the routed unit array with its two benches and two
 lvs 9 s, pex 20 s, spec 321 s and faults (six planted faults and the clean run) 362 s. ``make`` now
 takes about 20 s, most of it the router and the planes of ``dac6_array``, and every fault's build runs it
 again. These parts were not timed under ``taskset -c 0,1``.
+
+dac6
+~~~~
+
+The sign-off of dac6 runs on an extraction of 6,051 circuit equations, whose KLU factorization takes 33
+to 45 ms on this machine, so a run's time is mostly its Newton iterations (see the dac6 reference, DC
+convergence). One run of each dac6 bench at tt, alone on the machine, by
+``signoff sim signoff/dac.toml BENCH --corner tt``; supply at commit 0c84cd1 and steps at commit 220d6fd,
+whose dac6 layout is the one of c83b4f4:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Bench
+     - ngspice (s)
+     - wall (s)
+     - iterations
+   * - supply
+     - 5.0
+     - 25
+     - 15
+   * - steps
+     - 65.7
+     - 87
+     - 1,375
+
+The wall time holds about 20 s that signoff spends on each run outside ngspice. Both benches miss their
+budgets of 5 s, and the steps bench cannot meet it on this extraction by any change to the bench. At
+ff_cold_high a steps run takes about 40 minutes, so it is not in ``signoff/dac.toml`` and B3 stands open.
+
+At commit c83b4f4, ``.ci/run`` in a fresh clone with an empty HOME took 1,011 s (16 min 51 s) on 8 cores
+and passed: pytest 866 tests in 54 s, ``signoff run signoff/dac.toml`` with drc 6 s, lvs 6 s, pex 21 s,
+spec 29 s and faults 57 s, and ``signoff run signoff/primitives.toml`` with drc 12 s, lvs 9 s, pex 21 s,
+spec 349 s and faults 468 s. ``taskset -c 0,1 signoff run signoff/dac.toml`` at the same commit took
+108 s: drc 12 s, lvs 7 s, pex 22 s, spec 37 s and faults 69 s.
+
+``taskset -c 0,1`` on the whole ``.ci/run`` in a fresh clone at c83b4f4 took 1,244 s (20 min 44 s) and
+passed: pytest 55 s, and in ``signoff run signoff/primitives.toml`` drc 14 s, lvs 40 s, pex 49 s, spec
+597 s and faults 422 s. It is under 60 minutes only because the steps bench is not in ``signoff/dac.toml``.
+With it, B3's 200 runs would take about 87 s each where they converge, two at a time on 2 cores, so about
+2.4 hours, and the faults' clean run of the spec repeats them. At ff_cold_high each run takes about
+40 minutes. The steps bench alone would therefore put ``.ci/run`` on 2 cores several hours over 60 minutes.

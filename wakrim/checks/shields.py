@@ -63,7 +63,7 @@ def edge_of(run, side):
 
 def shielded(nets, name, shield, shield_net, parts=()):
     """(count, length, gaps, left) of one net; each gap is (length, layer, side, edge, start, end) in dbu, and
-    left is the length of the net's metal inside the parts' boxes, which is not checked."""
+    left is the area of the net's metal inside the parts' boxes, which is not checked."""
     net = nets.net(name)
     if shield_net is not None and net.cluster_id == shield_net.cluster_id:
         raise CheckError(f"{name} is shorted to {SHIELD}")
