@@ -51,7 +51,9 @@ signoff: all
 	echo; echo "Open items, signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 
+# the carry table reads the runs that signoff keeps
 test: pytest signoff
+	$(PYTHON) -m wakrim.analysis.carry
 
 clean:
 	rm -rf build

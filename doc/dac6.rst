@@ -405,6 +405,75 @@ reads 0.585 in endpoint LSB and 0.450 in nominal LSB, so it fails B2 as well. Th
 0.450 by the step of 48/63 VLSB from before the error was added. These figures are from
 ``python3 -m pytest -q tests/test_linearity.py`` at commit b82531e.
 
+Carry table
+~~~~~~~~~~~
+
+B2 is judged on the mean plus and minus 3 sigma of the carry bench's dnl_carry_lsb, and ``spec/values.csv``
+holds only those two values. The per-sample figures are read from the runs that signoff keeps, by
+``python3 -m wakrim.analysis.carry [FOLDER]``, which ``make test`` runs after signoff. FOLDER defaults to
+``build/signoff/dac/spec/carry``, which holds the run of sample n at a corner in
+``<corner>_sample_<n>/run.log``. The corners and the sample count are those of B2 in
+``signoff/dac.limits.toml``. Each run.log must print these figures as ``name = number`` lines:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 48 16
+
+   * - Figure
+     - Definition
+     - Unit
+   * - y_000000, y_000111, y_111110, y_011111, y_100000
+     - V(AVDD) - V(OUT) at the code
+     - V
+   * - lsb_v
+     - endpoint LSB of the run, (y_111110 - y_000000) / 62
+     - V
+   * - dnl_carry_lsb
+     - DNL of the 011111 to 100000 step
+     - LSB
+
+The command prints a reStructuredText simple table with a row for each corner, which can be placed in a
+document as printed. Every sigma is the sample sigma (n - 1) over the samples, and every value but VLSB is
+in LSB of the corner's VLSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Column
+     - Value
+   * - VLSB
+     - mean of the samples' lsb_v, in mV
+   * - sigma y
+     - sigma of y at 000000, 000111, 111110 and 011111
+   * - DNL mean, sigma
+     - mean and sigma of dnl_carry_lsb
+   * - DNL worst
+     - the sample value of largest magnitude, with its sign (the earlier sample of two equal magnitudes)
+   * - estimate
+     - sigma(y(011111)) x sqrt(2) / VLSB
+
+The estimate is the Monte Carlo DNL estimate of chapter 5 of the Padova thesis "Analysis and simulation
+of a CMOS current-steering digital-to-analog converter". It treats the two levels as independent and is
+therefore pessimistic. Below the table the command prints the Pelgrom hand value sigma_i_rel x sqrt(63),
+where sigma_i_rel in ``build/sizing/dac6.json`` is the unit's sigma(I)/I at tt (0.00747, giving 0.0593
+LSB).
+
+A figure printed twice in a run takes its last value. The command prints no table and exits with 1 when
+the folder is missing, when a corner has fewer sample folders than B2 asks, or when a run.log is missing,
+lacks a figure, holds a figure line whose value is not one finite number, or gives an lsb_v that is not
+positive. Every such problem at every corner is listed, each with its corner and, where it applies, its
+sample. A sample folder outside B2's count (``tt_sample_41``) is not read and is named in a note after the
+table. Until the carry bench is in ``signoff/dac.toml`` the folder does not exist, and ``make test`` fails
+at this step.
+
+``--csv CORNER OUT`` writes one corner's samples to OUT in place of the table, with the columns sample,
+the five y values, lsb_v and dnl_carry_lsb, under a first line that names the command. ``read_csv(path)``
+reads such a file back. ``tests/test_carry.py`` builds run folders in a temporary directory and checks the
+table against values worked by hand and every failure above. Its ``test_estimate_against_pelgrom`` reads
+``tests/cases/carry_tt.csv`` and requires the estimate at tt within 30 % of the Pelgrom hand value. That
+file is to be written from a run of the carry bench, and the test fails while it is missing.
+
 Current density
 ---------------
 
