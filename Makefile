@@ -52,7 +52,10 @@ signoff: all
 	exit $$status
 
 # the carry table reads the runs that signoff keeps
+# the ramp at tt against the committed .dc transfer of the steps bench, and the carry table of B2's runs
 test: pytest signoff
+	$(PYTHON) -m wakrim.analysis.linearity build/signoff/dac/spec/ramp/tt/transfer.txt \
+		--against tests/cases/steps_tt.txt --within 0.05
 	$(PYTHON) -m wakrim.analysis.carry
 
 clean:

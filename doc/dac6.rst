@@ -185,16 +185,32 @@ cannot rise above the supply and the reference current is not counted in AVDD's.
      - DC operating point at code 111111
      - ``iavdd_ma``; ``idvdd_ua``, ``iref_ua``, ``vout`` and ``vref_gate`` beside it
      - B6
+   * - ramp
+     - binary-counter pulses on D0 to D5, 500 ns a code, edges of 100 ps 1 ns after each code boundary,
+       largest time step 50 ns; ``linearize`` samples the output at the end of each code into
+       ``transfer.txt``
+     - ``inl_endpoint_lsb``, ``inl_bestfit_lsb``, ``dnl_max_lsb``, ``gain_error_lsb`` and ``offset_lsb``
+       from ``linearity.py`` as the post script
+     - B1_endpoint, B1_bestfit, S_gain
+   * - carry
+     - one fresh operating point at each of 000000, 000111, 111110, 011111 and 100000
+     - ``y_000000`` to ``y_100000`` (V); ``lsb_v`` and ``dnl_carry_lsb`` from ``carry.py --run`` as the post
+       script
+     - B2
    * - steps
      - one nested ``.dc`` over the 64 codes, decoded in the bench from the swept source; ``transfer.txt``
        holds y = V(AVDD) - V(OUT) at each code
      - ``full_scale_v``, and ``min_step_lsb`` from ``linearity.py`` as the post script
-     - B3, not yet in ``signoff/dac.toml``
+     - B3, run outside CI from ``benches/steps.toml``
 
-``tests/test_bench_dac6.py`` runs both decks on a stand-in block of six switched sinks with ideal loads.
-The ideal block reads back every code in order with steps of exactly one LSB, a bit order swapped in
-the decoder reads a step of -1 LSB, a carry weight of 31.01 and of 30.99 units reads the step worked out by
-hand on either side of B3's limit, and the supply deck counts the loads' 630 uA and not the reference's.
+``tests/test_bench_dac6.py`` runs the decks on a stand-in block of six switched sinks with ideal loads.
+The ideal block reads back every code in order with steps of exactly one LSB, in the steps, ramp and carry
+decks alike. A bit order swapped in the steps decoder reads a step of -1 LSB, and a carry weight of 31.01
+and of 30.99 units reads the step worked out by hand on either side of B3's limit. The supply deck counts
+the loads' 630 uA and not the reference's. A load 12 % high and 15 % low reads a ramp gain error of 63 times
+the load's deviation (7.56 and -9.45 LSB) with no INL, which is the mechanism of R13. A carry weight of
+32.6 and of 31.4 units reads the carry DNL worked out by hand on either side of B2's limits, and a swapped
+bit order reads 111110 as 61 units.
 
 The steps bench is not listed in ``signoff/dac.toml`` yet, because at ff_cold_high it falls into gmin
 stepping at every code (see DC convergence below) and one run takes about 40 minutes. Run outside CI with
@@ -330,6 +346,29 @@ ngspice tests convergence, so 64 codes need about 130 iterations, some 6 s, even
 The run budget of 5 s for the steps bench cannot be met on this extraction by any change to the bench.
 The supply bench needs its nodesets on the switch lines too, at their code 111111 levels, and then
 converges in 14 to 17 iterations at every corner.
+
+The nodesets can follow the code from one operating point to the next. ``alterparam`` followed by
+``reset`` rebuilds the circuit from the deck, and the ``.nodeset`` values, written as expressions of a
+code parameter, are read again. Each code then starts afresh with every switch line at its level. The
+carry bench works this way, and at ff_cold_high each of its five codes converged in 16 or 17 iterations.
+One ``ngspice -b`` of the five codes took 13.5 s on the extracted block, against about 25 s a code in gmin
+stepping. A reset expands the netlist again in about 1.4 s, so the 64 codes of the steps bench would take
+about 170 s a run in this form, which is why the steps bench keeps its nested sweep.
+
+A lone inverter shows the same failure. An nfet of 1/0.15 um and a pfet of 2/0.15 um, supplied at 1.98 V at
+ff and -40 C, converge from nodesets in 6 iterations, but a ``.dc`` step of the input from 0 V to 1.7 V or
+more fails its Newton solve and falls into gmin stepping, while steps to 1.6 V and from 1.5 V to 1.98 V
+converge. At tt and at 27 C the same steps converge. ngspice's transient operating point, which it tries
+when gmin and source stepping are turned off, ended at 6.9 mV on that inverter's output where the
+operating point is 1.4 uV, so it is not a fallback for these benches.
+
+Most of a factorization's cost lies in one net. Of the 69,499 resistors of the extraction, 64,781 join
+the 1,094 nodes of AVSS, nearly every pair of which is joined, with values from 0.001 ohm to 1e15 ohm. The
+reduction of the net's resistor network to the nodes that devices and pins touch leaves it this dense.
+With AVSS's pieces merged into one node in a copy of the netlist, the circuit had 4,958 equations and
+93,944 non-zeroes after fill-in instead of 462,642, a factorization took about 1.5 ms, and the AVDD current
+at 111111 moved from 0.65140 to 0.65130 mA. These copies were used only to study convergence and the
+ramp's code time, never for a figure of a row.
 
 Linearity figures
 -----------------

@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import os
+import shutil
 
 import pytest
 
@@ -39,9 +40,15 @@ def log(values, extra=""):
 
 
 def write_run(folder, corner, n, text=None):
+    """The bench's levels in run.log and the post script's two figures in post.log; a given text goes to run.log
+    whole, beside an empty post.log."""
     run = folder / f"{corner}_sample_{n}"
     run.mkdir(parents=True, exist_ok=True)
-    (run / "run.log").write_text(log(clean(n)) if text is None else text)
+    values = clean(n)
+    posted = {name: values.pop(name) for name in ("lsb_v", "dnl_carry_lsb")}
+    (run / "run.log").write_text(log(values) if text is None else text)
+    (run / "post.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in posted.items())
+                                  if text is None else "")
     return run
 
 
@@ -96,6 +103,18 @@ def test_clean_corner_by_hand(tmp_path):
     assert found.estimate == pytest.approx(0.6e-3 * n_1 * math.sqrt(2) / L, rel=1e-6)
 
 
+def test_corrected_estimate_by_hand():
+    # (y(011111) - y(000000)) / lsb_v is 31.02 and 30.98 in turn, so its sample sigma is 0.02 sqrt(40/39)
+    runs = []
+    for n in range(1, SAMPLES + 1):
+        s, t = signs(n)
+        lsb = 15e-3 * (1 + 0.01 * t)
+        values = dict(clean(n), y_000000=3e-3, lsb_v=lsb, y_011111=3e-3 + (31 + 0.02 * s) * lsb)
+        runs.append(Run(n, values))
+    found = summarise("tt", runs)
+    assert found.corrected == pytest.approx(0.02 * math.sqrt(SAMPLES / (SAMPLES - 1)) * math.sqrt(2), rel=1e-9)
+
+
 def test_estimate_is_sigma_of_011111_times_root_2_over_the_mean_lsb():
     # y(011111) 0.9 mV either side of its mean; lsb_v 14 mV in 30 samples and 18 mV in 10, so VLSB 15 mV
     runs = []
@@ -135,7 +154,7 @@ def test_table_of_every_corner(tmp_path, capsys):
     assert [row[0] for row in body] == list(CORNERS)
     # the clean corner's figures above, rounded
     assert body[0] == ["tt", "15.0000", "0.0135", "0.0203", "0.4188", "0.0405", "+0.0100", "0.0545", "+0.0800",
-                       "0.0573"]
+                       "0.0573", "0.2985"]
     assert any("Pelgrom hand value at tt" in line and "0.0593 LSB" in line for line in lines)
 
 
@@ -157,8 +176,7 @@ def failed(capsys, folder, tmp_path):
 
 def test_corner_with_39_samples_fails_naming_it(tmp_path, capsys):
     folder = bench(tmp_path / "carry")
-    (folder / "ss_cold_low_sample_40" / "run.log").unlink()
-    (folder / "ss_cold_low_sample_40").rmdir()
+    shutil.rmtree(folder / "ss_cold_low_sample_40")
     err = failed(capsys, folder, tmp_path)
     assert "carry: FAIL ss_cold_low: 39 of the row's 40 samples, no run folder for sample 40" in err
     assert err.count("FAIL") == 1
@@ -167,8 +185,7 @@ def test_corner_with_39_samples_fails_naming_it(tmp_path, capsys):
 def test_missing_run_folder_fails_naming_the_sample(tmp_path, capsys):
     folder = bench(tmp_path / "carry")
     for n in (17, 18):
-        (folder / f"ff_hot_low_sample_{n}" / "run.log").unlink()
-        (folder / f"ff_hot_low_sample_{n}").rmdir()
+        shutil.rmtree(folder / f"ff_hot_low_sample_{n}")
     write_run(folder, "ff_hot_low", 41)
     write_run(folder, "ff_hot_low", 42)
     err = failed(capsys, folder, tmp_path)
@@ -180,6 +197,13 @@ def test_run_folder_without_its_log_fails(tmp_path, capsys):
     (folder / "tt_sample_12" / "run.log").unlink()
     err = failed(capsys, folder, tmp_path)
     assert "tt sample 12:" in err and "cannot read" in err
+
+
+def test_run_folder_without_its_post_log_fails(tmp_path, capsys):
+    folder = bench(tmp_path / "carry")
+    (folder / "ss_hot_low_sample_3" / "post.log").unlink()
+    err = failed(capsys, folder, tmp_path)
+    assert "ss_hot_low sample 3:" in err and "post.log: cannot read" in err
 
 
 def test_run_without_dnl_carry_lsb_fails(tmp_path, capsys):
@@ -246,6 +270,77 @@ def test_estimate_against_pelgrom(sized):
                     "python3 -m wakrim.analysis.carry --csv tt tests/cases/carry_tt.csv")
     runs = read_csv(CASE)
     assert sorted(run.sample for run in runs) == list(range(1, SAMPLES + 1))
+    estimate = summarise("tt", runs).corrected
+    hand = carry.pelgrom(sized.sigma_i_rel)
+    assert estimate == pytest.approx(hand, rel=0.3), f"estimate {estimate:.4f} LSB, Pelgrom {hand:.4f} LSB at tt"
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as wakrim:miss:carry_estimate_raw")
+def test_raw_estimate_against_pelgrom(sized):
+    # sigma(y) of one code carries the sample's full-scale variation (load resistor, reference unit, the bench's
+    # mirror), which the carry DNL cancels; at tt it reads about 15 times the hand value
+    runs = read_csv(CASE)
     estimate = summarise("tt", runs).estimate
     hand = carry.pelgrom(sized.sigma_i_rel)
     assert estimate == pytest.approx(hand, rel=0.3), f"estimate {estimate:.4f} LSB, Pelgrom {hand:.4f} LSB at tt"
+
+
+# the post script's figures of one run
+def levels_of(lsb, step, y0=5e-3, y31=0.5):
+    return {"y_000000": y0, "y_000111": y0 + 7 * lsb, "y_111110": y0 + 62 * lsb, "y_011111": y31,
+            "y_100000": y31 + step}
+
+
+@pytest.mark.parametrize("step, expected", [(1.51, 0.51), (0.49, -0.51), (1.0, 0.0)])
+def test_carry_dnl_either_side_of_b2(step, expected):
+    lsb = carry.NOMINAL_LSB
+    found = carry.carry_figures(levels_of(lsb, step * lsb))
+    assert found["lsb_v"] == pytest.approx(lsb, rel=1e-12)
+    assert found["dnl_carry_lsb"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale", [1.1, 0.9])
+def test_carry_dnl_divides_by_the_smaller_lsb(scale):
+    # by hand: a step of 1.2 endpoint LSB; the deviation 0.2 endpoint LSB is read in the smaller of the two LSBs
+    lsb = carry.NOMINAL_LSB * scale
+    found = carry.carry_figures(levels_of(lsb, 1.2 * lsb))
+    assert found["dnl_carry_lsb"] == pytest.approx(0.2 * lsb / min(lsb, carry.NOMINAL_LSB), rel=1e-9)
+
+
+def test_carry_dnl_refuses_a_rising_out():
+    with pytest.raises(CarryError, match="not positive"):
+        carry.carry_figures(levels_of(-carry.NOMINAL_LSB, 1.0))
+
+
+def write_log(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(text)
+    return folder
+
+
+def test_post_script_prints_both_figures(tmp_path, capsys):
+    lsb = carry.NOMINAL_LSB
+    folder = write_log(tmp_path / "run", CHATTER + "".join(f"{name} = {value:.10e}\n"
+                                                            for name, value in levels_of(lsb, 1.25 * lsb).items()))
+    code, out, err = run_main(capsys, "--run", folder)
+    assert code == 0, err
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert float(printed["dnl_carry_lsb"]) == pytest.approx(0.25, abs=1e-6)
+    assert float(printed["lsb_v"]) == pytest.approx(lsb, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "y_011111 =\n", "y_000000 = 5.0e-03x\n"])
+def test_post_script_fails_on_a_missing_or_garbled_level(tmp_path, capsys, text):
+    values = levels_of(carry.NOMINAL_LSB, carry.NOMINAL_LSB)
+    del values["y_011111"]
+    body = "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
+    folder = write_log(tmp_path / "run", CHATTER + text + body)
+    code, out, err = run_main(capsys, "--run", folder)
+    assert code != 0 and out == ""
+    assert "carry: FAIL" in err
+
+
+def test_post_script_fails_without_its_log(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    code, out, err = run_main(capsys, "--run")
+    assert code != 0 and "cannot read" in err

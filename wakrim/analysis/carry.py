@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import statistics
 import sys
@@ -20,6 +21,8 @@ LEVELS = tuple(f"y_{code}" for code in CODES + ("100000",))
 FIGURES = LEVELS + ("lsb_v", "dnl_carry_lsb")
 COLUMNS = ("sample",) + FIGURES
 LOG = "run.log"
+POST_LOG = "post.log"
+NOMINAL_LSB = 1.0 / UNITS
 GENERATOR = "wakrim.analysis.carry"
 PRINTED = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)$")
 
@@ -47,6 +50,7 @@ class Summary:
     dnl_sigma: float
     dnl_worst: float
     estimate: float
+    corrected: float
 
 
 def row_limits(path=LIMITS, row=ROW):
@@ -65,6 +69,49 @@ def row_limits(path=LIMITS, row=ROW):
     if not isinstance(samples, int) or isinstance(samples, bool) or samples < 2:
         raise CarryError(f"{path}: row {row} has samples = {samples!r}, not a count of two or more")
     return tuple(corners), samples
+
+
+def levels(text, where):
+    """The five y values that the bench printed in one run.log, in volts."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in LEVELS:
+            continue
+        words = match.group(2).split()
+        try:
+            value = float(words[0]) if len(words) == 1 else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise CarryError(f"{where}, line {number}: {match.group(1)} is garbled: {line.strip()!r}")
+        found[match.group(1)] = value
+    missing = [name for name in LEVELS if name not in found]
+    if missing:
+        raise CarryError(f"{where}: no {', '.join(missing)}")
+    return found
+
+
+def carry_figures(y, nominal=NOMINAL_LSB):
+    """lsb_v, the run's endpoint LSB from 000000 and 111110, and the DNL of the 011111 to 100000 step.
+
+    The DNL is divided by the smaller of the nominal and the endpoint LSB, as linearity.py divides its own."""
+    lsb = (y["y_111110"] - y["y_000000"]) / 62
+    if not lsb > 0:
+        raise CarryError(f"the endpoint LSB (y_111110 - y_000000) / 62 = {lsb:g} V is not positive, so y is not "
+                         "V(AVDD) - V(OUT) or the transfer is flat")
+    step = y["y_100000"] - y["y_011111"]
+    return {"lsb_v": lsb, "dnl_carry_lsb": (step - lsb) / min(nominal, lsb)}
+
+
+def run_figures(folder):
+    """Post script of the carry bench: the figures of the run in folder, from its run.log."""
+    path = Path(folder) / LOG
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise CarryError(f"{path}: cannot read ({error.strerror or error})") from None
+    return carry_figures(levels(text, str(path)))
 
 
 def parse_log(text, where):
@@ -126,13 +173,17 @@ def read_corner(folder, corner, samples):
 
     runs, problems = [], []
     for n, name in enumerate(expected, 1):
-        path = folder / name / LOG
-        where = f"{corner} sample {n}: {path}"
-        try:
-            text = path.read_text(errors="replace")
-        except OSError as error:
-            problems.append(f"{where}: cannot read ({error.strerror or error})")
+        texts = []
+        for log in (LOG, POST_LOG):
+            path = folder / name / log
+            try:
+                texts.append(path.read_text(errors="replace"))
+            except OSError as error:
+                problems.append(f"{corner} sample {n}: {path}: cannot read ({error.strerror or error})")
+        if len(texts) < 2:
             continue
+        text = "\n".join(texts)
+        where = f"{corner} sample {n}: {folder / name}"
         try:
             runs.append(Run(n, parse_log(text, where)))
         except CarryError as error:
@@ -145,6 +196,11 @@ def read_corner(folder, corner, samples):
 def worst(values):
     """The signed value of largest magnitude; of two equal magnitudes, the first."""
     return max(values, key=abs)
+
+
+def gain_corrected(figures):
+    """y(011111) of one run in LSB after its own offset and gain correction, (y(011111) - y(000000)) / lsb_v."""
+    return (figures["y_011111"] - figures["y_000000"]) / figures["lsb_v"]
 
 
 def summarise(corner, runs):
@@ -161,6 +217,7 @@ def summarise(corner, runs):
         dnl_sigma=statistics.stdev(dnl),
         dnl_worst=worst(dnl),
         estimate=sigma["011111"] * math.sqrt(2),
+        corrected=statistics.stdev(gain_corrected(run.figures) for run in runs) * math.sqrt(2),
     )
 
 
@@ -186,15 +243,19 @@ def simple_table(head, rows):
 def render(summaries, samples, folder, sigma_i_rel, typical, sizing_path):
     head = [("corner", ""), ("VLSB", "(mV)"), ("sigma y", "000000"), ("sigma y", "000111"),
             ("sigma y", "111110"), ("sigma y", "011111"), ("DNL", "mean"), ("DNL", "sigma"), ("DNL", "worst"),
-            ("estimate", "")]
+            ("estimate", "raw"), ("estimate", "corrected")]
     rows = [[s.corner, f"{s.vlsb * 1e3:.4f}", *(f"{s.sigma[code]:.4f}" for code in CODES),
-             f"{s.dnl_mean:+.4f}", f"{s.dnl_sigma:.4f}", f"{s.dnl_worst:+.4f}", f"{s.estimate:.4f}"]
+             f"{s.dnl_mean:+.4f}", f"{s.dnl_sigma:.4f}", f"{s.dnl_worst:+.4f}", f"{s.estimate:.4f}",
+             f"{s.corrected:.4f}"]
             for s in summaries]
     return [f"carry DNL of the 011111 to 100000 step, {samples} samples at each corner, from {folder}",
             "every figure but VLSB in LSB of the corner's VLSB, the mean of its samples' lsb_v",
             "every sigma over the samples, with n - 1",
             "", *simple_table(head, rows), "",
-            "estimate: sigma(y(011111)) x sqrt(2) / VLSB, pessimistic because the levels are not independent",
+            "estimate, raw: sigma(y(011111)) x sqrt(2) / VLSB, pessimistic because the levels are not independent",
+            "and because sigma(y) carries each sample's own full-scale variation, which the DNL cancels",
+            "estimate, corrected: the same of (y(011111) - y(000000)) / lsb_v, after each sample's own offset and gain",
+            "correction",
             f"Pelgrom hand value at {typical}: sigma(I)/I of the unit {sigma_i_rel * 100:.3f} % x sqrt({UNITS}) = "
             f"{pelgrom(sigma_i_rel):.4f} LSB (sigma_i_rel of {sizing_path})"]
 
@@ -264,7 +325,20 @@ def main(argv=None):
     parser.add_argument("--sizing", default=str(dac6_sizing.OUTPUT))
     parser.add_argument("--csv", nargs=2, metavar=("CORNER", "OUT"),
                         help="write one corner's per-sample values to OUT instead of the table")
+    parser.add_argument("--run", action="store_true",
+                        help="post script of one run: lsb_v and dnl_carry_lsb from $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
+
+    if args.run:
+        run_folder = args.folder or os.environ.get("SIGNOFF_DIR")
+        if not run_folder:
+            return fail(["no folder given and SIGNOFF_DIR is not set"])
+        try:
+            values = run_figures(run_folder)
+        except CarryError as error:
+            return fail(error.problems)
+        print("\n".join(f"{name} = {value:.6e}" for name, value in values.items()))
+        return 0
 
     folder = ROOT / DEFAULT_FOLDER if args.folder is None else Path(args.folder)
     try:

@@ -120,9 +120,20 @@ def figures(y, nominal=VLSB, names=FIGURES):
     return {name: every[name] for name in names}
 
 
+def difference(y, reference, nominal=VLSB):
+    """The largest |y(i) - reference(i)| over the 64 codes and its code, in the smaller of the nominal LSB and the
+    reference's endpoint LSB; the earlier code on a tie to 1e-9 LSB."""
+    y = check(y, nominal)
+    reference = check(reference, nominal)
+    lsb = min(nominal, (reference[-1] - reference[0]) / (CODES - 1))
+    deviations = [abs(a - b) / lsb for a, b in zip(y, reference)]
+    code = max(range(CODES), key=lambda i: (round(deviations[i], 9), -i))
+    return deviations[code], code
+
+
 def transfer(path):
-    """y of each code from an ngspice wrdata file of a .dc sweep over the code: 'code y', or 'code y code z ...'
-    with the sweep repeated before each further vector."""
+    """y of each code from an ngspice wrdata file over the code: 'code y', or 'code y code z ...' with the sweep
+    repeated before each further vector. Lines that begin with # ahead of the first value are a note."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -132,7 +143,7 @@ def transfer(path):
     columns = None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if not words:
+        if not words or (columns is None and words[0].startswith("#")):
             continue
         where = f"{path}, line {number}"
         try:
@@ -180,6 +191,10 @@ def main(argv=None):
     parser.add_argument("file", nargs="?",
                         help=f"wrdata file of the 64-code sweep (default: $SIGNOFF_DIR/{DEFAULT_FILE})")
     parser.add_argument("--figures", help=f"comma-separated subset of {','.join(FIGURES)}")
+    parser.add_argument("--against", metavar="FILE",
+                        help="a second transfer of the same block; prints the largest difference instead of figures")
+    parser.add_argument("--within", type=float, metavar="LSB",
+                        help="with --against, fail when any code differs by more than this")
     args = parser.parse_args(argv)
 
     path = args.file
@@ -196,6 +211,23 @@ def main(argv=None):
         y = transfer(path)
     except LinearityError as error:
         return fail(error)
+
+    if args.against is not None:
+        if args.within is None or not (math.isfinite(args.within) and args.within > 0):
+            return fail("--against needs --within, a positive number of LSB")
+        try:
+            largest, code = difference(y, transfer(args.against))
+        except LinearityError as error:
+            return fail(error)
+        print(f"largest_difference_lsb = {round(largest, 6) + 0.0:.6f}")
+        print(f"at_code = {code}")
+        if largest > args.within:
+            return fail(f"{path} differs from {args.against} by {largest:.6f} LSB at code {code}, "
+                        f"more than {args.within:g}")
+        return 0
+    if args.within is not None:
+        return fail("--within needs --against")
+
     try:
         values = figures(y, names=names)
     except LinearityError as error:
