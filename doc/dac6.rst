@@ -218,6 +218,151 @@ the bench in the configuration, it read a smallest step of 1.005 LSB at tt (nomi
 LSB over 40 samples at ff_hot_low (``signoff sim signoff/dac.toml steps --corner ff_hot_low``, at commit
 220d6fd), against B3's limit of 0 LSB. B3 stands open in ``signoff/pending`` with these figures.
 
+Ramp
+~~~~
+
+The ramp drives D0 to D5 as a binary counter of pulse sources, bit k toggling every 2^k code times, with
+100 ps edges 1 ns after each code boundary. ``linearize`` puts y = V(AVDD) - V(OUT) on a grid of one code
+time, so the sample at (k + 1) tc is the end of code k. The code time is 500 ns and the largest time step
+50 ns; ngspice's truncation-error control shortens the steps at the edges.
+
+The code time is set by the mirror gate line, not by OUT. The switching pumps the gate line (IREF), whose
+level sets every unit's current, and it recovers over hundreds of ns. In a ramp at 20 ns a code the gate line stood 0.3 to 0.6 mV above its DC level
+after a few codes, and the drivers' supply VF sagged from 1.79 V to 1.41 V, although VF itself moved the DC
+output at 111111 by only 0.2 mV over that range (both runs with the AVSS mesh merged, as below). The likely source is the break-before-make of the drivers (both
+switches of a bit's units off for an inverter delay on every rising D_k), which this study did not isolate.
+Against the per-code DC operating points at tt, with the AVSS mesh of the extraction merged into one node
+(see DC convergence), the largest difference of a ramp sample was:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Code time (ns)
+     - Largest step (ns)
+     - Largest difference (LSB)
+   * - 20
+     - 2
+     - 0.594 (code 63)
+   * - 100
+     - 2
+     - 0.321 (code 60)
+   * - 300
+     - 5
+     - 0.065 (code 32)
+   * - 400
+     - 40
+     - 0.046 (code 48)
+   * - 500
+     - 50
+     - 0.027 (code 32)
+
+On the extracted block as signoff runs it, the ramp at tt differs from the steps bench's ``.dc`` transfer
+(``tests/cases/steps_tt.txt``, from ``signoff sim benches/steps.toml steps --corner tt --samples 0`` at
+commit 9b15a78) by at most 0.027 LSB (code 32). ``make test`` repeats this comparison on every CI run,
+``python3 -m wakrim.analysis.linearity build/signoff/dac/spec/ramp/tt/transfer.txt --against
+tests/cases/steps_tt.txt --within 0.05``, and fails above 0.05 LSB. The comparison names the largest
+difference in the smaller of the nominal and the reference's endpoint LSB. The stand-in tests show that a
+code time doubled against the sample grid, a sample read one code late and two bits swapped each leave a
+transfer that the comparison refuses or that differs by whole LSBs.
+
+B1 and the gain error on the extracted block (``signoff sim signoff/dac.toml ramp``, at commit 2e3e3d3):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - INL endpoint (LSB)
+     - INL best fit (LSB)
+     - DNL (LSB)
+     - gain error (LSB)
+     - offset (LSB)
+   * - tt
+     - 0.046
+     - 0.035
+     - 0.046
+     - 0.81
+     - 0.332
+   * - ss_hot_low
+     - 0.150
+     - 0.137
+     - 0.066
+     - 12.26
+     - 0.330
+   * - ff_cold_high
+     - 0.035
+     - 0.026
+     - 0.035
+     - -9.03
+     - 0.333
+   * - ss_cold_low
+     - 0.070
+     - 0.040
+     - 0.040
+     - 6.81
+     - 0.330
+   * - ff_hot_low
+     - 0.167
+     - 0.161
+     - 0.058
+     - 13.46
+     - 0.331
+
+B1_endpoint and B1_bestfit (0.5 LSB) are met at every corner, the worst at ff_hot_low. The gain error
+follows the load resistor's corner, as R13 foresaw: the full scale is the reference current times the
+load, and nothing in the block tracks the load. S_gain (2 LSB) is missed at four corners and printed. The
+offset of 0.33 LSB at every corner is the drop along AVDD from the pin to the load pair. At code 000000 at
+tt the load's AVDD terminal stood 5.2 mV below the pin, carrying the block's whole current, and since the
+OUT and OUTB currents always add up to the full scale the drop is the same at every code.
+
+Carry
+~~~~~
+
+The carry bench takes one operating point at each of 000000, 000111, 111110, 011111 and 100000, the
+codes of the Monte Carlo study in chapter 5 of the Padova thesis "Analysis and simulation of a CMOS
+current-steering digital-to-analog converter" with the major carry's two codes added. Between codes the
+bench changes a code parameter with ``alterparam`` and rebuilds the circuit with ``reset``, so that the
+D sources and the nodesets on every switch line follow the code, and each code starts afresh (see DC
+convergence). A run keeps its mismatch sample across the resets. The bench prints y at each code, and its
+post script, ``python3 -m wakrim.analysis.carry --run``, prints the run's endpoint LSB from 000000 and
+111110, lsb_v = (y(111110) - y(000000)) / 62, and the DNL of the carry step,
+dnl_carry_lsb = (y(100000) - y(011111) - lsb_v) / min(VLSB, lsb_v), with the smaller LSB as in
+``linearity.py``.
+
+B2 over 40 samples at every corner (``signoff sim signoff/dac.toml carry``, at commit 2e3e3d3), as
+``python3 -m wakrim.analysis.carry build/signoff/dac.sim.carry/spec/carry`` printed it. Every figure but
+VLSB is in LSB of the corner's VLSB, the mean of its samples' lsb_v, and every sigma is over the 40
+samples with n - 1:
+
+============  =======  =======  =======  =======  =======  =======  ======  =======  ========  =========
+corner           VLSB  sigma y  sigma y  sigma y  sigma y     DNL    DNL      DNL    estimate  estimate
+                 (mV)  000000   000111   111110   011111      mean   sigma    worst  raw       corrected
+============  =======  =======  =======  =======  =======  =======  ======  =======  ========  =========
+tt            16.1348   0.0066   0.1448   1.2370   0.6192  +0.0156  0.0612  +0.1408    0.8757     0.0439
+ss_hot_low    19.0297   0.0045   0.1239   1.0283   0.5334  +0.0179  0.0593  +0.1397    0.7543     0.0425
+ff_cold_high  13.6480   0.0090   0.1666   1.4146   0.7077  +0.0180  0.0703  +0.1626    1.0008     0.0514
+ss_cold_low   17.6519   0.0068   0.1621   1.3856   0.6952  +0.0202  0.0774  +0.1828    0.9831     0.0509
+ff_hot_low    19.3354   0.0044   0.1256   1.0332   0.5410  +0.0174  0.0606  +0.1429    0.7651     0.0470
+============  =======  =======  =======  =======  =======  =======  ======  =======  ========  =========
+
+B2 (mean plus and minus 3 sigma within 0.5 LSB) is met at every corner. The widest bound is 0.252 LSB
+at ss_cold_low, and the per-sample sigma of 0.059 to 0.077 LSB lies near the Pelgrom hand value of the
+sizing, 0.747 % times sqrt(63) = 0.0593 LSB at tt. The small DNL sigma also shows that a run keeps one mismatch
+sample across its resets. Were the units drawn again at each code, the two levels of the step would be
+independent and the DNL sigma would come near the raw estimate below.
+
+The raw estimate, sigma(y(011111)) x sqrt(2) / VLSB as the thesis takes it, reads 0.75 to 1.00 LSB, more
+than ten times the per-sample sigma. The sigma of a single level carries each sample's own full scale,
+which moves by about 2 % (sigma of lsb_v) with the load resistor, the reference unit and the bench's
+mirror, and the carry DNL, a step in the sample's own LSB, cancels it. The corrected estimate takes the
+same sigma of (y(011111) - y(000000)) / lsb_v, after each sample's own offset and gain correction, and
+reads 0.042 to 0.051 LSB. It stays under the DNL sigma because a level measured against the endpoints
+shares their errors: by hand the corrected level's sigma is about 4.1 sigma_u and the step's about
+7.9 sigma_u, so the corrected estimate is about 0.72 of the step's. At tt it is 0.0439 LSB, 26 % under the
+Pelgrom hand value, and ``test_estimate_against_pelgrom`` holds it within 30 % on the 40 tt samples
+committed in ``tests/cases/carry_tt.csv``. The same test on the raw estimate stands as a listed miss.
+
 B6 on the extracted block (``signoff sim signoff/dac.toml supply``, at commit 0c84cd1):
 
 .. list-table::
@@ -267,6 +412,19 @@ branches of MP1 and MP2, about 10 uA each.
      - spec:B6
      - the cascode gate is cut in the layout and in the schematic alike; the reference branch stops, the
        bench's mirror pulls IREF to the supply, and the AVDD current reads 0.88 to 1.60 mA over the corners
+   * - cascode_bias_open_ramp
+     - spec:B1_endpoint
+     - the same patch; the full scale follows the raised gate line until OUT runs out of headroom, and the
+       ramp reads an endpoint INL of 66 to 91 LSB over the corners
+   * - msb_unit_removed_carry
+     - spec:B2
+     - one of D5's 32 units is left out of the array and its place drawn as a dummy, in the layout and in
+       the schematic alike; the carry step falls to about 0 LSB and the carry DNL to about -1 LSB
+
+The same msb_unit_removed patch must also fail B3. Its entry waits for the steps bench in
+``signoff/dac.toml`` and stands open in ``signoff/pending``. Run outside CI at tt, the patched block read a
+smallest step of 0.017 LSB at nominal, just above B3's limit of 0, and -0.0145 LSB in one mismatch sample,
+so B3 would catch it only through the samples whose carry step turns negative.
 
 DC convergence on the extracted block
 -------------------------------------
@@ -451,8 +609,9 @@ B2 is judged on the mean plus and minus 3 sigma of the carry bench's dnl_carry_l
 holds only those two values. The per-sample figures are read from the runs that signoff keeps, by
 ``python3 -m wakrim.analysis.carry [FOLDER]``, which ``make test`` runs after signoff. FOLDER defaults to
 ``build/signoff/dac/spec/carry``, which holds the run of sample n at a corner in
-``<corner>_sample_<n>/run.log``. The corners and the sample count are those of B2 in
-``signoff/dac.limits.toml``. Each run.log must print these figures as ``name = number`` lines:
+``<corner>_sample_<n>/``. The corners and the sample count are those of B2 in
+``signoff/dac.limits.toml``. Each run folder must hold these figures as ``name = number`` lines, the levels
+in the bench's ``run.log`` and the other two in the post script's ``post.log``:
 
 .. list-table::
    :header-rows: 1
@@ -489,29 +648,30 @@ in LSB of the corner's VLSB.
      - mean and sigma of dnl_carry_lsb
    * - DNL worst
      - the sample value of largest magnitude, with its sign (the earlier sample of two equal magnitudes)
-   * - estimate
+   * - estimate, raw
      - sigma(y(011111)) x sqrt(2) / VLSB
+   * - estimate, corrected
+     - sigma of (y(011111) - y(000000)) / lsb_v, times sqrt(2)
 
-The estimate is the Monte Carlo DNL estimate of chapter 5 of the Padova thesis "Analysis and simulation
-of a CMOS current-steering digital-to-analog converter". It treats the two levels as independent and is
-therefore pessimistic. Below the table the command prints the Pelgrom hand value sigma_i_rel x sqrt(63),
+The raw estimate is the Monte Carlo DNL estimate of the thesis's chapter 5, which treats the two levels of
+a step as independent. Below the table the command prints the Pelgrom hand value sigma_i_rel x sqrt(63),
 where sigma_i_rel in ``build/sizing/dac6.json`` is the unit's sigma(I)/I at tt (0.00747, giving 0.0593
 LSB).
 
 A figure printed twice in a run takes its last value. The command prints no table and exits with 1 when
-the folder is missing, when a corner has fewer sample folders than B2 asks, or when a run.log is missing,
+the folder is missing, when a corner has fewer sample folders than B2 asks, or when a log is missing,
 lacks a figure, holds a figure line whose value is not one finite number, or gives an lsb_v that is not
 positive. Every such problem at every corner is listed, each with its corner and, where it applies, its
 sample. A sample folder outside B2's count (``tt_sample_41``) is not read and is named in a note after the
-table. Until the carry bench is in ``signoff/dac.toml`` the folder does not exist, and ``make test`` fails
-at this step.
+table.
 
 ``--csv CORNER OUT`` writes one corner's samples to OUT in place of the table, with the columns sample,
 the five y values, lsb_v and dnl_carry_lsb, under a first line that names the command. ``read_csv(path)``
 reads such a file back. ``tests/test_carry.py`` builds run folders in a temporary directory and checks the
 table against values worked by hand and every failure above. Its ``test_estimate_against_pelgrom`` reads
-``tests/cases/carry_tt.csv`` and requires the estimate at tt within 30 % of the Pelgrom hand value. That
-file is to be written from a run of the carry bench, and the test fails while it is missing.
+``tests/cases/carry_tt.csv``, written by ``--csv tt`` from the runs of the Carry section above, and
+requires the corrected estimate at tt within 30 % of the Pelgrom hand value. The test fails if the file is
+missing.
 
 Current density
 ---------------

@@ -26,10 +26,10 @@ Findings R1 to R13
      - The benches feed IREF through a pfet mirror, the fault cuts the reference cascode's gate from VCASC
        so that the mirror gate line rises to AVDD, ``rshunt`` is set, and ``linearity.py`` refuses a full
        scale under half the nominal.
-     - The faults ``cascode_bias_open_lvs`` and ``cascode_bias_open_supply`` of ``signoff/dac.toml``, on
-       lvs and B6, and the linearity tests ``test_flat_transfer_is_refused`` and
-       ``test_flat_transfer_prints_no_figure`` in ``tests/test_linearity.py``. The entry on B1_endpoint
-       waits for the ramp bench (pending).
+     - The faults ``cascode_bias_open_lvs``, ``cascode_bias_open_supply`` and ``cascode_bias_open_ramp``
+       of ``signoff/dac.toml``, on lvs, B6 and B1_endpoint, and the linearity tests
+       ``test_flat_transfer_is_refused`` and ``test_flat_transfer_prints_no_figure`` in
+       ``tests/test_linearity.py``.
    * - R2
      - A row-by-row placement of the 8 by 8 array moves INL by only 0.03 to 0.05 LSB under a 10 mV/mm
        gradient, so B1 cannot tell it from the common-centroid placement.
@@ -91,8 +91,9 @@ Findings R1 to R13
      - M1 is 12/3 um, VCASC holds Vds of M1 at its Vdsat plus 50 mV at every corner from a replica
        branch, and the stack is closed at ff_hot_low from kit operating points.
      - The sizing test against one ngspice operating point at ff_hot_low, and the own row
-       unit_compliance of the extracted unit cell at every corner of ``signoff/primitives.toml``. The
-       whole DAC's ramp at every corner is open under dac:spec:B1_endpoint.
+       unit_compliance of the extracted unit cell at every corner of ``signoff/primitives.toml``, and
+       B1_endpoint and B1_bestfit on the extracted dac6's ramp at every corner (worst 0.167 and 0.161 LSB
+       at ff_hot_low).
    * - R9
      - The per-run ceilings gave about 37 min for the DAC's main run and at least 40 min of faults on
        2 cores.
@@ -100,13 +101,15 @@ Findings R1 to R13
      - Steps and carry are single ``.dc`` sweeps, the ramp has an explicit time step, runs have budgets,
        and the cause of gmin stepping is found on the first extraction.
      - ``.ci/run`` timed on 2 cores, with each part's time in the table below. The cause of the gmin
-       stepping and the times of the supply and steps benches are in the dac6 reference (DC convergence)
-       and below; the ramp, carry, settle, ripple and gradient benches do not exist yet (pending).
+       stepping and the times of the supply, steps, ramp and carry benches are in the dac6 reference (DC
+       convergence) and below; the settle, ripple and gradient benches do not exist yet (pending).
    * - R10
      - For a 3sigma row ``spec/values.csv`` holds only mean minus and plus 3 sigma.
      - minor
      - The sigma times sqrt(2) over VLSB estimate is read from the 40 runs' own logs.
-     - The carry bench's post script. Not built yet (pending).
+     - ``python3 -m wakrim.analysis.carry``, which ``make test`` runs after signoff on the runs that
+       signoff keeps, and ``tests/test_carry.py``, whose ``test_estimate_against_pelgrom`` holds the
+       estimate at tt, after each sample's own gain correction, within 30 % of the Pelgrom hand value.
    * - R11
      - At 1.4 V out and AVDD 1.62 V only 220 mV is left for the pump's pfet source, cascode and switch.
      - minor
@@ -121,7 +124,9 @@ Findings R1 to R13
      - The gain error follows the load resistor corner, about +12 and -15 LSB.
      - minor
      - None until a reference that tracks the load resistor is added; S_gain is expected unmet.
-     - The ramp bench. Not built yet (pending).
+     - The ramp bench, which prints S_gain at every corner (-9.0 to +13.5 LSB), and
+       ``test_ramp_gain_error_follows_the_load`` in ``tests/test_bench_dac6.py``, in which a load 12 % high
+       and 15 % low reads 63 times its deviation.
 
 Second review, S1 to S3
 -----------------------
@@ -255,3 +260,46 @@ passed: pytest 55 s, and in ``signoff run signoff/primitives.toml`` drc 14 s, lv
 With it, B3's 200 runs would take about 87 s each where they converge, two at a time on 2 cores, so about
 2.4 hours, and the faults' clean run of the spec repeats them. At ff_cold_high each run takes about
 40 minutes. The steps bench alone would therefore put ``.ci/run`` on 2 cores several hours over 60 minutes.
+
+The ramp and carry benches came in at commit 2e3e3d3. ``signoff run signoff/dac.toml`` in the working copy,
+with the pending rows that the next commit holds, took 2,266 s (37.8 min) on 8 cores and ended SIGNOFF
+OPEN: lvs 7 s, drc 9 s, pex 27 s, spec 850 s and faults 1,415 s. The per-run times below are each run's
+wall time in that sign-off, from its deck's writing to its last log, with up to eight runs side by side:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 20 38
+
+   * - Bench
+     - runs
+     - time a run (s)
+     - note
+   * - ramp
+     - 5
+     - 530 (mean), 564 (most)
+     - 6,581 to 7,478 iterations
+   * - carry
+     - 200
+     - 19.3 (mean), 32.4 (most)
+     - five codes of about 16 iterations, each after a reset of about 1.4 s; one ``ngspice -b`` of the
+       deck at ff_cold_high, alone and with a reset before the first code as well, took 13.5 s
+   * - supply
+     - 5
+     - 7.2
+     -
+
+Both miss their budgets (ramp 15 s, carry 2 s). The ramp's 64 codes of 500 ns at a step of at most 50 ns
+need about 7,000 iterations, and each costs a factorization of 33 to 45 ms. The carry's resets and its
+fresh starts cost about 2.7 s a code, where a ``.dc`` continuation at ff_cold_high costs about 25 s.
+
+In the faults check two faults run at a time, each as ``signoff run --only =spec -j 2`` on its row.
+cascode_bias_open_ramp ran the five ramps two at a time, and msb_unit_removed_carry the 200 carry runs two
+at a time, which took most of the 1,415 s. An entry of msb_unit_removed on B3 would be 200 steps runs two
+at a time; at about 87 s a run where the nested sweep converges, and about 40 minutes a run at
+ff_cold_high, it would take several hours, and it is not in ``signoff/dac.toml``.
+
+On 2 cores the dac sign-off alone would take about the sum of its runs' times halved: the spec's runs sum
+to about 6,500 s under the 8-way load above, so about 55 minutes, and the faults about as much again. So
+``.ci/run`` on 2 cores would pass 60 minutes by well over an hour, most of it in the carry runs (200 in the
+spec and 200 in the msb_unit_removed_carry fault) and the ramps (5 and 5). This was worked out from the
+8-core run and not measured under ``taskset -c 0,1``.
