@@ -51,7 +51,6 @@ signoff: all
 	echo; echo "Open items, signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 
-# the carry table reads the runs that signoff keeps
 # the ramp at tt against the committed .dc transfer of the steps bench, and the carry table of B2's runs
 test: pytest signoff
 	$(PYTHON) -m wakrim.analysis.linearity build/signoff/dac/spec/ramp/tt/transfer.txt \

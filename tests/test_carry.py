@@ -293,7 +293,7 @@ def levels_of(lsb, step, y0=5e-3, y31=0.5):
 
 @pytest.mark.parametrize("step, expected", [(1.51, 0.51), (0.49, -0.51), (1.0, 0.0)])
 def test_carry_dnl_either_side_of_b2(step, expected):
-    lsb = carry.NOMINAL_LSB
+    lsb = carry.VLSB
     found = carry.carry_figures(levels_of(lsb, step * lsb))
     assert found["lsb_v"] == pytest.approx(lsb, rel=1e-12)
     assert found["dnl_carry_lsb"] == pytest.approx(expected, abs=1e-9)
@@ -302,14 +302,14 @@ def test_carry_dnl_either_side_of_b2(step, expected):
 @pytest.mark.parametrize("scale", [1.1, 0.9])
 def test_carry_dnl_divides_by_the_smaller_lsb(scale):
     # by hand: a step of 1.2 endpoint LSB; the deviation 0.2 endpoint LSB is read in the smaller of the two LSBs
-    lsb = carry.NOMINAL_LSB * scale
+    lsb = carry.VLSB * scale
     found = carry.carry_figures(levels_of(lsb, 1.2 * lsb))
-    assert found["dnl_carry_lsb"] == pytest.approx(0.2 * lsb / min(lsb, carry.NOMINAL_LSB), rel=1e-9)
+    assert found["dnl_carry_lsb"] == pytest.approx(0.2 * lsb / min(lsb, carry.VLSB), rel=1e-9)
 
 
 def test_carry_dnl_refuses_a_rising_out():
     with pytest.raises(CarryError, match="not positive"):
-        carry.carry_figures(levels_of(-carry.NOMINAL_LSB, 1.0))
+        carry.carry_figures(levels_of(-carry.VLSB, 1.0))
 
 
 def write_log(folder, text):
@@ -319,7 +319,7 @@ def write_log(folder, text):
 
 
 def test_post_script_prints_both_figures(tmp_path, capsys):
-    lsb = carry.NOMINAL_LSB
+    lsb = carry.VLSB
     folder = write_log(tmp_path / "run", CHATTER + "".join(f"{name} = {value:.10e}\n"
                                                             for name, value in levels_of(lsb, 1.25 * lsb).items()))
     code, out, err = run_main(capsys, "--run", folder)
@@ -331,7 +331,7 @@ def test_post_script_prints_both_figures(tmp_path, capsys):
 
 @pytest.mark.parametrize("text", ["", "y_011111 =\n", "y_000000 = 5.0e-03x\n"])
 def test_post_script_fails_on_a_missing_or_garbled_level(tmp_path, capsys, text):
-    values = levels_of(carry.NOMINAL_LSB, carry.NOMINAL_LSB)
+    values = levels_of(carry.VLSB, carry.VLSB)
     del values["y_011111"]
     body = "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
     folder = write_log(tmp_path / "run", CHATTER + text + body)

@@ -9,6 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from wakrim.analysis.linearity import VLSB
 from wakrim.sizing import dac6 as dac6_sizing
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,7 +23,6 @@ FIGURES = LEVELS + ("lsb_v", "dnl_carry_lsb")
 COLUMNS = ("sample",) + FIGURES
 LOG = "run.log"
 POST_LOG = "post.log"
-NOMINAL_LSB = 1.0 / UNITS
 GENERATOR = "wakrim.analysis.carry"
 PRINTED = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)$")
 
@@ -73,26 +73,10 @@ def row_limits(path=LIMITS, row=ROW):
 
 def levels(text, where):
     """The five y values that the bench printed in one run.log, in volts."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = PRINTED.match(line)
-        if not match or match.group(1) not in LEVELS:
-            continue
-        words = match.group(2).split()
-        try:
-            value = float(words[0]) if len(words) == 1 else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise CarryError(f"{where}, line {number}: {match.group(1)} is garbled: {line.strip()!r}")
-        found[match.group(1)] = value
-    missing = [name for name in LEVELS if name not in found]
-    if missing:
-        raise CarryError(f"{where}: no {', '.join(missing)}")
-    return found
+    return printed(text, where, LEVELS)
 
 
-def carry_figures(y, nominal=NOMINAL_LSB):
+def carry_figures(y, nominal=VLSB):
     """lsb_v, the run's endpoint LSB from 000000 and 111110, and the DNL of the 011111 to 100000 step.
 
     The DNL is divided by the smaller of the nominal and the endpoint LSB, as linearity.py divides its own."""
@@ -114,13 +98,13 @@ def run_figures(folder):
     return carry_figures(levels(text, str(path)))
 
 
-def parse_log(text, where):
-    """The figures of one run.log. A figure printed again takes its last value; a line with a figure's name
-    but no finite number fails, even if a later line prints the figure again."""
+def printed(text, where, names):
+    """The named figures of a log. A figure printed again takes its last value; a line with a figure's name but
+    no finite number fails, even if a later line prints the figure again."""
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         match = PRINTED.match(line)
-        if not match or match.group(1) not in FIGURES:
+        if not match or match.group(1) not in names:
             continue
         name, words = match.group(1), match.group(2).split()
         value = None
@@ -133,13 +117,19 @@ def parse_log(text, where):
             raise CarryError(f"{where}, line {number}: {name} is garbled: {line.strip()!r}")
         found[name] = value
 
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise CarryError(f"{where}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def parse_log(text, where):
+    """The figures of one run, its run.log and post.log together."""
+    found = printed(text, where, FIGURES)
     if found["lsb_v"] <= 0:
         raise CarryError(f"{where}: lsb_v = {found['lsb_v']:g} V is not positive, so y is not V(AVDD) - V(OUT) "
                          "or the transfer is flat")
-    return {name: found[name] for name in FIGURES}
+    return found
 
 
 def spans(numbers):
