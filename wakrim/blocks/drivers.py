@@ -45,7 +45,7 @@ def fingers(prefix, out, gate, source, bulk, model, count, finger_w):
     found = []
     for i in range(count):
         nets = (out, gate, source, bulk) if i % 2 == 0 else (source, gate, out, bulk)
-        found.append((f"{prefix}_{i + 1}", nets, model, {"w": finger_w, "l": sizing.L}))
+        found.append((f"{prefix}_{i + 1}", nets, model, {"w": finger_w, "l": sizing.LENGTHS[model]}))
     return found
 
 
@@ -66,7 +66,8 @@ def groups(kind, fingers, finger_w):
     unit = 2 if fingers % 2 == 0 else 1
     pairs = fingers // unit
     sizes = [unit * (pairs // count + (1 if i < pairs % count else 0)) for i in range(count)]
-    return [mos.mos(kind, round(size * finger_w, 4), sizing.L, fingers=size) for size in sizes]
+    length = sizing.L_N if kind == "nfet" else sizing.L_P
+    return [mos.mos(kind, round(size * finger_w, 4), length, fingers=size) for size in sizes]
 
 
 def devices(inverter):

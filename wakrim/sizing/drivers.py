@@ -20,7 +20,11 @@ NFET = tech.DEVICES["nfet"]["model"]
 PFET = tech.DEVICES["pfet"]["model"]
 
 BITS = dac6.BITS
-L = 0.15
+# At ff and -40 C an nfet_01v8 of 0.15 or 0.16 um makes an inverter's .dc step fall into gmin stepping, and
+# one of 0.17 um or longer converges in a few iterations; the pfet's length does not matter.
+L_N = 0.18
+L_P = 0.15
+LENGTHS = {NFET: L_N, PFET: L_P}
 LEAST_W = tech.RULES["difftap.2"]
 LIGHTEST_W = 1.5
 FINGER_MOST = 3.0
@@ -182,8 +186,8 @@ def gate_deck(corner, w, fingers, out_min):
     ramp = f"pwl(0 0 {RAMP:g} {vdd:g})"
     body = [f"vs s 0 {out_min:.6f}", f"vdd vdd 0 {vdd:g}",
             f"vgs gs 0 {ramp}", f"vgn gn 0 {ramp}", f"vgp gp 0 {ramp}"]
-    body += [f"xsw{i} s gs s 0 {NFET} w={finger:g} l={L:g}" for i in range(fingers)]
-    body += [f"xn 0 gn 0 0 {NFET} w=1 l={L:g}", f"xp vdd gp vdd vdd {PFET} w=1 l={L:g}"]
+    body += [f"xsw{i} s gs s 0 {NFET} w={finger:g} l={dac6.SWITCH_L:g}" for i in range(fingers)]
+    body += [f"xn 0 gn 0 0 {NFET} w=1 l={L_N:g}", f"xp vdd gp vdd vdd {PFET} w=1 l={L_P:g}"]
     control = [f"tran {RAMP / 1000:g} {RAMP:g}"]
     for name, source in (("c_switch", "vgs"), ("c_n", "vgn"), ("c_p", "vgp")):
         control += [f"meas tran q_{name} integ i({source}) from=0 to={RAMP:g}", f"let {name} = -q_{name} / {vdd:g}",
@@ -252,7 +256,7 @@ def plan(loads, wires, cell=None):
 def devices(name, drain, gate, source, bulk, model, fingers, finger_w):
     area = round(SD * finger_w, 6)
     perimeter = round(2 * (SD + finger_w), 6)
-    return [f"{name}_{i} {drain} {gate} {source} {bulk} {model} w={finger_w:g} l={L:g} "
+    return [f"{name}_{i} {drain} {gate} {source} {bulk} {model} w={finger_w:g} l={LENGTHS[model]:g} "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}" for i in range(fingers)]
 
 
@@ -367,7 +371,7 @@ def main():
     loads = sizing.loads
     print(f"gate load: charge over a 0 to {sizing.corners[dac6.TYPICAL]['vdd']:g} V gate ramp at {dac6.TYPICAL}, "
           f"divided by the swing; the switch's drain and source at the lowest OUT")
-    print(f"    switch {dac6.load().sw_w:g}/{L:g} um in {dac6.SWITCH_FINGERS} fingers: {loads.c_switch:.3f} fF; "
+    print(f"    switch {dac6.load().sw_w:g}/{dac6.SWITCH_L:g} um in {dac6.SWITCH_FINGERS} fingers: {loads.c_switch:.3f} fF; "
           f"inverter input {loads.c_n_per_um:.3f} fF/um of nfet and {loads.c_p_per_um:.3f} fF/um of pfet")
     print()
     print("wire load: route report of dac6_array, area and fringe capacitance to the substrate from the Magic tech file")
@@ -375,7 +379,7 @@ def main():
         print(f"    {layer}: {area:g} aF/um2, {fringe:g} aF/um each side")
     print()
     print(f"widths: nfet W = load / {sizing.per_um:.3f} fF/um (the lightest load on {LIGHTEST_W:g} um of nfet), "
-          f"pfet {P_PER_N} x nfet, L = {L:g} um, fingers of at most {FINGER_MOST:g} um")
+          f"pfet {P_PER_N} x nfet, L = {L_N:g} um (nfet) and {L_P:g} um (pfet), fingers of at most {FINGER_MOST:g} um")
     for bit in sizing.bits:
         print(f"    bit {bit.k}: {bit.gates:2d} gates")
         for out, load, wire, inner, inverter in (("SW", bit.load_sw, bit.wire_sw, bit.cell_sw, bit.true),
