@@ -5,7 +5,7 @@ SOURCES := $(shell find wakrim -name '*.py')
 # the driver-supply filter, whose extracted netlist a test simulates
 FILTER := $(shell sed -n 's/^cell = "\(rcf_[^"]*\)"/\1/p' signoff/primitives.toml | head -n 1)
 
-.PHONY: all cells gradient test pytest signoff clean
+.PHONY: all cells gradient cost test pytest signoff clean
 
 all: build/cells/list.txt build/sizing/drivers.json
 
@@ -31,6 +31,12 @@ cells: build/sizing/dac6.json
 gradient: all
 	$(PYTHON) -m wakrim.analysis.gradient build/gds/mirror_b6_w12_l3_f2.gds \
 		build/compare/gds/mirror_b6_w12_l3_f2_row.gds --sizing build/sizing/dac6.json --out doc/gradient.txt
+
+# counts of the extracted dac6 and ngspice's cost of one operating point of benches/supply.sp on it at tt;
+# the deck and its log are left in build/cost
+cost: all
+	$(SIGNOFF) extract signoff/dac.toml dac6
+	$(PYTHON) -m wakrim.analysis.cost
 
 pytest: all
 	$(SIGNOFF) extract signoff/primitives.toml $(FILTER)
