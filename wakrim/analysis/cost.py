@@ -1,20 +1,5 @@
-"""The simulation cost of the extracted dac6: what its netlist holds, and what one operating point costs ngspice.
-
-`make cost` runs `signoff extract signoff/dac.toml dac6`, which writes build/extracted/dac6.spice, and then this
-module. It counts the devices, resistors and capacitors of the netlist and the AVSS pieces at device terminals,
-then runs the body of benches/supply.sp on the netlist once at tt with one thread, and prints ngspice's load,
-analysis and factor times and its iterations from `rusage all`, and the wall time of the ngspice process. Every
-figure is printed as `name = value`. Times are printed, never judged.
-
-The deck's header is wakrim.spice.model_header, not a copy of signoff's writer: at tt it includes the same files
-in the same order as signoff's run deck (the parameter and model files of combined/continuous, corners/tt.spice
-and its specialized cells, res_typical__cap_typical and its __lin file), as both follow the tt section of the
-kit's sky130.lib.spice; tests/test_cost.py holds that list. The options of dac.toml's [spice] table are added
-as signoff adds them. Left out are signoff's repeated .param lines and its 100 unused signoff_spare
-parameters after the body, and the `setcs sourcepath` line of its .spiceinit, which only serves relative
-includes; this deck includes the netlist by its full path. wakrim.spice.run writes the other .spiceinit lines
-as signoff does, `set num_threads=1` and `set ngbehavior=hsa` among them.
-"""
+"""The deck's header is wakrim.spice.model_header, which at tt includes the same model files in the same order
+as signoff's run decks; tests/test_cost.py holds that list. signoff's unused spare parameters are left out."""
 import argparse
 import math
 import re
