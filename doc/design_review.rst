@@ -2,7 +2,8 @@ Design review
 =============
 
 This table holds the project's answer to each finding of the design review of the dac6 and charge pump
-architecture (findings R1 to R13) and to the cases of the second review of the specification (S1 to S3).
+architecture (findings R1 to R13), to the findings of its second round on the cost of the extracted block
+(R14 to R18) and to the cases of the second review of the specification (S1 to S3).
 A finding whose test or run does not exist yet keeps a row ``wakrim:review:<finding>`` in
 ``signoff/pending`` until it does.
 
@@ -127,6 +128,55 @@ Findings R1 to R13
      - The ramp bench, which prints S_gain at every corner (-9.0 to +13.5 LSB), and
        ``test_ramp_gain_error_follows_the_load`` in ``tests/test_bench_dac6.py``, in which a load 12 % high
        and 15 % low reads 63 times its deviation.
+
+Findings R14 to R18
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - At ff_cold_high a driver inverter's ``.dc`` step fell into gmin stepping, and moving the inputs in
+       sub-steps did not help. A lone inverter with its nfet at 0.15 um took 239 iterations for one step.
+     - serious
+     - The drivers' nfets are 0.18 um long (0.16 um still fails, 0.17 um converges). The sub-step study is
+       void: signoff runs ngspice in its HSPICE mode, in which every ``.dc`` point is a fresh operating
+       point, so the sub-steps were fresh starts at inputs half way between the rails.
+     - ``tests/test_driver_convergence.py``: the bit 5 true inverter at ff_cold_high converges in 14
+       iterations a step, and the same deck with a 0.15 um nfet must fall into gmin stepping. The steps
+       bench converges at every corner on the extracted block (DC convergence in the dac6 reference).
+   * - R15
+     - One netlist load a run left only ``alter``, whose operating point at ff_cold_high fell into gmin
+       stepping.
+     - serious
+     - With the 0.18 um drivers, an operating point of its own after ``alter`` of the code converges at every
+       code and corner from fixed nodesets; the points of one ``.dc`` did not at 3 to 8 codes of tt and
+       ss_hot_low. The carry and steps benches step their codes by ``alter`` and ``op`` and need no reset.
+     - The iterations of each DC bench at every corner in the run-time table below.
+   * - R16
+     - Fewer dummy terminals on AVSS could not bring a factorization near the first ceilings.
+     - serious
+     - The AVSS drawing is chosen by the measured factorization time and the source drop.
+     - ``make cost`` prints the counts and the times of a drawing. The drawings themselves are not tried
+       yet (pending).
+   * - R17
+     - The ceilings times the runs did not add up to 60 minutes on 2 cores.
+     - serious
+     - The budget is set for the whole ``.ci/run``: 60 minutes on the CI machine and at most 12,000 core-s.
+     - ``.ci/run`` timed on a fresh clone under ``/usr/bin/time -v``, on 8 cores and under
+       ``taskset -c 0,1``, in the run-time table below.
+   * - R18
+     - D5 alone kicked the mirror gate line by +3.25 mV rising and -3.92 mV falling, which recovered in 75
+       to 105 ns and did not come from break-before-make.
+     - serious
+     - The mechanism is to be found before the gate line is resized.
+     - The settle bench and the study of the kick. Not built yet (pending).
 
 Second review, S1 to S3
 -----------------------

@@ -1,8 +1,5 @@
-"""One switch-driver inverter at ff_cold_high, its input stepped by .dc from 0 to DVDD and back.
-
-At ff and -40 C an nfet_01v8 of 0.15 um makes such a step fall into ngspice's dynamic gmin stepping; the drivers'
-nfets are L_N long so that it converges in a few iterations. The same deck with the nfet at 0.15 um is run beside
-it and must fall into gmin stepping, so that the detector is shown to see the note."""
+"""At ff and -40 C an nfet_01v8 of 0.15 um makes a driver inverter's .dc step fall into ngspice's dynamic gmin
+stepping. The same deck at 0.15 um stands beside the block's, so that the detector is shown to see the note."""
 import json
 import re
 
