@@ -193,13 +193,13 @@ cannot rise above the supply and the reference current is not counted in AVDD's.
        from ``linearity.py`` as the post script
      - B1_endpoint, B1_bestfit, S_gain
    * - carry
-     - one fresh operating point at each of 000000, 000111, 111110, 011111 and 100000
+     - one operating point at each of 000000, 000111, 111110, 011111 and 100000, stepped by ``alter``
      - ``y_000000`` to ``y_100000`` (V); ``lsb_v`` and ``dnl_carry_lsb`` from ``carry.py --run`` as the post
        script
      - B2
    * - steps
-     - one nested ``.dc`` over the 64 codes, decoded in the bench from the swept source; ``transfer.txt``
-       holds y = V(AVDD) - V(OUT) at each code
+     - one operating point at each of the 64 codes, stepped by ``alter`` of a code source that the bench
+       decodes; ``transfer.txt`` holds y = V(AVDD) - V(OUT) at each code
      - ``full_scale_v``, and ``min_step_lsb`` from ``linearity.py`` as the post script
      - B3, run outside CI from ``benches/steps.toml``
 
@@ -212,11 +212,10 @@ the load's deviation (7.56 and -9.45 LSB) with no INL, which is the mechanism of
 32.6 and of 31.4 units reads the carry DNL worked out by hand on either side of B2's limits, and a swapped
 bit order reads 111110 as 61 units.
 
-The steps bench is not listed in ``signoff/dac.toml`` yet, because at ff_cold_high it falls into gmin
-stepping at every code (see DC convergence below) and one run takes about 40 minutes. Run outside CI with
-the bench in the configuration, it read a smallest step of 1.005 LSB at tt (nominal) and 1.108 to 1.169
-LSB over 40 samples at ff_hot_low (``signoff sim signoff/dac.toml steps --corner ff_hot_low``, at commit
-220d6fd), against B3's limit of 0 LSB. B3 stands open in ``signoff/pending`` with these figures.
+The steps bench is not listed in ``signoff/dac.toml``. It converges at every corner, but each of its 64
+codes is a fresh operating point of 17 to 20 iterations (see DC convergence below), and B3's 200 runs do
+not fit CI. B3 is run outside CI from ``benches/steps.toml`` and stands open in ``signoff/pending`` with its
+figures, which are given under B3 below.
 
 Ramp
 ~~~~
@@ -322,9 +321,9 @@ Carry
 The carry bench takes one operating point at each of 000000, 000111, 111110, 011111 and 100000, the
 codes of the Monte Carlo study in chapter 5 of the Padova thesis "Analysis and simulation of a CMOS
 current-steering digital-to-analog converter" with the major carry's two codes added. Between codes the
-bench changes a code parameter with ``alterparam`` and rebuilds the circuit with ``reset``, so that the
-D sources and the nodesets on every switch line follow the code, and each code starts afresh (see DC
-convergence). A run keeps its mismatch sample across the resets. The bench prints y at each code, and its
+bench sets a code source with ``alter``, and ngspice starts each operating point afresh from the bench's
+nodesets (see DC convergence). A run keeps its mismatch sample across the codes. The bench prints y at each
+code, and its
 post script, ``python3 -m wakrim.analysis.carry --run``, prints the run's endpoint LSB from 000000 and
 111110, lsb_v = (y(111110) - y(000000)) / 62, and the DNL of the carry step,
 dnl_carry_lsb = (y(100000) - y(011111) - lsb_v) / min(VLSB, lsb_v), with the smaller LSB as in
@@ -349,7 +348,7 @@ ff_hot_low    19.3354   0.0044   0.1256   1.0332   0.5410  +0.0174  0.0606  +0.1
 B2 (mean plus and minus 3 sigma within 0.5 LSB) is met at every corner. The widest bound is 0.252 LSB
 at ss_cold_low, and the per-sample sigma of 0.059 to 0.077 LSB lies near the Pelgrom hand value of the
 sizing, 0.747 % times sqrt(63) = 0.0593 LSB at tt. The small DNL sigma also shows that a run keeps one mismatch
-sample across its resets. Were the units drawn again at each code, the two levels of the step would be
+sample across its codes. Were the units drawn again at each code, the two levels of the step would be
 independent and the DNL sigma would come near the raw estimate below.
 
 The raw estimate, sigma(y(011111)) x sqrt(2) / VLSB as the thesis takes it, reads 0.75 to 1.00 LSB, more
@@ -429,104 +428,110 @@ so B3 would catch it only through the samples whose carry step turns negative.
 DC convergence on the extracted block
 -------------------------------------
 
-The extracted dac6 holds about 69,500 resistors and 4,900 capacitors on 6,051 circuit equations, and a
-KLU factorization of its matrix takes 33 to 45 ms on this machine. Each Newton iteration costs that much,
-so the number of iterations of a run sets its time. Signoff's rc netlist of ``dac6_array`` alone, with the
-rest of the block as schematic, gave the same picture on 4,410 equations.
-
-A plain ``.dc`` sweep over the 64 codes fell into dynamic gmin stepping at 31 of the 64 points. The causes
-were found on the schematic deck and on the array's extraction, with ngspice-45 and its source
-(``dctrcurv.c``, ``niiter.c``, ``cktop.c``) read beside the runs.
-
-* An operating point from ngspice's junction initialisation does not converge in Newton's method, even
-  for one unit on a resistive load. A 0.15 um switch as a follower above the 3 um source nfet fails
-  without gmin stepping, and the same stack with a switch of 0.25 um or longer converges. Nodesets on OUT,
-  OUTB, IREF and VCASC let the cold start converge on the schematic. On the extracted block the drivers'
-  filtered supply VF needs its nodeset too, or the cold start falls back to gmin stepping.
-* Between two codes ngspice continues from the previous point. At every step on which D0 falls, and at the
-  carries, that Newton solve never converges. ngspice raises any iteration limit under 100 to 100
-  (``niiter.c``), so the step costs 101 wasted iterations and then a cold start (about 22 more). itl2,
-  abstol and vntol therefore leave the count unchanged. On the schematic deck with D0 alone toggled, tying
-  VF to DVDD, or the reference unit's switch gate to DVDD, removes the failures. An iterate of a
-  switching inverter that pulls VF down through the filter's resistor, and with it the reference switch
-  and the gate line, is therefore the likely mechanism. ngspice's predictor, which extrapolates each
-  device's voltages from the last two points, is not the cause, because repeating every code left the
-  failures in place.
-
-The steps bench therefore sweeps the code as the outer source of a nested ``.dc`` whose inner source is a
-dummy of one point. ngspice starts each outer step afresh from the nodesets (``dctrcurv.c``), so every
-code costs a cold start of about 20 iterations and none falls into gmin stepping. Runs of one
-``ngspice -b`` at tt, with the iterations from ``rusage all``:
+The cost of every run on the extracted block is set by two things, the netlist load and the factorization
+of its matrix. ``make cost`` extracts dac6 and prints both (at commit e845cd1, with the drivers' nfets at
+0.18 um):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 14 16 16
+   :widths: 60 40
 
-   * - Deck
+   * - Figure
+     - Value
+   * - devices (kit subcircuits)
+     - 629
+   * - resistors, of which both ends on AVSS
+     - 68,450, 63,575
+   * - capacitors
+     - 4,905
+   * - AVSS pieces at a device terminal
+     - 494
+   * - circuit equations, non-zeroes after fill-in
+     - 6,044, 511,806
+   * - netlist loading, expansion, parsing at tt (s)
+     - 6.25, 1.67, 0.88
+   * - one operating point at tt (code 111111)
+     - 15 iterations, 3.9 s, of which 3.1 s factorization
+
+The load grows with the resistor lines and the length of their net names, and only when the kit's model
+files are in the deck: on copies of the run deck, half of the resistors loaded in 3.7 s, a quarter in 2.2 s,
+the same netlist with short net names in 4.3 s, and the whole netlist without the model files in 0.6 s. The
+factorization is set by the AVSS net, whose pieces signoff's node removal leaves joined nearly all to all.
+One factorization took 66 ms alone on this machine and up to 200 ms in repeated runs of the same deck, as
+other work on the host shared its 8 MB cache, and about 300 ms with thirteen runs on eight cores. Iteration
+counts are therefore the figures to compare, and every time below names its conditions.
+
+DC sweeps in ngspice's HSPICE mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff runs ngspice with ``set ngbehavior=hsa``, which the kit needs for its scale. In that mode ngspice
+solves every point of a ``.dc`` with a full operating-point search from the nodesets (the HSPICE branch of
+its ``dctrcurv.c``) and never continues from the point before. A swept source that changes nothing costs a
+whole cold start a point: 16 iterations on the schematic dac6, 8 on a diode with its resistor, where the
+same decks with ``ngbehavior=a`` take 5 and 2. A nested sweep is therefore no different from a plain one,
+and the earlier readings of failed continuations, the sub-step study of R14 among them, were fresh starts.
+
+Continuation does not help this block even where ngspice offers it. With ``ngbehavior=a``, in a study of the
+schematic deck only, the continuation from one code to the next failed at every step (about 100 wasted
+iterations and a cold start), and at the major carry it failed with the switch lines driven by ideal sources.
+The switch node X hangs on the cascode, a current source, and swings far in Newton's first iterations when
+the switches swap. A pseudo-transient with one backward-Euler step a code took 14,377 iterations for the 64
+codes of the schematic, where the fresh starts take about 1,150.
+
+Fresh starts on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every DC bench therefore solves each code from its nodesets, and they must converge at every code and
+corner. The nodesets on OUT, OUTB, IREF, VCASC and the drivers' filtered supply VF serve. Nodesets on the
+switch lines at one code's levels led most other codes into gmin stepping, and nodesets on every node but
+the switching ones cut a start from 16 to 20 iterations to 12 to 15 on the schematic, but the extraction
+renames the units' inner nodes, so they are not used.
+
+With the drivers' nfets at 0.15 um a lone driver inverter fell into gmin stepping at ff_cold_high, and so
+did the block's codes there. At 0.18 um the inverter converges (``tests/test_driver_convergence.py``), and
+on the extracted block the start converges at every code of ff_cold_high. The points of one ``.dc``,
+which start from the previous code's solution, still fell into gmin stepping at 8 or more codes at tt and
+7 or more at ss_hot_low before those runs were stopped, and a variant that put a point with every supply at
+0 V before each code fell into it too. An operating point of its own, after ``alter`` of the code source,
+converged at every code of every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 38
+
+   * - Corner
+     - steps, 64 codes
+     - carry, 5 codes
      - gmin steppings
-     - iterations
-     - ngspice time (s)
-     - netlist
-   * - plain sweep, no nodesets
-     - 31
-     - 14,985
-     - 10 to 12
-     - schematic
-   * - plain sweep, nodesets on OUT, OUTB, IREF, VCASC
-     - 0
-     - 4,209
-     - 1.8
-     - schematic
-   * - the same
-     - 0
-     - 4,121
-     - 193
-     - array extracted, rest schematic
-   * - nested sweep, the same nodesets
-     - 0
-     - 1,428
-     - 69
-     - array extracted, rest schematic
-   * - nested sweep, nodesets with VF (the bench)
-     - 0
-     - 1,375
-     - 66
-     - dac6 extracted
+   * - tt
+     - 1,166
+     - 90
+     - none
+   * - ss_hot_low
+     - 1,181
+     - 102
+     - none
+   * - ff_cold_high
+     - 1,076
+     - 84
+     - none
+   * - ss_cold_low
+     - 1,418
+     - 104
+     - none
+   * - ff_hot_low
+     - 1,396
+     - 117
+     - none
 
-On the array's extraction the outputs of the nested sweep agree with the plain sweep's within 0.0003 mV
-at every code. At ff_cold_high (-40 C, 1.98 V) neither start works on the extracted block. A cold start
-converges in 17 iterations only when the nodesets also hold every switch line at its level for that code,
-and a continuation from the previous code fails at every step, rising bits alone included, so each code
-falls into gmin stepping (about 500 iterations, 25 s). Nodesets on the switch lines cannot follow the code
-inside one ``.dc``, and rshunt from 1e7 to 1e9 ohm, gmin of 1e-9, gminfactor, gminsteps, source stepping
-and noopiter each left a code in gmin or source stepping. Every point needs at least two iterations before
-ngspice tests convergence, so 64 codes need about 130 iterations, some 6 s, even from a perfect start.
-The run budget of 5 s for the steps bench cannot be met on this extraction by any change to the bench.
-The supply bench needs its nodesets on the switch lines too, at their code 111111 levels, and then
-converges in 14 to 17 iterations at every corner.
+These are iterations of one run each, ``signoff sim benches/steps.toml steps --samples 0`` and
+``signoff sim signoff/dac.toml carry --samples 0`` at commit 994eafc. The steps bench's transfer at tt
+agrees with that of the earlier nested ``.dc`` within 0.04 uV at every code.
 
-The nodesets can follow the code from one operating point to the next. ``alterparam`` followed by
-``reset`` rebuilds the circuit from the deck, and the ``.nodeset`` values, written as expressions of a
-code parameter, are read again. Each code then starts afresh with every switch line at its level. The
-carry bench works this way, and at ff_cold_high each of its five codes converged in 16 or 17 iterations.
-One ``ngspice -b`` of the five codes took 13.5 s on the extracted block, against about 25 s a code in gmin
-stepping. A reset expands the netlist again in about 1.4 s, so the 64 codes of the steps bench would take
-about 170 s a run in this form, which is why the steps bench keeps its nested sweep.
+The steps and carry benches step their codes by ``alter`` and ``op`` and need no reset. A fresh start costs
+17 to 20 iterations, so a steps run costs about 1,100 to 1,400, and B3's 200 runs and the 200 of a fault on
+it do not fit CI (see the design review, Run times). B3 is run outside CI from ``benches/steps.toml``.
 
-A lone inverter shows the same failure. An nfet of 1/0.15 um and a pfet of 2/0.15 um, supplied at 1.98 V at
-ff and -40 C, converge from nodesets in 6 iterations, but a ``.dc`` step of the input from 0 V to 1.7 V or
-more fails its Newton solve and falls into gmin stepping, while steps to 1.6 V and from 1.5 V to 1.98 V
-converge. At tt and at 27 C the same steps converge. ngspice's transient operating point, which it tries
-when gmin and source stepping are turned off, ended at 6.9 mV on that inverter's output where the
-operating point is 1.4 uV, so it is not a fallback for these benches.
-
-Most of a factorization's cost lies in one net. Of the 69,499 resistors of the extraction, 64,781 join
-the 1,094 nodes of AVSS, nearly every pair of which is joined, with values from 0.001 ohm to 1e15 ohm. The
-reduction of the net's resistor network to the nodes that devices and pins touch leaves it this dense.
-With AVSS's pieces merged into one node in a copy of the netlist, the circuit had 4,958 equations and
-93,944 non-zeroes after fill-in instead of 462,642, a factorization took about 1.5 ms, and the AVDD current
-at 111111 moved from 0.65140 to 0.65130 mA. These copies were used only to study convergence and the
-ramp's code time, never for a figure of a row.
 
 Linearity figures
 -----------------
