@@ -141,15 +141,28 @@ def test_the_header_loads_signoffs_files_at_tt():
     assert [path.removeprefix(folder) for path in includes] == SIGNOFF_TT
 
 
-def test_the_options_are_dac_tomls():
-    assert cost.spice_options() == "rshunt=1e10"
+def test_the_options_and_init_lines_are_dac_tomls():
+    assert cost.spice_table() == ("rshunt=1e10", ["set skywaterpdk"])
 
 
-def test_spice_options_other_than_options_fail(tmp_path):
+def test_spice_keys_other_than_options_and_init_fail(tmp_path):
     path = tmp_path / "x.toml"
-    path.write_text('[spice]\noptions = "reltol=1e-4"\ninit = ["set x"]\n')
-    with pytest.raises(CostError, match="sets init"):
-        cost.spice_options(path)
+    path.write_text('[spice]\noptions = "reltol=1e-4"\ninclude = ["models.spice"]\n')
+    with pytest.raises(CostError, match="sets include"):
+        cost.spice_table(path)
+
+
+@pytest.mark.parametrize("init", ['"set skywaterpdk"', '[1]'])
+def test_init_that_is_not_a_list_of_lines_fails(tmp_path, init):
+    path = tmp_path / "x.toml"
+    path.write_text(f'[spice]\ninit = {init}\n')
+    with pytest.raises(CostError, match="not a list of lines"):
+        cost.spice_table(path)
+
+
+def test_the_init_lines_reach_the_spiceinit(tmp_path):
+    spice.run("* init lines\nr1 a 0 1\nv1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path, init=["set skywaterpdk"])
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[-1] == "set skywaterpdk"
 
 
 def test_one_thread():

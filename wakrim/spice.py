@@ -116,12 +116,12 @@ def errors(text):
     return [line.strip()[:200] for line in text.split("\n") if _ERROR.search(line)]
 
 
-def run(deck_text, workdir, figures=(), name="run"):
+def run(deck_text, workdir, figures=(), name="run", init=()):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    (workdir / ".spiceinit").write_text("\n".join([*INIT, *init]) + "\n")
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")

@@ -160,17 +160,21 @@ def rusage(text, where):
     return {name: found[name] for name, _, _ in RUSAGE}
 
 
-def spice_options(path=CONFIG):
-    """The options of the configuration's [spice] table, which signoff adds to every deck."""
+def spice_table(path=CONFIG):
+    """The options and the .spiceinit lines of the configuration's [spice] table, which signoff adds to every
+    run."""
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle).get("spice", {})
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CostError(f"cannot read {path}: {error}") from None
-    other = sorted(set(table) - {"options"})
+    other = sorted(set(table) - {"options", "init"})
     if other:
         raise CostError(f"{path}: [spice] sets {', '.join(other)}, which this deck does not carry")
-    return table.get("options", "")
+    init = table.get("init", [])
+    if not isinstance(init, list) or not all(isinstance(line, str) for line in init):
+        raise CostError(f"{path}: [spice] init is not a list of lines")
+    return table.get("options", ""), init
 
 
 def deck(bench_text, netlist, corner, options, where):
@@ -221,7 +225,8 @@ def main(argv=None):
             bench_text = bench.read_text()
         except OSError as error:
             raise CostError(f"cannot read {bench}: {error.strerror or error}") from None
-        text = deck(bench_text, netlist, corners[args.corner], spice_options(), str(bench))
+        options, init = spice_table()
+        text = deck(bench_text, netlist, corners[args.corner], options, str(bench))
         count_threads = threads()
         print(f"netlist = {relative(netlist)}")
         print(f"devices = {counts.devices}")
@@ -230,7 +235,7 @@ def main(argv=None):
         print(f"capacitors = {counts.capacitors}")
         print(f"avss_pieces_at_devices = {counts.avss_pieces_at_devices}", flush=True)
         start = time.monotonic()
-        spice.run(text, out, name=name)
+        spice.run(text, out, name=name, init=init)
         wall = time.monotonic() - start
         log = out / f"{name}.log"
         figures = rusage(log.read_text(errors="replace"), str(log))
