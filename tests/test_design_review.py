@@ -6,7 +6,7 @@ import re
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FINDINGS = [f"R{k}" for k in range(1, 14)] + ["S1", "S2", "S3"]
+FINDINGS = [f"R{k}" for k in range(1, 19)] + ["S1", "S2", "S3"]
 
 
 def table_rows(text):
