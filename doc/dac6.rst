@@ -186,8 +186,8 @@ cannot rise above the supply and the reference current is not counted in AVDD's.
      - ``iavdd_ma``; ``idvdd_ua``, ``iref_ua``, ``vout`` and ``vref_gate`` beside it
      - B6
    * - ramp
-     - binary-counter pulses on D0 to D5, 500 ns a code, edges of 100 ps 1 ns after each code boundary,
-       largest time step 50 ns; ``linearize`` samples the output at the end of each code into
+     - binary-counter pulses on D0 to D5, 800 ns a code, edges of 100 ps 1 ns after each code boundary,
+       largest time step 400 ns; ``linearize`` samples the output at the end of each code into
        ``transfer.txt``
      - ``inl_endpoint_lsb``, ``inl_bestfit_lsb``, ``dnl_max_lsb``, ``gain_error_lsb`` and ``offset_lsb``
        from ``linearity.py`` as the post script
@@ -223,8 +223,11 @@ Ramp
 
 The ramp drives D0 to D5 as a binary counter of pulse sources, bit k toggling every 2^k code times, with
 100 ps edges 1 ns after each code boundary. ``linearize`` puts y = V(AVDD) - V(OUT) on a grid of one code
-time, so the sample at (k + 1) tc is the end of code k. The code time is 500 ns and the largest time step
-50 ns; ngspice's truncation-error control shortens the steps at the edges.
+time, so the sample at (k + 1) tc is the end of code k. The code time is 800 ns and the largest time step
+400 ns. A marker source with a corner 2 ns after each edge sets the first step after the edge to 0.2 ns,
+and the steps then double up to the largest one. The step rules, the variants tried and the cost of a run
+are recorded in ``doc/ramp_study.txt``. A run at tt takes 3,430 Newton iterations, against 6,557 with a
+code time of 500 ns, 100 ps edges and a largest step of 50 ns.
 
 The code time is set by the mirror gate line, not by OUT. The switching pumps the gate line (IREF), whose
 level sets every unit's current, and it recovers over hundreds of ns. In a ramp at 20 ns a code the gate line stood 0.3 to 0.6 mV above its DC level
@@ -256,10 +259,13 @@ Against the per-code DC operating points at tt, with the AVSS mesh of the extrac
    * - 500
      - 50
      - 0.027 (code 32)
+   * - 800
+     - 400
+     - 0.013 (code 48), with the bench's marker, xmu and trtol
 
 On the extracted block as signoff runs it, the ramp at tt differs from the steps bench's ``.dc`` transfer
 (``tests/cases/steps_tt.txt``, from ``signoff sim benches/steps.toml steps --corner tt --samples 0`` at
-commit 9b15a78) by at most 0.027 LSB (code 32). ``make test`` repeats this comparison on every CI run,
+commit 9b15a78) by at most 0.013 LSB (code 48). ``make test`` repeats this comparison on every CI run,
 ``python3 -m wakrim.analysis.linearity build/signoff/dac/spec/ramp/tt/transfer.txt --against
 tests/cases/steps_tt.txt --within 0.05``, and fails above 0.05 LSB. The comparison names the largest
 difference in the smaller of the nominal and the reference's endpoint LSB. The stand-in tests show that a
