@@ -260,11 +260,11 @@ Against the per-code DC operating points at tt, with the AVSS mesh of the extrac
      - 0.027 (code 32)
    * - 800
      - 400
-     - 0.013 (code 48), with the bench's marker, xmu and trtol
+     - 0.013 (code 48), the bench as it stands, on the extracted block as signoff runs it
 
 On the extracted block as signoff runs it, the ramp at tt differs from the steps bench's ``.dc`` transfer
 (``tests/cases/steps_tt.txt``, from ``signoff sim benches/steps.toml steps --corner tt --samples 0`` at
-commit 9b15a78) by at most 0.013 LSB (code 48). ``make test`` repeats this comparison on every CI run,
+commit 994eafc) by at most 0.013 LSB (code 48). ``make test`` repeats this comparison on every CI run,
 ``python3 -m wakrim.analysis.linearity build/signoff/dac/spec/ramp/tt/transfer.txt --against
 tests/cases/steps_tt.txt --within 0.05``, and fails above 0.05 LSB. The comparison names the largest
 difference in the smaller of the nominal and the reference's endpoint LSB. The stand-in tests show that a
@@ -426,10 +426,44 @@ branches of MP1 and MP2, about 10 uA each.
      - one of D5's 32 units is left out of the array and its place drawn as a dummy, in the layout and in
        the schematic alike; the carry step falls to about 0 LSB and the carry DNL to about -1 LSB
 
-The same msb_unit_removed patch must also fail B3. Its entry waits for the steps bench in
-``signoff/dac.toml`` and stands open in ``signoff/pending``. Run outside CI at tt, the patched block read a
-smallest step of 0.017 LSB at nominal, just above B3's limit of 0, and -0.0145 LSB in one mismatch sample,
-so B3 would catch it only through the samples whose carry step turns negative.
+B3
+~~
+
+B3 asks for a smallest step of at least 0 LSB in every one of 40 samples at every corner. The steps bench
+is run outside CI from ``benches/steps.toml``, because each run costs 64 fresh operating points (see DC
+convergence below). It converged in every run below, none of them in gmin stepping:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 26 40
+
+   * - Corner
+     - samples
+     - smallest step (LSB)
+     - iterations a run
+   * - tt
+     - 40
+     - 0.891 (sample 27), 0.891 to 1.059
+     - 1,162 to 1,196
+   * - ff_cold_high
+     - 40
+     - 0.873 (sample 27), 0.873 to 0.989
+     - 1,032 to 1,103
+   * - tt, ss_hot_low, ff_cold_high, ss_cold_low, ff_hot_low
+     - nominal
+     - 1.005, 1.156, 0.993, 1.096, 1.164
+     - 1,076 to 1,418
+
+The runs with mismatch are ``signoff sim benches/steps.toml steps --corner tt`` at commit 440b7bc and
+``--corner ff_cold_high`` at commit 45bb65d, and the nominal runs ``--samples 0`` at commit 994eafc; the
+steps bench and the layout are the same at the three commits. B3 is met wherever it was run, with a margin
+of about 0.87 LSB. The samples at ss_hot_low, ss_cold_low and ff_hot_low were not run, and B3 stands open in
+``signoff/pending`` until the bench can be part of CI.
+
+The msb_unit_removed patch must also fail B3. Its entry, msb_unit_removed_steps, waits for the steps bench
+in ``signoff/dac.toml`` and stands open in ``signoff/pending``. Run outside CI at tt on an earlier layout,
+the patched block read a smallest step of 0.017 LSB at nominal, just above B3's limit of 0, and -0.0145 LSB
+in one mismatch sample, so B3 catches it only through the samples whose carry step turns negative.
 
 DC convergence on the extracted block
 -------------------------------------
