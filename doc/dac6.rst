@@ -271,7 +271,7 @@ difference in the smaller of the nominal and the reference's endpoint LSB. The s
 code time doubled against the sample grid, a sample read one code late and two bits swapped each leave a
 transfer that the comparison refuses or that differs by whole LSBs.
 
-B1 and the gain error on the extracted block (``signoff sim signoff/dac.toml ramp``, at commit 2e3e3d3):
+B1 and the gain error on the extracted block, from the fresh-clone ``.ci/run`` at commit 4091aba:
 
 .. list-table::
    :header-rows: 1
@@ -284,33 +284,33 @@ B1 and the gain error on the extracted block (``signoff sim signoff/dac.toml ram
      - gain error (LSB)
      - offset (LSB)
    * - tt
-     - 0.046
-     - 0.035
-     - 0.046
+     - 0.033
+     - 0.020
+     - 0.030
      - 0.81
      - 0.332
    * - ss_hot_low
-     - 0.150
-     - 0.137
-     - 0.066
-     - 12.26
+     - 0.151
+     - 0.136
+     - 0.043
+     - 12.25
      - 0.330
    * - ff_cold_high
-     - 0.035
-     - 0.026
-     - 0.035
+     - 0.022
+     - 0.018
+     - 0.029
      - -9.03
      - 0.333
    * - ss_cold_low
-     - 0.070
-     - 0.040
-     - 0.040
+     - 0.054
+     - 0.039
+     - 0.036
      - 6.81
      - 0.330
    * - ff_hot_low
-     - 0.167
-     - 0.161
-     - 0.058
+     - 0.172
+     - 0.164
+     - 0.051
      - 13.46
      - 0.331
 
@@ -335,40 +335,42 @@ post script, ``python3 -m wakrim.analysis.carry --run``, prints the run's endpoi
 dnl_carry_lsb = (y(100000) - y(011111) - lsb_v) / min(VLSB, lsb_v), with the smaller LSB as in
 ``linearity.py``.
 
-B2 over 40 samples at every corner (``signoff sim signoff/dac.toml carry``, at commit 2e3e3d3), as
-``python3 -m wakrim.analysis.carry build/signoff/dac.sim.carry/spec/carry`` printed it. Every figure but
-VLSB is in LSB of the corner's VLSB, the mean of its samples' lsb_v, and every sigma is over the 40
-samples with n - 1:
+B2 over 40 samples at every corner, from the fresh-clone ``.ci/run`` at commit 4091aba, as
+``python3 -m wakrim.analysis.carry`` printed it after signoff. Every figure but VLSB is in LSB of the
+corner's VLSB, the mean of its samples' lsb_v, and every sigma is over the 40 samples with n - 1:
 
 ============  =======  =======  =======  =======  =======  =======  ======  =======  ========  =========
 corner           VLSB  sigma y  sigma y  sigma y  sigma y     DNL    DNL      DNL    estimate  estimate
                  (mV)  000000   000111   111110   011111      mean   sigma    worst  raw       corrected
 ============  =======  =======  =======  =======  =======  =======  ======  =======  ========  =========
-tt            16.1348   0.0066   0.1448   1.2370   0.6192  +0.0156  0.0612  +0.1408    0.8757     0.0439
-ss_hot_low    19.0297   0.0045   0.1239   1.0283   0.5334  +0.0179  0.0593  +0.1397    0.7543     0.0425
-ff_cold_high  13.6480   0.0090   0.1666   1.4146   0.7077  +0.0180  0.0703  +0.1626    1.0008     0.0514
-ss_cold_low   17.6519   0.0068   0.1621   1.3856   0.6952  +0.0202  0.0774  +0.1828    0.9831     0.0509
-ff_hot_low    19.3354   0.0044   0.1256   1.0332   0.5410  +0.0174  0.0606  +0.1429    0.7651     0.0470
+tt            16.1280   0.0063   0.1784   1.4917   0.7519  +0.0243  0.0581  +0.1190    1.0634     0.0425
+ss_hot_low    19.0198   0.0043   0.1569   1.2712   0.6668  +0.0263  0.0562  +0.1177    0.9430     0.0537
+ff_cold_high  13.6430   0.0086   0.2009   1.6666   0.8397  +0.0282  0.0671  +0.1363    1.1876     0.0495
+ss_cold_low   17.6452   0.0064   0.1962   1.6331   0.8259  +0.0312  0.0730  +0.1516    1.1680     0.0495
+ff_hot_low    19.3250   0.0042   0.1589   1.2737   0.6753  +0.0261  0.0574  +0.1194    0.9550     0.0620
 ============  =======  =======  =======  =======  =======  =======  ======  =======  ========  =========
 
-B2 (mean plus and minus 3 sigma within 0.5 LSB) is met at every corner. The widest bound is 0.252 LSB
-at ss_cold_low, and the per-sample sigma of 0.059 to 0.077 LSB lies near the Pelgrom hand value of the
+B2 (mean plus and minus 3 sigma within 0.5 LSB) is met at every corner. The widest bound is 0.250 LSB
+at ss_cold_low, and the per-sample sigma of 0.056 to 0.073 LSB lies near the Pelgrom hand value of the
 sizing, 0.747 % times sqrt(63) = 0.0593 LSB at tt. The small DNL sigma also shows that a run keeps one mismatch
 sample across its codes. Were the units drawn again at each code, the two levels of the step would be
-independent and the DNL sigma would come near the raw estimate below.
+independent and the DNL sigma would come near the raw estimate below. The runs of commit 2e3e3d3, with the
+drivers' nfets at 0.15 um and a reset before each code, read a widest bound of 0.252 LSB and a DNL sigma of
+0.059 to 0.077 LSB, so B2 did not move with the drivers.
 
-The raw estimate, sigma(y(011111)) x sqrt(2) / VLSB as the thesis takes it, reads 0.75 to 1.00 LSB, more
+The raw estimate, sigma(y(011111)) x sqrt(2) / VLSB as the thesis takes it, reads 0.94 to 1.19 LSB, more
 than ten times the per-sample sigma. The sigma of a single level carries each sample's own full scale,
-which moves by about 2 % (sigma of lsb_v) with the load resistor, the reference unit and the bench's
-mirror, and the carry DNL, a step in the sample's own LSB, cancels it. The corrected estimate takes the
-same sigma of (y(011111) - y(000000)) / lsb_v, after each sample's own offset and gain correction, and
-reads 0.042 to 0.051 LSB. It stays under the DNL sigma because a level measured against the endpoints
+which moves by about 2.4 % at tt (sigma of lsb_v) with the load resistor, the reference unit and the
+bench's mirror, and the carry DNL, a step in the sample's own LSB, cancels it. The corrected estimate takes
+the same sigma of (y(011111) - y(000000)) / lsb_v, after each sample's own offset and gain correction, and
+reads 0.043 to 0.062 LSB. It stays under the DNL sigma because a level measured against the endpoints
 shares their errors: by hand the corrected level's sigma is about 4.1 sigma_u and the step's about
-7.9 sigma_u, so the corrected estimate is about 0.72 of the step's. At tt it is 0.0439 LSB, 26 % under the
+7.9 sigma_u, so the corrected estimate is about 0.72 of the step's. At tt it is 0.0425 LSB, 28 % under the
 Pelgrom hand value, and ``test_estimate_against_pelgrom`` holds it within 30 % on the 40 tt samples
 committed in ``tests/cases/carry_tt.csv``. The same test on the raw estimate stands as a listed miss.
 
-B6 on the extracted block (``signoff sim signoff/dac.toml supply``, at commit 0c84cd1):
+B6 on the extracted block (``signoff sim signoff/dac.toml supply`` at commit 0c84cd1; the fresh-clone
+``.ci/run`` at commit 4091aba read the same currents to 0.1 uA):
 
 .. list-table::
    :header-rows: 1
