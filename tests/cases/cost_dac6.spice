@@ -1,4 +1,4 @@
-* Own case of tests/test_cost.py: a small flat dac6, whose counts the test works out by hand.
+* Own case of tests/test_cost.py: a small flat dac6, whose counts the test's comments work out line by line.
 * The subcircuit pad comes first; its lines are outside dac6 and are not counted.
 .subckt pad P AVSS
 X9 P AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=1 l=0.15

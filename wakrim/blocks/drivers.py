@@ -66,7 +66,7 @@ def groups(kind, fingers, finger_w):
     unit = 2 if fingers % 2 == 0 else 1
     pairs = fingers // unit
     sizes = [unit * (pairs // count + (1 if i < pairs % count else 0)) for i in range(count)]
-    length = sizing.L_N if kind == "nfet" else sizing.L_P
+    length = sizing.LENGTHS[tech.DEVICES[kind]["model"]]
     return [mos.mos(kind, round(size * finger_w, 4), length, fingers=size) for size in sizes]
 
 

@@ -371,15 +371,17 @@ def main():
     loads = sizing.loads
     print(f"gate load: charge over a 0 to {sizing.corners[dac6.TYPICAL]['vdd']:g} V gate ramp at {dac6.TYPICAL}, "
           f"divided by the swing; the switch's drain and source at the lowest OUT")
-    print(f"    switch {dac6.load().sw_w:g}/{dac6.SWITCH_L:g} um in {dac6.SWITCH_FINGERS} fingers: {loads.c_switch:.3f} fF; "
-          f"inverter input {loads.c_n_per_um:.3f} fF/um of nfet and {loads.c_p_per_um:.3f} fF/um of pfet")
+    print(f"    switch {dac6.load().sw_w:g}/{dac6.SWITCH_L:g} um in {dac6.SWITCH_FINGERS} fingers: "
+          f"{loads.c_switch:.3f} fF; inverter input {loads.c_n_per_um:.3f} fF/um of nfet and "
+          f"{loads.c_p_per_um:.3f} fF/um of pfet")
     print()
     print("wire load: route report of dac6_array, area and fringe capacitance to the substrate from the Magic tech file")
     for layer, (area, fringe) in loads.per_um.items():
         print(f"    {layer}: {area:g} aF/um2, {fringe:g} aF/um each side")
     print()
     print(f"widths: nfet W = load / {sizing.per_um:.3f} fF/um (the lightest load on {LIGHTEST_W:g} um of nfet), "
-          f"pfet {P_PER_N} x nfet, L = {L_N:g} um (nfet) and {L_P:g} um (pfet), fingers of at most {FINGER_MOST:g} um")
+          f"pfet {P_PER_N} x nfet, L = {L_N:g} um (nfet) and {L_P:g} um (pfet), "
+          f"fingers of at most {FINGER_MOST:g} um")
     for bit in sizing.bits:
         print(f"    bit {bit.k}: {bit.gates:2d} gates")
         for out, load, wire, inner, inverter in (("SW", bit.load_sw, bit.wire_sw, bit.cell_sw, bit.true),
