@@ -102,11 +102,11 @@ sits below them with its VCASC pin facing the array's. The placed parts' boxes a
      - lower left (um)
      - upper right (um)
    * - filter
-     - (-66.650, -2.160)
-     - (-46.510, 54.290)
+     - (-66.950, -2.160)
+     - (-46.810, 54.290)
    * - drivers
-     - (-43.090, 17.245)
-     - (-11.940, 79.745)
+     - (-43.390, 17.015)
+     - (-11.940, 79.975)
    * - array with its ring (tap)
      - (-9.815, -2.035)
      - (99.480, 100.635)
@@ -117,8 +117,9 @@ sits below them with its VCASC pin facing the array's. The placed parts' boxes a
      - (101.605, 55.450)
      - (110.715, 67.325)
 
-The block's cell is 191.9 by 103.7 um, and signoff's lvs figure for its area is 19,873 um2, under the
-20,000 um2 of S_area. The first driver-supply filter of 4 pF of MIM and 40 kohm alone took 7,500 um2. The
+The block's cell is 192.2 by 103.7 um, and signoff's lvs figure for its area is 19,904 um2 (fresh-clone
+``.ci/run`` at commit 4091aba), under the 20,000 um2 of S_area. The drivers' nfets at 0.18 um took 31 um2
+of the margin. The first driver-supply filter of 4 pF of MIM and 40 kohm alone took 7,500 um2. The
 filter now holds 4.2 pF in a MOS capacitor with a MIM over it in 1,137 um2.
 
 Routing

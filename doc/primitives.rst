@@ -895,8 +895,10 @@ the 1.2/0.15 um switch in two fingers at tt, with drain and source at the lowest
 lengths from the router's report and the area and fringe capacitance of each metal from the kit's Magic
 tech file. The drivers' own routing is measured on the cell's layout, with twice the sidewall coupling
 of each input line to the output line beside it, and the widths are sized again until the routing moves
-by under 0.05 fF. The lightest load gets 1.5 um of nfet, the pfets are twice the nfets, L is 0.15 um and
-no finger is wider than 3 um. A device over 2 um has an even number of fingers, so that every drain region
+by under 0.05 fF. The lightest load gets 1.5 um of nfet, the pfets are twice the nfets, L is 0.18 um for
+the nfets and 0.15 um for the pfets, and no finger is wider than 3 um. The nfets are longer than the least
+length because at ff and -40 C an nfet of 0.15 or 0.16 um makes an inverter's ``.dc`` step fall into gmin
+stepping (``tests/test_driver_convergence.py``). A device over 2 um has an even number of fingers, so that every drain region
 is shared by two fingers and its wiring grows with W alike in every inverter. Layouts that were never
 committed showed why: with a 1.0 um lightest inverter bit 0 lagged the others by about 10 ps at
 ss_hot_low in the extracted cell, and with odd finger counts bits 1, 3 and 5 lagged by 2 to 3 ps. ``python3 -m wakrim.sizing.drivers`` prints the loads, the
@@ -907,8 +909,10 @@ The bench ``drivers`` loads each output of the extracted cell with the array's s
 capacitor, feeds VF and DVDD from vdd, steps every D_k at once, and prints the delay of each output
 for both directions of the D edge. ``skew_rise_ps`` and ``skew_fall_ps`` are the spread over the six bits,
 largest less smallest, the larger of the SW_k and SWB_k spreads. The rows ``driver_skew_rise`` and
-``driver_skew_fall`` allow 5.8 ps, twice the largest spread of the sizing's delays at any corner (2.89 ps
-at ss_cold_low with D falling), so that the layout may add as much skew as the widths leave.
+``driver_skew_fall`` allow 5.8 ps, twice the largest spread of the sizing's delays at any corner when the
+nfets were 0.15 um long (2.89 ps at ss_cold_low with D falling), so that the layout may add as much skew as
+the widths leave. With the nfets at 0.18 um the sizing's largest spread is 2.93 ps, and the rows keep
+5.8 ps.
 
 .. list-table::
    :header-rows: 1
@@ -920,32 +924,31 @@ at ss_cold_low with D falling), so that the layout may add as much skew as the w
      - Spread, extracted, D rising (ps)
      - Spread, extracted, D falling (ps)
    * - tt
-     - 0.76
-     - 1.06
-     - 2.12
-     - 3.10
+     - 0.63
+     - 1.00
+     - 2.06
+     - 3.17
    * - ss_hot_low
-     - 1.43
-     - 2.30
-     - 2.82
-     - 3.14
+     - 1.49
+     - 2.60
+     - 3.77
+     - 5.37
    * - ff_cold_high
-     - 0.86
-     - 0.70
-     - 2.44
-     - 2.93
+     - 1.42
+     - 1.84
+     - 1.99
+     - 3.00
    * - ff_hot_low
-     - 0.72
-     - 0.79
-     - 2.32
-     - 3.34
+     - 0.67
+     - 1.49
+     - 1.98
+     - 3.42
 
-The sizing figures were printed by ``python3 -m wakrim.sizing.drivers`` and the extracted ones by
-``signoff run`` on a configuration holding only ``dac6_drivers`` with the bench and rows of
-``signoff/primitives.toml``, at commit 033afa6, where drc, lvs and pex passed as well. The extracted
-delays are 30 to 117 ps over the outputs and corners, about 40 % above the sizing's, from the cell's own
-wiring. The largest systematic part left is SWB5, up to 3 ps behind SWB0 with D falling. The island is
-31.15 by 62.5 um, 1947 um2.
+The sizing figures were printed by ``python3 -m wakrim.sizing.drivers`` and the extracted ones by the
+fresh-clone ``.ci/run`` at commit 4091aba. The largest extracted spread, 5.37 ps at ss_hot_low with D
+falling, is SW0's fall, 124 ps against 119 to 121 ps for the other bits; with the nfets at 0.15 um (commit
+033afa6) that spread was 3.14 ps, so the longer nfets took most of the rows' margin there. The island is
+31.45 by 62.96 um, 1980 um2, against 31.15 by 62.5 um with the 0.15 um nfets.
 
 Router
 ------
