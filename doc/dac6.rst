@@ -472,7 +472,7 @@ DC convergence on the extracted block
 -------------------------------------
 
 The cost of every run on the extracted block is set by two things, the netlist load and the factorization
-of its matrix. ``make cost`` extracts dac6 and prints both (at commit e845cd1, with the drivers' nfets at
+of its matrix. ``make cost`` extracts dac6 and prints both (at commit eae8e95, with the drivers' nfets at
 0.18 um):
 
 .. list-table::
@@ -498,7 +498,10 @@ of its matrix. ``make cost`` extracts dac6 and prints both (at commit e845cd1, w
 
 The load grows with the resistor lines and the length of their net names, and only when the kit's model
 files are in the deck: on copies of the run deck, half of the resistors loaded in 3.7 s, a quarter in 2.2 s,
-the same netlist with short net names in 4.3 s, and the whole netlist without the model files in 0.6 s. The
+the same netlist with short net names in 4.3 s, and the whole netlist without the model files in 0.6 s. With
+``set skywaterpdk`` in the ``.spiceinit``, which ``signoff/dac.toml`` adds through ``[spice] init``, ngspice
+skips checks that the kit's models do not need: the loading then takes 0.8 s and the whole load 3.2 s, and
+the carry bench at ff_cold_high printed the same five levels to 11 digits with and without it. The
 factorization is set by the AVSS net, whose pieces signoff's node removal leaves joined nearly all to all.
 One factorization took 66 ms alone on this machine and up to 200 ms in repeated runs of the same deck, as
 other work on the host shared its 8 MB cache, and about 300 ms with thirteen runs on eight cores. Iteration
