@@ -93,17 +93,19 @@ Findings R1 to R13
        branch, and the stack is closed at ff_hot_low from kit operating points.
      - The sizing test against one ngspice operating point at ff_hot_low, and the own row
        unit_compliance of the extracted unit cell at every corner of ``signoff/primitives.toml``, and
-       B1_endpoint and B1_bestfit on the extracted dac6's ramp at every corner (worst 0.167 and 0.161 LSB
+       B1_endpoint and B1_bestfit on the extracted dac6's ramp at every corner (worst 0.172 and 0.164 LSB
        at ff_hot_low).
    * - R9
      - The per-run ceilings gave about 37 min for the DAC's main run and at least 40 min of faults on
        2 cores.
      - serious
-     - Steps and carry are single ``.dc`` sweeps, the ramp has an explicit time step, runs have budgets,
-       and the cause of gmin stepping is found on the first extraction.
-     - ``.ci/run`` timed on 2 cores, with each part's time in the table below. The cause of the gmin
-       stepping and the times of the supply, steps, ramp and carry benches are in the dac6 reference (DC
-       convergence) and below; the settle, ripple and gradient benches do not exist yet (pending).
+     - Runs have budgets and the cause of gmin stepping is found on the extraction. Single ``.dc`` sweeps
+       proved no cheaper than one operating point a code, because signoff's HSPICE mode starts every
+       ``.dc`` point afresh, so steps and carry step their codes by ``alter`` and ``op``.
+     - ``.ci/run`` timed on 8 and on 2 cores, with each part's time in the run-time table below, which also
+       gives the per-run times and iterations of the supply, carry, steps and ramp benches; the cause of
+       the gmin stepping is in the dac6 reference (DC convergence). The settle, ripple and gradient
+       benches do not exist yet (pending).
    * - R10
      - For a 3sigma row ``spec/values.csv`` holds only mean minus and plus 3 sigma.
      - minor
@@ -164,13 +166,13 @@ Findings R14 to R18
      - serious
      - The AVSS drawing is chosen by the measured factorization time and the source drop.
      - ``make cost`` prints the counts and the times of a drawing. The drawings themselves are not tried
-       yet (pending).
+       yet, and the carry, steps and ramp benches miss their ceilings on the drawing as built (pending).
    * - R17
      - The ceilings times the runs did not add up to 60 minutes on 2 cores.
      - serious
      - The budget is set for the whole ``.ci/run``: 60 minutes on the CI machine and at most 12,000 core-s.
      - ``.ci/run`` timed on a fresh clone under ``/usr/bin/time -v``, on 8 cores and under
-       ``taskset -c 0,1``, in the run-time table below.
+       ``taskset -c 0,1``, in the run-time section below. The run misses both limits (pending).
    * - R18
      - D5 alone kicked the mirror gate line by +3.25 mV rising and -3.92 mV falling, which recovered in 75
        to 105 ns and did not come from break-before-make.
@@ -228,128 +230,123 @@ and no simulation could show it. All three hold, and the rules are written into 
 Run times
 ---------
 
-Times are wall-clock seconds of one run on this machine (8 cores) and of one run under ``taskset -c 0,1``.
-All were taken at commit eba2514 in a fresh clone, one after the other, with ``make`` started from an
-empty ``build/``. A short pytest run of one test file overlapped the 8-core runs, so those may read a
-little high.
+Every run on the extracted dac6 costs about one netlist load and, for each Newton iteration, one
+factorization of its matrix, whose AVSS net makes a nearly dense block (see the dac6 reference, DC
+convergence). On this machine in this session a factorization took 180 to 200 ms with nothing else running
+and 200 to 300 ms with eight runs side by side, where the architecture (Simulation cost of the extracted
+block) gives 33 to 45 ms for the extraction of commit 2762dc2. The times below are those of this machine, and
+the iteration counts are the figures to compare.
+
+Per run
+~~~~~~~
+
+One run of each dac6 bench, against the per-run budgets of the architecture. The load is ngspice's
+netlist loading, expansion and parsing. "Alone" runs were made one after the other on copies of the run
+decks with signoff's ``.spiceinit`` and nothing else running, on the extraction of commit 45bb65d. "In CI"
+runs are signoff's own, from the fresh-clone ``.ci/run`` at commit 4091aba, with eight runs side by side;
+for the carry bench the figure is the mean of the 40 samples of the corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18
-
-   * - Command
-     - 8 cores (s)
-     - ``taskset -c 0,1`` (s)
-   * - ``make``
-     - 5.1
-     - 5.9
-   * - ``python3 -m pytest -q`` (114 tests)
-     - 7.4
-     - 6.8
-   * - ``signoff run signoff/primitives.toml``
-     - 64
-     - 189
-   * - of which drc, lvs and pex
-     - 8
-     - 18
-   * - of which spec (4 corners, 40 samples)
-     - 14
-     - 34
-   * - of which faults (two planted faults and the clean run)
-     - 49
-     - 154
-
-``.ci/run`` in a fresh clone at the same commit, with an empty HOME, took 77 s on 8 cores. It was not
-run under ``taskset -c 0,1``; the sum of the parts above is about 200 s.
-
-At commit 35961d4, which adds the routed unit array with its two benches and two faults,
-``signoff run signoff/primitives.toml`` took 683 s on 8 cores with no other run beside it: drc 12 s,
-lvs 9 s, pex 20 s, spec 321 s and faults (six planted faults and the clean run) 362 s. ``make`` now
-takes about 20 s, most of it the router and the planes of ``dac6_array``, and every fault's build runs it
-again. These parts were not timed under ``taskset -c 0,1``.
-
-dac6
-~~~~
-
-The sign-off of dac6 runs on an extraction of 6,051 circuit equations, whose KLU factorization takes 33
-to 45 ms on this machine, so a run's time is mostly its Newton iterations (see the dac6 reference, DC
-convergence). One run of each dac6 bench at tt, alone on the machine, by
-``signoff sim signoff/dac.toml BENCH --corner tt``; supply at commit 0c84cd1 and steps at commit 220d6fd,
-whose dac6 layout is the one of c83b4f4:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 14 12 22 26 26
 
    * - Bench
-     - ngspice (s)
-     - wall (s)
-     - iterations
-   * - supply
-     - 5.0
-     - 25
-     - 15
-   * - steps
-     - 65.7
-     - 87
-     - 1,375
-
-The wall time holds about 20 s that signoff spends on each run outside ngspice. Both benches miss their
-budgets of 5 s, and the steps bench cannot meet it on this extraction by any change to the bench. At
-ff_cold_high a steps run takes about 40 minutes, so it is not in ``signoff/dac.toml`` and B3 stands open.
-
-At commit c83b4f4, ``.ci/run`` in a fresh clone with an empty HOME took 1,011 s (16 min 51 s) on 8 cores
-and passed: pytest 866 tests in 54 s, ``signoff run signoff/dac.toml`` with drc 6 s, lvs 6 s, pex 21 s,
-spec 29 s and faults 57 s, and ``signoff run signoff/primitives.toml`` with drc 12 s, lvs 9 s, pex 21 s,
-spec 349 s and faults 468 s. ``taskset -c 0,1 signoff run signoff/dac.toml`` at the same commit took
-108 s: drc 12 s, lvs 7 s, pex 22 s, spec 37 s and faults 69 s.
-
-``taskset -c 0,1`` on the whole ``.ci/run`` in a fresh clone at c83b4f4 took 1,244 s (20 min 44 s) and
-passed: pytest 55 s, and in ``signoff run signoff/primitives.toml`` drc 14 s, lvs 40 s, pex 49 s, spec
-597 s and faults 422 s. It is under 60 minutes only because the steps bench is not in ``signoff/dac.toml``.
-With it, B3's 200 runs would take about 87 s each where they converge, two at a time on 2 cores, so about
-2.4 hours, and the faults' clean run of the spec repeats them. At ff_cold_high each run takes about
-40 minutes. The steps bench alone would therefore put ``.ci/run`` on 2 cores several hours over 60 minutes.
-
-The ramp and carry benches came in at commit 2e3e3d3. ``signoff run signoff/dac.toml`` in the working copy,
-with the pending rows that the next commit holds, took 2,266 s (37.8 min) on 8 cores and ended SIGNOFF
-OPEN: lvs 7 s, drc 9 s, pex 27 s, spec 850 s and faults 1,415 s. The per-run times below are each run's
-wall time in that sign-off, from its deck's writing to its last log, with up to eight runs side by side:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 14 20 38
-
-   * - Bench
-     - runs
-     - time a run (s)
-     - note
-   * - ramp
+     - Budget (s)
+     - Iterations, tt and ff_cold_high
+     - Alone, tt and ff_cold_high (s)
+     - In CI, tt and ff_cold_high (s)
+   * - load
      - 5
-     - 530 (mean), 564 (most)
-     - 6,581 to 7,478 iterations
+     - 
+     - 3.2 and 3.2
+     - 
+   * - supply
+     - 10
+     - 15 and 17
+     - 6.2 and 7.1
+     - 7.3 and 11.1
    * - carry
-     - 200
-     - 19.3 (mean), 32.4 (most)
-     - five codes of about 16 iterations, each after a reset of about 1.4 s; one ``ngspice -b`` of the
-       deck at ff_cold_high, alone and with a reset before the first code as well, took 13.5 s
-   * - supply
-     - 5
-     - 7.2
-     -
+     - 6
+     - 90 and 84
+     - 23.8 and 23.6
+     - 26.6 and 29.0
+   * - steps
+     - 12
+     - 1,166 and 1,076
+     - 309 and 306
+     - not in CI
+   * - ramp
+     - 70
+     - 3,444 and 3,872
+     - not run
+     - 806 and 1,044
 
-Both miss their budgets (ramp 15 s, carry 2 s). The ramp's 64 codes of 500 ns at a step of at most 50 ns
-need about 7,000 iterations, and each costs a factorization of 33 to 45 ms. The carry's resets and its
-fresh starts cost about 2.7 s a code, where a ``.dc`` continuation at ff_cold_high costs about 25 s.
+The load meets its budget since ``set skywaterpdk`` is in signoff's ``.spiceinit`` (from the ``[spice] init``
+of ``signoff/dac.toml``); without it the same load took 8.8 s. The supply bench meets its budget. The carry,
+steps and ramp benches miss theirs (pending under R16) by the factorization alone: at 40 ms an iteration the carry would take
+about 7 s, the steps bench 50 s and the ramp 140 s. Three attempts on each are recorded:
 
-In the faults check two faults run at a time, each as ``signoff run --only =spec -j 2`` on its row.
-cascode_bias_open_ramp ran the five ramps two at a time, and msb_unit_removed_carry the 200 carry runs two
-at a time, which took most of the 1,415 s. An entry of msb_unit_removed on B3 would be 200 steps runs two
-at a time; at about 87 s a run where the nested sweep converges, and about 40 minutes a run at
-ff_cold_high, it would take several hours, and it is not in ``signoff/dac.toml``.
+* carry: a reset before each code (the bench of 2762dc2, 21.8 s at tt on the machine of that commit, 4
+  netlist expansions of 1.4 to 3 s each); a point at 0 V supplies before each code in one ``.dc`` (257 to 411
+  iterations and gmin stepping at three corners); an operating point after ``alter`` of the code (the bench,
+  84 to 117 iterations at the five corners, 82 to 145 over the 200 runs with mismatch of CI, none in gmin
+  stepping). A fresh start costs 16 to 20 iterations, and ngspice's HSPICE mode offers no cheaper one.
+* steps: one ``.dc`` (fresh starts at every point in the HSPICE mode, with gmin stepping at 8 or more codes
+  at tt); a pseudo-transient with one backward-Euler step a code (14,377 iterations on the schematic);
+  an operating point after ``alter`` of each code (the bench, 1,032 to 1,418 iterations, no gmin stepping in
+  85 runs).
+* ramp: about 50 variants of edge time, largest step, integration and code time, recorded in
+  ``doc/ramp_study.txt``; the bench halves the iterations of 2762dc2's (6,557 to 3,430 at tt), and no variant
+  went much below 3,400 while it stayed within 0.05 LSB of the DC transfer.
 
-On 2 cores the dac sign-off alone would take about the sum of its runs' times halved: the spec's runs sum
-to about 6,500 s under the 8-way load above, so about 55 minutes, and the faults about as much again. So
-``.ci/run`` on 2 cores would pass 60 minutes by well over an hour, most of it in the carry runs (200 in the
-spec and 200 in the msb_unit_removed_carry fault) and the ramps (5 and 5). This was worked out from the
-8-core run and not measured under ``taskset -c 0,1``.
+The next step on all three is the cost of an iteration, which the AVSS drawing sets (R16).
+
+Whole CI
+~~~~~~~~
+
+``.ci/run`` in a fresh clone at commit 4091aba, with an empty HOME, under ``/usr/bin/time -v``, on 8
+cores, exited 0 after 7,013 s (1 h 56 min 53 s) and 26,176 core-s (25,882 s user and 295 s system time),
+373 % of one core on average. Both dac6 and the primitives ended SIGNOFF OPEN with only listed items open.
+The parts, as signoff and pytest printed them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Part
+     - Wall time (s)
+   * - pytest (1,022 tests)
+     - 130
+   * - ``signoff/dac.toml``: lvs, drc, pex
+     - 49
+   * - ``signoff/dac.toml``: spec (200 carry runs, 5 ramps, 5 supply runs)
+     - 1,474
+   * - ``signoff/dac.toml``: faults (4 entries, 200 carry runs and 5 ramps among them)
+     - 3,256
+   * - ``signoff/primitives.toml``: drc, lvs, pex
+     - 80
+   * - ``signoff/primitives.toml``: spec
+     - 1,221
+   * - ``signoff/primitives.toml``: faults (6 entries)
+     - 803
+
+It misses both limits of the whole run, 60 minutes and 12,000 core-s, by about a factor of two, and stands
+open in ``signoff/pending`` under R17. About four fifths of its core-seconds are the 400
+carry runs and the 10 ramps on the extracted dac6 (21,100 s of ngspice time by their logs), and most of
+that is factorization of its matrix. The faults of dac6 set
+the wall time, because signoff runs their copies two at a time: msb_unit_removed_carry's 200 carry runs
+alone took most of the 3,256 s. What this change took off a run is kept: the load falls from 8.8 s to
+3.2 s with ``skywaterpdk``, the carry needs no reset (four netlist expansions of 1.4 to 3 s each at
+2762dc2), and the ramp's iterations are halved. The figure of commit 2762dc2 (45 min 42 s and about 10,450
+core-s, with the ramps at 6,557 iterations) came from a host whose factorizations took 33 to 45 ms.
+
+2 cores
+^^^^^^^
+
+A run under ``taskset -c 0,1`` was started on a fresh clone at 057407d with an empty HOME under
+``/usr/bin/time -v``. Its pytest part passed (1,022 passed, 1 expected failure, 99 s); the run was then
+stopped by the end of the working session before signoff's first spec stage ended, so
+``/usr/bin/time`` wrote no figure and there is no 2-core wall time for this commit. The 8-core run's
+26,176 core-s bound it from below: on 2 cores it cannot end in less than about 13,100 s (3 h 38 min),
+more than three times the 60 minutes. The 2-core time is to be taken again once the array's AVSS
+drawing has cut the factorization (R16); until then it stays open under R17.
