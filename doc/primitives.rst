@@ -39,7 +39,7 @@ a parameter of the wrong type are refused with the rule's name.
 dac6 unit cell
 --------------
 
-``wakrim/blocks/dac6.py`` draws one current cell of dac6 with the sizes of ``wakrim/sizing/dac6.py``:
+``wakrim/blocks/dac6_unit.py`` draws one current cell of dac6 with the sizes of ``wakrim/sizing/dac6.py``:
 the source nfet M1 (12/3 um in two fingers, both outer regions on AVSS), the cascode M2 (4/0.5 um) and the
 steering pair M3 and M4 (1.2/0.15 um, one finger each). The drain of M2 and the sources of M3 and M4 are one diffusion
 without contacts (node X), so the switch node carries no metal. Node P joins the drain of M1 to the

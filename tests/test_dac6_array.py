@@ -101,9 +101,9 @@ def test_route_report_by_hand(built):
 
 
 def test_dummy_ring_keeps_no_switch_gate(sized):
-    from wakrim.blocks import dac6
-    dummy = dac6.unit_layout(vars(sized), dummy=True)
-    unit = dac6.unit_layout(vars(sized))
+    from wakrim.blocks import dac6_unit
+    dummy = dac6_unit.unit_layout(vars(sized), dummy=True)
+    unit = dac6_unit.unit_layout(vars(sized))
     gates = lambda d: (d.region("poly") & d.region("diff")).count()
     assert gates(unit) - gates(dummy) == 2
     assert [pin.name for pin in dummy.pins] == ["AVSS"]

@@ -4,7 +4,7 @@ import os
 import sys
 
 from wakrim.arrays import capacitors, mirror, resistors, steering
-from wakrim.blocks import dac6, dac6_array, dac6_bias, drivers, supply_filter
+from wakrim.blocks import dac6, dac6_array, dac6_bias, dac6_unit, drivers, supply_filter
 from wakrim.devices import rings
 from wakrim.devices.mos import mos
 from wakrim.sizing import dac6 as dac6_sizing
@@ -26,7 +26,7 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     sizing = dac6_sizing.load(sizing_path)
     values = dataclasses.asdict(sizing)
     cells = [mos(*row) for row in MOS_CELLS]
-    cells.append(dac6.unit(values))
+    cells.append(dac6_unit.unit(values))
     cells += mirror.cells(values)
     cells += rings.cells()
     cells += steering.cells(values)

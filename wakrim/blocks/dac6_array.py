@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from wakrim import tech
 from wakrim.arrays import centroid
-from wakrim.blocks import dac6
+from wakrim.blocks import dac6_unit
 from wakrim.layout import Box, Drawing, Primitive, pin_box
 from wakrim.route import density, router
 from wakrim.route.router import Net, Pin
@@ -62,7 +62,7 @@ def unit_nets(name):
 def schematic(sizing):
     """The array's subcircuit after the unit's, which it instantiates."""
     devices = [(instance, unit_nets(name), "dac6_unit", {}) for instance, name in instances()]
-    return dac6.unit_schematic(sizing) + subckt(NAME, PORTS, devices)
+    return dac6_unit.unit_schematic(sizing) + subckt(NAME, PORTS, devices)
 
 
 def flipped(row):
@@ -79,8 +79,8 @@ def row_bottoms(height):
 
 
 def layout(sizing):
-    unit = dac6.unit_layout(sizing)
-    dummy = dac6.unit_layout(sizing, dummy=True)
+    unit = dac6_unit.unit_layout(sizing)
+    dummy = dac6_unit.unit_layout(sizing, dummy=True)
     d = Drawing(NAME)
     metal = unit.bbox(["met1"])
     height = metal.height
@@ -116,7 +116,7 @@ def layout(sizing):
             if not name:
                 continue
             nets = unit_nets(name)
-            for port, net in zip(dac6.UNIT_PORTS, nets):
+            for port, net in zip(dac6_unit.UNIT_PORTS, nets):
                 if port == "AVSS":
                     continue
                 pins.setdefault(net, []).append(Pin("met1", moved(pin_box(unit, port))))

@@ -46,7 +46,7 @@ every part of the specification not yet built.
 | `wakrim/devices/` | single devices (`mos.py`: nfet_01v8 and pfet_01v8 with fingers and dummies, `resistor.py`: res_high_po segments, `mim.py`: cap_mim_m3_1 units, `rings.py`: the P+ guard ring and the deep-n-well N-ring) |
 | `wakrim/arrays/` | matched arrays (`centroid.py`: placements, `mirror.py`: the binary mirror array, `steering.py`: the steering pair, `resistors.py`: series arrays and the load pair, `capacitors.py`: MIM arrays) |
 | `wakrim/route/` | the Manhattan router on met1 to met3 (`router.py`), wire widths and cut counts from the current-density table (`density.py`), via helpers (`vias.py`) |
-| `wakrim/blocks/` | block topology and layout, kept in separate functions (`dac6.py`: the unit cell and its dummy, and the assembled dac6; `dac6_array.py`: the routed 10 by 10 unit array; `dac6_bias.py`: the cascode bias with its decoupling; `drivers.py`: the switch drivers' island; `supply_filter.py`: the RC filter of the drivers' supply) |
+| `wakrim/blocks/` | block topology and layout, kept in separate functions (`dac6_unit.py`: the unit cell and its dummy; `dac6.py`: the assembled dac6; `dac6_array.py`: the routed 10 by 10 unit array; `dac6_bias.py`: the cascode bias with its decoupling; `drivers.py`: the switch drivers' island; `supply_filter.py`: the RC filter of the drivers' supply) |
 | `wakrim/sizing/` | hand sizing as code (`dac6.py`, `drivers.py`, `resistors.py`, `mim.py`, `steering.py`, `supply_filter.py`) |
 | `wakrim/checks/` | layout checks on a built GDS (`rings.py`, `centroid.py` with the gate extraction of `gates.py`, `shields.py` and `density.py` with the net extraction of `nets.py`) |
 | `wakrim/analysis/` | `gradient.py`: INL of a built array under a linear threshold gradient; `make gradient` writes `doc/gradient.txt`; `linearity.py`: offset, gain error, INL, DNL and smallest step of the 64-code transfer, printed for a bench's post script, and the largest difference between two transfers; `carry.py`: the carry bench's post script and the sigma and carry DNL table of the B2 runs that signoff keeps, run by `make test`; `cost.py`: the devices, resistors and capacitors of the extracted dac6 and ngspice's load and operating-point cost of benches/supply.sp on it at tt, run by `make cost` |
