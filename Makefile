@@ -12,16 +12,19 @@ all: build/cells/list.txt build/sizing/drivers.json
 build/sizing/dac6.json: wakrim/sizing/dac6.py wakrim/spice.py signoff/dac.limits.toml
 	$(PYTHON) -m wakrim.sizing.dac6
 
-build/cells/list.txt: build/sizing/dac6.json $(SOURCES)
+# the filter's sizing reads its candidates' capm and area from cells/rcf_geometry.txt, which `make cells` refreshes
+build/cells/list.txt: build/sizing/dac6.json cells/rcf_geometry.txt $(SOURCES)
 	$(PYTHON) -m wakrim.build --out build
 
-# the drivers' widths come from the routed array's report, which the build writes
+# the drivers' delays are simulated on the widths that the build drew, from its reports of the routed array and
+# of the drivers
 build/sizing/drivers.json: build/cells/list.txt
 	$(PYTHON) -m wakrim.sizing.drivers
 
-# refreshes the committed subcircuits and pin lists from a fresh build
+# refreshes the table of drawn filters, then the committed subcircuits and pin lists from a fresh build
 # a fresh build/cells, so that a renamed cell leaves no stale views behind
 cells: build/sizing/dac6.json
+	$(PYTHON) -m wakrim.blocks.supply_filter
 	rm -rf build/cells build/gds build/compare
 	$(PYTHON) -m wakrim.build --out build
 	rm -f cells/*.spice cells/*.pins

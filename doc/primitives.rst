@@ -754,6 +754,12 @@ and length ``wakrim/sizing/resistors.py`` picks, for which the loss at 10 MHz,
 model and the extraction. The worst corner is ff_cold_high, where RF and the MIM are low.
 ``python3 -m wakrim.sizing.supply_filter`` prints the table below at commit 6999748.
 
+The sizing takes the capm and the area of each candidate from ``cells/rcf_geometry.txt``, a table of every
+cell that its search weighs, as ``wakrim/blocks/supply_filter.py`` draws it. ``python3 -m
+wakrim.blocks.supply_filter`` runs the search with the drawing in place of the table and writes the table
+again, and ``make cells`` does so before the build. A candidate missing from the table stops the sizing, and
+a test draws every row again and compares it with the table.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 12 12 12 12 12 12 12
@@ -903,7 +909,10 @@ is shared by two fingers and its wiring grows with W alike in every inverter. La
 committed showed why: with a 1.0 um lightest inverter bit 0 lagged the others by about 10 ps at
 ss_hot_low in the extracted cell, and with odd finger counts bits 1, 3 and 5 lagged by 2 to 3 ps. ``python3 -m wakrim.sizing.drivers`` prints the loads, the
 widths and the 50 % delays of SW_k and SWB_k from a D_k edge at every corner of ``dac.limits.toml``,
-with the loads as capacitors and the drivers and VF at the corner's vdd.
+with the loads as capacitors and the drivers and VF at the corner's vdd. The build sizes the widths as it
+draws the cell, and writes each output's own routing that its inverter was sized for and the inverter as
+drawn to ``build/route/dac6_drivers.txt``. The delay sizing reads that report, sizes the widths again from
+it and stops where they differ from the drawn ones, so it runs after the build (``make`` orders it so).
 
 The bench ``drivers`` loads each output of the extracted cell with the array's share of its load as a
 capacitor, feeds VF and DVDD from vdd, steps every D_k at once, and prints the delay of each output

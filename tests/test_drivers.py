@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -215,6 +216,57 @@ def test_skew_row_holds_the_sizing_limit():
                       (ROOT / "signoff" / "primitives.toml").read_text())
     # the rows keep 5.8 ps from the sizing with 0.15 um nfets, tighter than twice today's spread (2.93 ps)
     assert rows and all(float(value) <= limit + 1e-9 for value in rows)
+
+
+# the build's report of the drawn drivers
+def drawn_file(folder, bits, edit=None):
+    text = sizing.drawn_text(bits)
+    path = folder / "dac6_drivers.txt"
+    path.write_text(edit(text) if edit else text)
+    return path
+
+
+def test_drawn_report_gives_the_drawn_plan_back(found, tmp_path):
+    loads, bits, per_um, _ = found
+    drawn = sizing.read_drawn(drawn_file(tmp_path, bits))
+    assert sizing.drawn_plan(loads, sizing.wire_loads(loads.lengths, loads.per_um), drawn) == (bits, per_um)
+
+
+def test_build_report_holds_the_built_drivers(found):
+    if not sizing.DRAWN.is_file():
+        pytest.fail(f"{sizing.DRAWN} is missing: run make first")
+    expected = {f"SW{bit.k}": (bit.cell_sw, bit.true) for bit in found[1]}
+    expected.update({f"SWB{bit.k}": (bit.cell_swb, bit.complement) for bit in found[1]})
+    assert sizing.read_drawn() == expected
+
+
+def test_drawn_widths_other_than_the_plan_fail(found, tmp_path):
+    loads, bits, _, _ = found
+    wider = dataclasses.replace(bits[3].true, finger_w=round(bits[3].true.finger_w + 0.01, 4))
+    moved = [dataclasses.replace(bit, true=wider) if bit.k == 3 else bit for bit in bits]
+    drawn = sizing.read_drawn(drawn_file(tmp_path, moved))
+    with pytest.raises(sizing.SizingError, match="SW3 is drawn as"):
+        sizing.drawn_plan(loads, sizing.wire_loads(loads.lengths, loads.per_um), drawn)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: re.sub(r"^SWB2 .*\n", "", text, flags=re.M), "gives no SWB2"),
+    (lambda text: re.sub(r"^(SW1 \S+) ", r"\1 x ", text, flags=re.M), "line 4"),
+    (lambda text: re.sub(r"^(SW1) \S+", r"\1 -0.5", text, flags=re.M), "line 4"),
+    (lambda text: re.sub(r"^(SW1 \S+) \d+", r"\1 0", text, flags=re.M), "line 4"),
+    (lambda text: re.sub(r"^(SW1 \S+ \d+) \S+", r"\1 1.5um", text, flags=re.M), "line 4"),
+    (lambda text: text + text.splitlines()[2] + "\n", "SW0 again"),
+    (lambda text: text + "SW6 1.0 1 1.5\n", "SW6, which the drivers do not drive"),
+])
+def test_garbled_drawn_report_fails(found, tmp_path, edit, message):
+    path = drawn_file(tmp_path, found[1], edit)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_drawn(path)
+
+
+def test_missing_drawn_report_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="build dac6_drivers first"):
+        sizing.read_drawn(tmp_path / "dac6_drivers.txt")
 
 
 def test_bench_loads_are_the_sizing_loads(found):

@@ -210,6 +210,57 @@ def test_capm_under_the_least_side_fails(found, monkeypatch):
         block.layout(*found.parameters)
 
 
+# the committed table of drawn filters
+def test_committed_table_is_the_drawing():
+    table = sizing.read_geometry()
+    for parameters, drawn in table.items():
+        assert block.drawn(*parameters) == drawn, drawn.name
+
+
+def test_table_lists_the_sized_cell(found, cell):
+    assert sizing.read_geometry()[sizing.key(*found.parameters)].name == cell.name
+
+
+def test_table_text_reads_back(tmp_path):
+    table = {sizing.key(10, 0.35, 4.015, 6.0, 6.0, 6, 2): sizing.Drawn("a", (30.0, 13.37), 1136.903),
+             sizing.key(8, 0.35, 4.055, 6.0, 4.0, 1, 2): sizing.Drawn("b")}
+    path = tmp_path / "geometry.txt"
+    path.write_text(sizing.geometry_text(table))
+    assert sizing.read_geometry(path) == table
+    assert sizing.geometry(8, 4.055, 4.0, 1, 2, table) is None
+    assert sizing.geometry(10, 4.015, 6.0, 6, 2, table) == ((30.0, 13.37), 1136.903)
+
+
+def test_candidate_missing_from_the_table_fails():
+    with pytest.raises(SizingError, match="no drawing of the filter"):
+        sizing.geometry(10, 4.015, 6.0, 6, 2, {})
+
+
+ROW = "a 10 0.35 4.015 6.0 6.0 6 2 30.0 13.37 1136.903\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("# no rows\n", "holds no cell"),
+    (ROW + ROW.replace("a ", "b "), "b again"),
+    (ROW.replace(" 1136.903", ""), "line 1"),
+    (ROW.replace("30.0 13.37 1136.903", "refuse"), "line 1"),
+    (ROW.replace("13.37", "13.37um"), "line 1"),
+    (ROW.replace("4.015", "-4.015"), "line 1"),
+    (ROW.replace(" 6 2 ", " 6.5 2 "), "line 1"),
+    (ROW.replace("1136.903", "nan"), "line 1"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
+    path = tmp_path / "geometry.txt"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        sizing.read_geometry(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(SizingError, match="python3 -m wakrim.blocks.supply_filter"):
+        sizing.read_geometry(tmp_path / "geometry.txt")
+
+
 # bench
 def bench(replacement, header=".param vdd=1.8\n"):
     lines = []

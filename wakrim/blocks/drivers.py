@@ -299,12 +299,24 @@ def sized(route_text=None):
     raise sizing.SizingError(f"the drivers' routing still moves after {PASSES} layout passes")
 
 
+class Drawn:
+    """The report that the build writes beside the drawing, from which the sizing simulates the drawn widths."""
+
+    def __init__(self, bits):
+        self.bits = bits
+
+    def text(self):
+        return sizing.drawn_text(self.bits)
+
+
 def drivers(bits, d=None):
     d = d or layout(bits)[0]
-    return Primitive(d, list(PORTS), schematic(bits),
-                     "wakrim/blocks/drivers.py with wakrim/sizing/drivers.py",
-                     {"bits": [(bit.true.fingers, bit.true.finger_w, bit.complement.fingers, bit.complement.finger_w)
-                               for bit in bits]})
+    primitive = Primitive(d, list(PORTS), schematic(bits),
+                          "wakrim/blocks/drivers.py with wakrim/sizing/drivers.py",
+                          {"bits": [(bit.true.fingers, bit.true.finger_w, bit.complement.fingers,
+                                     bit.complement.finger_w) for bit in bits]})
+    primitive.report = Drawn(bits)
+    return primitive
 
 
 def cells(route_text=None):

@@ -1,8 +1,9 @@
+import sys
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from wakrim import tech
+from wakrim import spice, tech
 from wakrim.arrays import resistors
 from wakrim.devices import mim, resistor, rings
 from wakrim.devices.mim import MODEL as MIM_MODEL
@@ -10,6 +11,7 @@ from wakrim.devices.mos import BUS, SD, mcon_row, number, poly_strap, sd_column,
 from wakrim.layout import Box, Drawing, Primitive, pin_box, up
 from wakrim.route import density
 from wakrim.route.vias import via1, via2
+from wakrim.sizing import mim as mim_sizing
 from wakrim.sizing import supply_filter as sizing
 from wakrim.views.spice import subckt
 
@@ -227,3 +229,38 @@ def supply_filter(count, w, l, mos_w, mos_l, fingers, rows):
 def cells():
     found = sizing.size()
     return [supply_filter(*found.parameters)]
+
+
+def drawn(count, w, l, mos_w, mos_l, fingers, rows):
+    """The cell as the sizing weighs it: its name, and its capm and area unless the drawing refuses the sizes."""
+    name = cell_name(count, w, l, mos_w, mos_l, fingers, rows)
+    try:
+        d, inside = layout(count, w, l, mos_w, mos_l, fingers, rows)
+    except ValueError:
+        return sizing.Drawn(name)
+    box = d.bbox()
+    return sizing.Drawn(name, (round(inside.capm.width, 4), round(inside.capm.height, 4)), round(box.width * box.height, 6))
+
+
+class Drawings(dict):
+    """Drawn candidates by their parameters, each drawn when the sizing first asks for it."""
+
+    def __missing__(self, parameters):
+        self[parameters] = drawn(*parameters)
+        return self[parameters]
+
+
+def main():
+    table = Drawings()
+    try:
+        sizing.size(drawn=table)
+    except (sizing.SizingError, spice.ModelError, spice.SpiceError, mim_sizing.SizingError) as error:
+        print(f"supply filter sizing failed: {error}", file=sys.stderr)
+        return 1
+    sizing.GEOMETRY.write_text(sizing.geometry_text(table))
+    print(f"wrote {len(table)} drawn filters into {sizing.GEOMETRY.relative_to(sizing.ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
