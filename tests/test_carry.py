@@ -82,6 +82,23 @@ def test_corners_and_samples_come_from_b2():
     assert carry.row_limits() == (CORNERS, SAMPLES)
 
 
+B2 = '[[spec]]\nname = "B2"\nsamples = 40\ncorners = ["tt"]\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    (B2 + B2.replace("40", "20"), "2 rows named B2"),
+    ('[[spec]]\nname = "B3"\nsamples = 40\ncorners = ["tt"]\n', "0 rows named B2"),
+    (B2.replace('["tt"]', "[]"), "lists no corners"),
+    (B2.replace("40", "1"), "not a count of two or more"),
+    ("[[spec]\n", "cannot read B2"),
+])
+def test_b2_row_other_than_one_complete_row_fails(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(CarryError, match=message):
+        carry.row_limits(path)
+
+
 # a clean corner worked by hand
 def test_clean_corner_by_hand(tmp_path):
     runs, extra = read_corner(bench(tmp_path, ("tt",)), "tt", SAMPLES)

@@ -203,6 +203,48 @@ def test_missing_tech_file_fails(tmp_path):
         dac6.contact_ohm(tmp_path / "nokit.tech")
 
 
+def test_tech_lines_by_keyword_in_the_file_order(tmp_path):
+    path = tmp_path / "nokit.tech"
+    path.write_text("extract\n style one\n  contact ndc 185000\n  cap x\n style two\n  contact ndc 200000\nend\n")
+    assert dac6.magic_lines(("contact",), "the test", path) == (path, [["contact", "ndc", "185000"],
+                                                                       ["contact", "ndc", "200000"]])
+    assert dac6.contact_ohm(path) == pytest.approx(185.0)
+
+
+def test_tech_file_that_is_a_folder_fails(tmp_path):
+    with pytest.raises(dac6.SizingError, match="the test is unknown"):
+        dac6.magic_lines(("contact",), "the test", tmp_path)
+
+
+# rows of the limits file
+def test_spec_row_of_the_locked_limits():
+    assert dac6.spec_row(dac6.LIMITS, "B5")["min"] == 40
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "B4"\nmax = 50\n', "0 rows named B5"),
+    ('[[spec]]\nname = "B5"\nmin = 40\n[[spec]]\nname = "B5"\nmin = 30\n', "2 rows named B5"),
+    ('[[spec]\nname = "B5"\n', "cannot read B5"),
+])
+def test_spec_row_other_than_one_fails(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(dac6.SizingError, match=message):
+        dac6.spec_row(path, "B5")
+
+
+def test_spec_row_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(dac6.SizingError, match="cannot read B5"):
+        dac6.spec_row(tmp_path / "absent.toml", "B5")
+
+
+def test_corners_of_a_garbled_file_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]\nname = "tt"\n')
+    with pytest.raises(dac6.SizingError, match="cannot read the corners"):
+        dac6.load_corners(path)
+
+
 @pytest.mark.parametrize("w, count", [(0.57, 0), (0.58, 1), (1.25, 1), (1.26, 2)])
 def test_contacts_a_region_just_past_each_step(w, count):
     # a finger of w/2 takes one licon from 0.29 um and two from 0.63 um (0.06 + 0.17 + 0.17 + 0.17 + 0.06)

@@ -86,9 +86,7 @@ class Drawing:
 
     def pin(self, name, layer, box):
         self.rect(f"{layer}_pin", box.x1, box.y1, box.x2, box.y2)
-        x, y = box.centre
-        text = kdb.Text(name, kdb.Trans(round(x / tech.DBU), round(y / tech.DBU)))
-        self.cell.shapes(self.index(f"{layer}_label")).insert(text)
+        self.label(name, layer, *box.centre)
         self.pins.append(Pin(name, layer, box))
 
     def label(self, name, layer, x, y):

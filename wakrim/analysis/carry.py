@@ -5,7 +5,6 @@ import os
 import re
 import statistics
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -56,14 +55,10 @@ class Summary:
 def row_limits(path=LIMITS, row=ROW):
     """Corners and sample count of the row."""
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CarryError(f"cannot read {path}: {error}") from None
-    found = [spec for spec in table.get("spec", []) if spec.get("name") == row]
-    if not found:
-        raise CarryError(f"{path} has no row {row}")
-    corners, samples = found[0].get("corners"), found[0].get("samples")
+        found = dac6_sizing.spec_row(path, row)
+    except dac6_sizing.SizingError as error:
+        raise CarryError(str(error)) from None
+    corners, samples = found.get("corners"), found.get("samples")
     if not corners or not all(isinstance(corner, str) for corner in corners):
         raise CarryError(f"{path}: row {row} lists no corners")
     if not isinstance(samples, int) or isinstance(samples, bool) or samples < 2:

@@ -1,8 +1,6 @@
 import sys
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from wakrim import spice, tech
 from wakrim.arrays import resistors
 from wakrim.devices import mim, resistor, rings
@@ -169,8 +167,7 @@ def contents(d, count, w, l, mos_w, mos_l, fingers, rows):
 
 def label(d, net, layer, box):
     """A text alone, without a pin row: the rings check finds each ring by its met1 label."""
-    x, y = box.centre
-    d.cell.shapes(d.index(f"{layer}_label")).insert(kdb.Text(net, kdb.Trans(round(x / tech.DBU), round(y / tech.DBU))))
+    d.label(net, layer, *box.centre)
 
 
 def layout(count, w, l, mos_w, mos_l, fingers, rows):

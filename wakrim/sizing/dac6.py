@@ -136,13 +136,24 @@ def on_grid(value):
     return snapped
 
 
-def load_corners(path=LIMITS):
+def limits_table(path, what):
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"cannot read the corners from {path}: {error}") from None
-    found = table.get("corner", [])
+        raise SizingError(f"cannot read {what} from {path}: {error}") from None
+
+
+def spec_row(path, name):
+    """The one [[spec]] row of the limits file that carries `name`."""
+    rows = [row for row in limits_table(path, name).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1:
+        raise SizingError(f"{path} holds {len(rows)} rows named {name}, expected one")
+    return rows[0]
+
+
+def load_corners(path=LIMITS):
+    found = limits_table(path, "the corners").get("corner", [])
     if not found or any({"name", "process", "vdd", "temp"} - set(corner) for corner in found):
         raise SizingError(f"{path} lists no complete [[corner]] entries")
     return {corner["name"]: corner for corner in found}
@@ -174,14 +185,24 @@ def deck(title, corner, body, control):
     return "\n".join([f"* {title}", spice.model_header(corner).rstrip(), *body, ".control", *control, ".endc", ".end", ""])
 
 
+def magic_lines(keywords, what, path=None):
+    """The kit's Magic tech file and the words of each of its lines that begins with one of `keywords`, in the
+    file's order, so that the first extraction style comes first; `what` names the figure that a missing file
+    leaves unknown."""
+    path = Path(path) if path is not None else Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", MAGIC_TECH)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        reason = "no such file" if not path.exists() else error.strerror
+        raise SizingError(f"{path}: {reason}, so {what} is unknown") from None
+    return path, [words for words in (line.split() for line in text.splitlines()) if words and words[0] in keywords]
+
+
 def contact_ohm(path=None):
     """Resistance of one n-diffusion licon, from the contact lines of the kit's Magic extraction rules."""
-    path = Path(path) if path is not None else Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", MAGIC_TECH)
-    if not path.is_file():
-        raise SizingError(f"{path}: no such file, so the contact resistance of ndc is unknown")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "contact" and "ndc" in words[1].split(","):
+    path, lines = magic_lines(("contact",), "the contact resistance of ndc", path)
+    for words in lines:
+        if len(words) == 3 and "ndc" in words[1].split(","):
             try:
                 return float(words[2]) / 1000
             except ValueError:

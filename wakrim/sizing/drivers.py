@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import re
 import sys
 import tempfile
@@ -16,7 +15,6 @@ ROOT = dac6.ROOT
 ROUTE = ROOT / "build" / "route" / "dac6_array.txt"
 DRAWN = ROOT / "build" / "route" / "dac6_drivers.txt"
 OUTPUT = ROOT / "build" / "sizing" / "drivers.json"
-MAGIC_TECH = "libs.tech/magic/sky130A.tech"
 NFET = tech.DEVICES["nfet"]["model"]
 PFET = tech.DEVICES["pfet"]["model"]
 
@@ -89,14 +87,11 @@ class Loads:
 def metal_caps(path=None):
     """Area (aF/um2) and fringe (aF/um) capacitance of met1 to met3 to the substrate, first extraction style
     of the kit's Magic tech file."""
-    path = Path(path) if path is not None else Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", MAGIC_TECH)
-    if not path.is_file():
-        raise SizingError(f"{path}: no such file, so the wire capacitance is unknown")
+    path, lines = dac6.magic_lines(("defaultareacap", "defaultperimeter"), "the wire capacitance", path)
     found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
+    for words in lines:
         layer = words[2].replace("metal", "met") if len(words) == 4 else None
-        if layer in LAYERS and words[0] in ("defaultareacap", "defaultperimeter"):
+        if layer in LAYERS:
             key = (layer, "area" if words[0] == "defaultareacap" else "fringe")
             if key in found:
                 continue
@@ -113,13 +108,10 @@ def metal_caps(path=None):
 def sidewalls(path=None):
     """Sidewall coupling of met1 to met3, (aF/um, offset um), first extraction style of the kit's Magic tech
     file: two parallel edges `sep` apart couple cap / (sep + offset) per um of run."""
-    path = Path(path) if path is not None else Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", MAGIC_TECH)
-    if not path.is_file():
-        raise SizingError(f"{path}: no such file, so the sidewall capacitance is unknown")
+    path, lines = dac6.magic_lines(("defaultsidewall",), "the sidewall capacitance", path)
     found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) == 5 and words[0] == "defaultsidewall":
+    for words in lines:
+        if len(words) == 5:
             layer = words[2].replace("metal", "met")
             if layer in LAYERS and layer not in found:
                 try:

@@ -1,6 +1,5 @@
 import math
 import sys
-import tomllib
 
 from wakrim.sizing import dac6
 
@@ -14,14 +13,9 @@ class LimitError(ValueError):
 
 def b5_db(path=dac6.LIMITS):
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LimitError(f"cannot read {ROW} from {path}: {error}") from None
-    rows = [row for row in table.get("spec", []) if row.get("name") == ROW]
-    if len(rows) != 1:
-        raise LimitError(f"{path} holds {len(rows)} rows named {ROW}, expected one")
-    value = rows[0].get("min")
+        value = dac6.spec_row(path, ROW).get("min")
+    except dac6.SizingError as error:
+        raise LimitError(str(error)) from None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise LimitError(f"{path}: {ROW} has no positive min in dB, got {value!r}")
     return float(value)
