@@ -236,7 +236,8 @@ def drawn(count, w, l, mos_w, mos_l, fingers, rows):
     except ValueError:
         return sizing.Drawn(name)
     box = d.bbox()
-    return sizing.Drawn(name, (round(inside.capm.width, 4), round(inside.capm.height, 4)), round(box.width * box.height, 6))
+    capm = (round(inside.capm.width, 4), round(inside.capm.height, 4))
+    return sizing.Drawn(name, capm, round(box.width * box.height, 6))
 
 
 class Drawings(dict):

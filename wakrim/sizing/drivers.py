@@ -362,7 +362,8 @@ def read_drawn(path=DRAWN):
             if not (math.isfinite(cap) and cap >= 0 and fingers > 0 and math.isfinite(finger_w) and finger_w > 0):
                 raise ValueError
         except ValueError:
-            raise SizingError(f"{path} line {number}: expected 'net routing_ff fingers finger_w', got {line!r}") from None
+            raise SizingError(f"{path} line {number}: expected 'net routing_ff fingers finger_w', "
+                              f"got {line!r}") from None
         if words[0] in found:
             raise SizingError(f"{path} line {number}: {words[0]} again")
         found[words[0]] = (cap, Inverter(fingers, finger_w))
