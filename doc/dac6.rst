@@ -162,8 +162,11 @@ The project's layout checks run on the built ``build/gds/dac6.gds`` in ``tests/t
    * - density
      - the block's current table (``CURRENTS`` in ``wakrim/blocks/dac6.py``) on every wire and layer change
    * - centroid
-     - not run on dac6. The check finds each weight's units by labelled drain nets, and the block's unit
-       drains are each unit's own node P. It stands open in ``signoff/pending``
+     - run with ``--key switch`` by the tests, on dac6 and on dac6_array alone, and by the fault
+       ``row_placement_dac6``. Each weight's units are traced from its switch line SW0 to SW5, and the
+       reference unit is the one whose switch drains lie on the gate line (IREF). As placed, the worst
+       weights are D0 and REF at 0.707 pitch. The fault places the array row by row and fails the check
+       with REF at 5.015 pitch
 
 Sign-off
 --------

@@ -38,8 +38,9 @@ Findings R1 to R13
      - The gradient is a stated stress value of 0.2 mV/um along the array diagonal, with the single-unit
        weights at point-symmetric central positions.
      - The row_placement fault against the centroid check, and a test of the gradient model against a
-       hand calculation on the built 6-bit array. Both exist. B1_gradient waits for the dac6 layout and
-       is open under its own row of the dac configuration.
+       hand calculation on the built 6-bit array. Both exist. The fault row_placement_dac6 plants the
+       same placement in dac6's array, which the centroid check fails. B1_gradient waits for the dac6
+       layout and is open under its own row of the dac configuration.
    * - R3
      - The kit's nfet_01v8 has no threshold-shift instance parameter and extracted devices are renumbered,
        so the gradient cannot be applied in a plain deck.

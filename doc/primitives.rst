@@ -232,7 +232,7 @@ met3 (``wakrim/checks/nets.py``), and a label that lies on no metal or on two di
        implant carrying contacts and labelled metal of NET, and every gate lies inside a ring of its
        domain (a gate over dnwell inside an N-ring, every other gate inside a P+ ring)
    * - centroid
-     - ``python3 -m wakrim.checks.centroid GDS --bits N [--fingers 2]``
+     - ``python3 -m wakrim.checks.centroid GDS --bits N [--fingers 2] [--key drain|switch]``
      - for every weight and the reference, the centroid of its unit gates lies within 0.75 unit pitch of
        the array centre, and each weight has exactly 2^k units
    * - shields
@@ -248,15 +248,32 @@ met3 (``wakrim/checks/nets.py``), and a label that lies on no metal or on two di
 The rings check starts from the declared rings, so a cell with no ring fails instead of passing on an
 empty list. The cells and their declared rings are listed in ``DECLARED`` of ``wakrim/devices/rings.py``.
 
-The centroid check extracts every MOS gate with its nets (``wakrim/checks/gates.py``), takes the unit
-gates as those of the weights' size, and groups them into units of two fingers on one diffusion. The
-array centre is the centre of the unit gates' bounding box, dummies included. The pitch is the median
-spacing of neighbouring units in a row and in a column, so one unit moved off the grid does not change
-it. A drain net D0 to D5 or REF that the bit count does not declare fails, as does a weight whose gates
-differ in size from the others.
+The centroid check extracts every MOS gate with its nets (``wakrim/checks/gates.py``), finds each
+weight's gates by a key, and groups the unit gates into units of two fingers on one diffusion. The array
+centre is the centre of the unit gates' bounding box, dummies included. The pitch is the median spacing of
+neighbouring units in a row and in a column, so one unit moved off the grid does not change it. A weight
+whose gates differ in size from the others fails.
 
-On the listed arrays the worst weights are D0 and REF, at 0.707 pitch, as placed. The row-placed 6-bit
-array fails with REF at 4.95 pitch.
+The key is chosen with ``--key``:
+
+drain (the default, for the mirror arrays)
+   A weight's gates are those with its drain net (D0 to D5, REF) on a diffusion side. The unit gates are
+   all gates of the weights' size. A drain net that the bit count does not declare fails.
+
+switch (for dac6 and dac6_array, whose unit drains are each unit's own node P)
+   From every gate on the switch line SWk, the check walks through unlabelled nets only, which are the
+   unit's own nodes X and P, and takes as the unit's current source the gates on the node farthest from
+   the switch (M1 below the cascode). The reference unit is found from the gates with a diffusion side on
+   the current sources' gate line, because its switch drains are tied there. Both keys are wiring that a
+   unit keeps wherever it is placed, so a faulty placement moves the traced gates with it. The unit gates
+   are the traced current sources and the dummies (gates of their size with every terminal on one net),
+   so that the bias cell's MN, of the same size, is not taken for a unit. A switch line that the bit count
+   does not declare fails, as does a switch line whose switches do not lead to as many separate units.
+
+On the listed mirror arrays and on dac6 the worst weights are D0 and REF, at 0.707 pitch, as placed. The
+row-placed 6-bit mirror array fails with REF at 4.95 pitch. The rows of dac6's array alternate in
+orientation, so their spacing alternates between 9.97 and 10.43 um, and the median sets the pitch along y
+to 9.97 um, which five of the nine spacings have.
 
 The shields check takes its three nets from its own code, never from the router's flags, so a net that
 loses its shield flag still has to be shielded. A run is a part of the net's merged metal that survives an
