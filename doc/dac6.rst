@@ -111,8 +111,8 @@ sits below them with its VCASC pin facing the array's. The placed parts' boxes a
      - (-9.815, -2.035)
      - (99.480, 100.635)
    * - bias
-     - (101.605, 6.970)
-     - (122.285, 53.530)
+     - (101.605, 7.020)
+     - (122.285, 53.580)
    * - loads
      - (101.605, 55.450)
      - (110.715, 67.325)
@@ -137,8 +137,11 @@ AVSS is drawn, not routed. met2 from every strap of the array runs out over the 
 it at both ends; a met2 rail over the ring's right side carries the shields' ties. met1 bars join the
 rings of the drivers, the loads and the bias to the array's ring, and a met2 bar joins the filter's ring
 to it under the drivers' island. Short AVSS shields on met1 stand beside and between the loads' OUT and
-OUTB pads. Every cut on AVSS and AVDD, in the parts too, is as many as the block's current asks at a layer
-change (three via cuts for 0.67 mA and 0.66 mA).
+OUTB pads. The bias cell draws its own AVSS shields beside every VCASC run inside it: on met1 beside MP2's
+drain columns and bus and round MB's gate column, drain bus and drain column, joined to MB's source and
+bulk, and on met2 round the column from CV's gate up to MP2's drain and along both sides of the wire to the
+pin, cut down to CV's and MB's bulk buses. Every cut on AVSS and AVDD, in the parts too, is as many as the
+block's current asks at a layer change (three via cuts for 0.67 mA and 0.66 mA).
 
 Layout checks
 -------------
@@ -156,9 +159,9 @@ The project's layout checks run on the built ``build/gds/dac6.gds`` in ``tests/t
        and the loads) and two DVDD N-rings; the block copies the parts' ring labels so that each ring is
        found by its own label, and every gate lies inside a ring of its domain
    * - shields
-     - OUT, OUTB and VCASC over the block's routed wiring, with the metal inside the placed parts' boxes
-       left out; run over the whole block, the check fails on the bias cell's own VCASC wiring (MB, MP2's
-       drain and CV's gate, runs up to 22.9 um), which has no shield and is listed in ``signoff/pending``
+     - OUT, OUTB and VCASC over the whole block, the parts' own wiring included (VCASC: 18 runs, 778.8 um),
+       and again over the block's routed wiring alone, with the metal inside the placed parts' boxes left
+       out; the bias cell passes it alone on VCASC (8 runs, 67.0 um)
    * - density
      - the block's current table (``CURRENTS`` in ``wakrim/blocks/dac6.py``) on every wire and layer change
    * - centroid

@@ -262,9 +262,11 @@ The shields check takes its three nets from its own code, never from the router'
 loses its shield flag still has to be shielded. A run is a part of the net's merged metal that survives an
 opening of 1.5 um along its axis. Shorter pieces, which are via landings, pin stubs and the unit's own
 drain columns, are not checked, and the report's first line says so. The AVSS shapes in each band are
-projected onto the run's axis, and every uncovered stretch is a gap, down to one grid step. Only metal of
-the net labelled AVSS counts, so a shield piece that is not joined to AVSS leaves a gap. A net shorted to
-AVSS fails.
+projected onto the run's axis, and every uncovered stretch is a gap, down to one grid step. Where the net's
+own metal of the layer lies in the band, as the other run of a junction does, no AVSS fits within the
+layer's spacing of it, and that stretch is not asked; a via landing that takes only part of the band's
+depth leaves the rest asked. Only metal of the net labelled AVSS counts, so a shield piece that is not
+joined to AVSS leaves a gap. A net shorted to AVSS fails.
 
 The density check reads the block's table of average currents (``CURRENTS`` of
 ``wakrim/blocks/dac6_array.py`` with ``--block``). Each net's every wire is held to the net's whole
@@ -1162,7 +1164,12 @@ VCASC, because that loop has a stable state with no current. Two nfet MOS capaci
 nets to AVSS, CG on G and CV on VCASC, each five fingers of 8/4 um with drain, source and bulk on AVSS.
 The capacitors lie along the bottom, upside down, so their taps face the row of MN, MP1, MP2 and MB, and a
 P+ ring on AVSS encloses everything. The cell is 46.6 by 20.7 um (963 um2), of which 320 um2 is the
-capacitors' gate.
+capacitors' gate. AVSS shields stand beside every VCASC run, the least spacing off it: on met1, 0.24 um
+wide, beside MP2's drain columns and bus and round MB's gate column, drain bus and drain column, joined to
+MB's source and bulk; on met2, 0.26 um wide, round the column from CV's gate to MP2's drain and along both
+sides of the wire to the pin, cut down to CV's and MB's bulk buses by three via cuts each. VCASC's pin
+reaches 0.4 um in from the edge, so that the block's via2 onto it ends inside the cell, between the wire's
+shields.
 
 .. list-table::
    :header-rows: 1

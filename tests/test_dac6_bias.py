@@ -5,9 +5,10 @@ import re
 import klayout.db as kdb
 import pytest
 
-from wakrim import spice
-from wakrim.blocks import dac6_bias
+from wakrim import spice, tech
+from wakrim.blocks import dac6, dac6_bias
 from wakrim.checks import rings as ring_check
+from wakrim.checks import shields
 from wakrim.devices import rings
 from wakrim.sizing import dac6 as dac6_sizing
 from wakrim.views import pins as pinlist
@@ -122,6 +123,35 @@ def test_guard_ring_is_declared_and_found(cell, tmp_path):
     cell.drawing.layout.write(path)
     passed, lines = ring_check.check(path, rings.DECLARED["dac6_bias"])
     assert passed, "\n".join(lines)
+
+
+def test_vcasc_has_its_avss_shields(cell, tmp_path):
+    # MP2's drain columns and bus, MB's gate column, drain bus and drain column on met1, and the column from CV's
+    # gate and the wire to the pin on met2; OUT and OUTB are not in the cell
+    path = str(tmp_path / "dac6_bias.gds")
+    cell.drawing.layout.write(path)
+    _, lines = shields.check(path)
+    assert "shield AVSS: one net" in lines
+    assert "VCASC: 8 segment(s), 66.965 um, no gap, pass" in lines
+
+
+def test_shields_take_dac6_avss_current():
+    # the block's density check holds every AVSS wire and cut of the cell to the block's AVSS current
+    assert dac6_bias.AVSS_MA == dac6.CURRENTS["AVSS"]
+
+
+def test_vcasc_pin_holds_the_blocks_via2_pad(cell):
+    # the block lands a via2 on the pin's middle; its met2 pad, 0.37 um along the wire, stays inside the cell,
+    # where the wire's shields end
+    box = cell.drawing.bbox()
+    pin = next(pin.box for pin in cell.pins if pin.name == "VCASC")
+    centre = (pin.x1 + pin.x2) / 2
+    assert box.x2 - centre >= (tech.RULES["via2.1a"] + 2 * tech.RULES["via2.4a"]) / 2
+
+
+def test_shields_are_drawn_for_three_pfet_fingers(sizes):
+    with pytest.raises(ValueError, match="drawn for MP2 in 3 fingers"):
+        dac6_bias.layout(dict(sizes, mp_fingers=5))
 
 
 def test_via_column_off_the_drain_bus_fails(sizes):

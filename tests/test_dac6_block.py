@@ -100,17 +100,20 @@ def test_rings_check_passes(built):
 
 
 def test_shields_check_passes_on_the_routed_wiring(built):
+    # the block's own wiring alone, with the parts' cells left out, so that a failure of the whole block's check
+    # below tells the router's shields from a part's
     parts = dac6.read_parts(PARTS.read_text())
     assert [name for name, _ in parts] == ["bias", "loads", "drivers", "filter"]
     passed, lines = shields.check(str(built), parts=parts)
     assert passed, lines
 
 
-def test_shields_check_of_the_whole_block_finds_the_bias_cells_own_vcasc_wiring(built):
-    # the bias cell wires MB, MP2's drain and the decap's gate on VCASC without shields; listed in pending
+def test_shields_check_passes_on_the_whole_block(built):
+    # the parts' own wiring included: the bias cell's VCASC wiring (MP2's drain, MB and CV's gate) has its shields
     passed, lines = shields.check(str(built))
-    assert not passed
-    assert lines[-1].startswith("shields: FAIL VCASC")
+    assert passed, lines
+    assert not any(line.startswith("metal inside a part's own cell") for line in lines)
+    assert lines[-1] == "shields: PASS 3 nets"
 
 
 def test_density_check_passes(built):

@@ -174,6 +174,60 @@ def test_unshielded_stub_is_a_segment_from_segment_length(tmp_path, length, pass
         assert f"OUT: 2 segment(s), {10 + length:.3f} um, worst gap {length:.3f} um on met2" in text
 
 
+# junctions of two runs of one net
+
+def corner(inside=True):
+    """OUT as an L on met1, a 6 um run along x and a 5 um run along y meeting at the origin, with AVSS at the
+    least spacing round it; with `inside`, AVSS in the L's inner corner too, as near both runs as it may be."""
+    d = Drawing("corner")
+    d.rect("met1", 0, 0, 6, 0.3)
+    d.rect("met1", 0, 0, 0.3, 5)
+    space, width = tech.RULES["m1.2"], 0.24
+    d.rect("met1", -space - width, -space - width, 6.5, -space)
+    d.rect("met1", -space - width, -space - width, -space, 5.5)
+    d.rect("met1", 6.5 - width, -space - width, 6.5, 5.5)
+    d.rect("met1", -space - width, 5.5 - width, 6.5, 5.5)
+    if inside:
+        d.rect("met1", 0.3 + space, 0.3 + space, 6.5, 0.3 + space + width)
+        d.rect("met1", 0.3 + space, 0.3 + space, 0.3 + space + width, 5.5)
+    for name, box in (("OUT", Box(2, 0, 2.3, 0.3)), ("AVSS", Box(6.26, 0, 6.5, 0.3)),
+                      ("OUTB", Box(10, 10, 10.3, 10.3)), ("VCASC", Box(12, 10, 12.3, 10.3))):
+        d.pin(name, "met1", box)
+    return d
+
+
+def test_junction_needs_no_shield_within_a_spacing_of_the_other_run(tmp_path):
+    # inside the corner each run has the other beside it, 0.3 um of OUT and 0.14 um that no AVSS may take
+    path = str(tmp_path / "corner.gds")
+    corner().layout.write(path)
+    passed, lines = shields.check(path)
+    text = "\n".join(lines)
+    assert passed, text
+    assert net_line(text, "OUT") == "OUT: 2 segment(s), 11.000 um, no gap, pass"
+    assert "no shield is asked within a spacing of the net's own metal (a junction)" in lines[0]
+
+
+def test_junction_leaves_the_rest_of_the_inner_side_checked(tmp_path):
+    path = str(tmp_path / "corner.gds")
+    corner(inside=False).layout.write(path)
+    passed, lines = shields.check(path)
+    text = "\n".join(lines)
+    assert not passed
+    assert "gap OUT met1 above the run at y 0.300: 5.560 um uncovered from x 0.440 to 6.000" in text
+    assert "gap OUT met1 right of the run at x 0.300: 4.560 um uncovered from y 0.440 to 5.000" in text
+
+
+def test_own_pad_beside_a_run_does_not_stand_for_the_shield(tmp_path):
+    # a via landing 0.06 um wider than OUT on each side leaves the strip beyond it open, so a cut shield there fails
+    bus = Bus()
+    y = bus.centre(1)
+    bus.shapes.append(("met1", Box(4.8, round(y - 0.13, 4), 5.2, round(y + 0.13, 4))))
+    bus.gap(2, 4.8, 0.4)
+    passed, text = run(bus, tmp_path)
+    assert not passed
+    assert "OUT: 1 segment(s), 10.000 um, worst gap 0.400 um on met1 above at x 4.800, FAIL" in text
+
+
 # the shield net
 
 def test_shield_line_off_the_avss_net_does_not_count(tmp_path):

@@ -21,8 +21,14 @@ NFET_GAP = 0.5
 PFET_GAP = 0.4
 WELL_GAP = 0.6
 PIN = 0.3
+# VCASC's pin reaches this far in from the edge, so that the block's via2 onto its middle, whose met2 pad is
+# via2.1a + 2 via2.4a = 0.37 um along the wire, ends inside the cell, where the wire's shields end
+VCASC_PIN = 0.4
 # dac6's AVDD current in mA: the full scale through the loads and the bias branch
 AVDD_MA = 0.66
+# dac6's AVSS current in mA (supply_filter.AVSS_MA), to which the block's density check holds every AVSS wire
+# and cut, the shields' too
+AVSS_MA = 0.67
 
 
 def sizes(sizing):
@@ -70,7 +76,88 @@ def diode(d, pins):
     d.rect("met1", gate.x1, gate.y1, gate.x2, drain.y2)
 
 
+def shield_vcasc(d, pins):
+    """AVSS met1 beside every met1 run of VCASC, as wide as dac6's AVSS current asks and the least spacing off
+    it: MP2's two drain columns and the bus over them, MB's gate column, its drain bus and its drain column.
+    Between MP2's columns the shield closes under the bus and passes under the last column to a strip that
+    stands on MB's source and bulk; outside, it runs over the bus, down past MB's gate column, over MB's drain
+    bus and down both sides of MB's drain column to MB's bulk bus, which the ring holds."""
+    mp2, mb = pins["MP2"], pins["MB"]
+    width = density.width("met1", AVSS_MA)
+    space = R["m1.2"]
+    drain, bus = mp2["D"], mb["D"]
+    low = mp2["S"].y2 + space
+    first = Box(drain.x1, low, drain.x1 + mos.BUS, drain.y2)
+    last = Box(drain.x2 - mos.BUS, low, drain.x2, drain.y2)
+    column = Box(mb["G"].x1, mb["G"].y1, mb["G"].x2, drain.y2)
+    under = drain.y1 - space
+    top = drain.y2 + space + width
+    right = column.x2 + space
+    if last.x1 - space - width < mp2["S"].x2 + space or column.x1 - last.x2 < 2 * space + width:
+        raise ValueError("MP2's source bus or MB's gate column leaves no room for the VCASC shields")
+
+    # inside MP2's drain: beside both columns and under the bus, and under the last column to the strip
+    # between it and MB's gate column, whose foot joins MB's source and bulk
+    d.rect("met1", first.x2 + space, low, first.x2 + space + width, under)
+    d.rect("met1", first.x2 + space, under - width, last.x1 - space, under)
+    d.rect("met1", last.x1 - space - width, mp2["S"].y1, last.x1 - space, under)
+    d.rect("met1", last.x1 - space - width, mp2["S"].y1, column.x1 - space, mp2["S"].y2)
+    d.rect("met1", last.x2 + space, mb["B"].y1, column.x1 - space, under)
+    d.rect("met1", last.x2 + space, mb["B"].y1, mb["S"].x2, column.y1 - space)
+
+    # outside: left of the first column, over the bus, down past MB's gate column, over MB's drain bus and down
+    # beside MB's drain column to its bulk bus
+    d.rect("met1", first.x1 - space - width, low, first.x1 - space, top)
+    d.rect("met1", first.x1 - space - width, top - width, right + width, top)
+    d.rect("met1", right, bus.y2 + space, right + width, top)
+    d.rect("met1", right, bus.y2 + space, bus.x2 + space + width, bus.y2 + space + width)
+    d.rect("met1", bus.x2 + space, mb["B"].y1, bus.x2 + space + width, bus.y2 + space + width)
+
+    # under MB's drain bus from its gate column, and down the near side of its drain column to its bulk bus
+    d.rect("met1", right, min(column.y1, bus.y1 - space - width), bus.x1 - space, bus.y1 - space)
+    d.rect("met1", bus.x1 - space - width, mb["B"].y1, bus.x1 - space, bus.y1 - space)
+
+
+def shield_vcasc_met2(d, column, v_y, ring, pins):
+    """AVSS met2 round VCASC's met2 column (from CV's gate to MP2's drain bus, `column` reaching to its via pads'
+    ends) and along both sides of its wire at v_y out to the edge, the least spacing off both and as wide as a
+    via's met2 pad. Between MB and the ring a row of cuts ties the shield below the wire down to CV's bulk bus and
+    one ties the shield above it to MB's bulk bus, both drawn out to the ring, as many cuts as dac6's AVSS
+    current asks at a layer change."""
+    edge = ring.extent
+    width = up(max(density.width("met2", AVSS_MA), R["via.1a"] + 2 * R["m2.4"]))
+    space = R["m2.2"]
+    near, far = column.x1 - space, column.x2 + space
+    low, high = v_y - PIN / 2 - space, v_y + PIN / 2 + space
+    foot, head = column.y1 - space - width, column.y2 + space + width
+    d.rect("met2", near - width, foot, near, head)
+    d.rect("met2", near - width, foot, far + width, foot + width)
+    d.rect("met2", near - width, head - width, far + width, head)
+    d.rect("met2", far, foot, far + width, low)
+    d.rect("met2", far, high, far + width, head)
+    below = d.rect("met2", far, low - width, edge.x2, low)
+    above = d.rect("met2", far, high, edge.x2, high + width)
+
+    mb = pins["MB"]
+    x = up((mb["D"].x2 + ring.metal.x2 - mos.BUS) / 2)
+    pitch = R["via.1a"] + R["via.2"]
+    count = density.cuts("via", AVSS_MA)
+    along = (count - 1) * pitch / 2 + R["via.1a"] / 2 + R["via.5a"]
+    across = R["via.1a"] / 2 + R["via.4a"]
+    for shield, bulk in ((below, pins["CV"]["B"]), (above, mb["B"])):
+        y = round((shield.y1 + shield.y2) / 2, 4)
+        if not (bulk.y1 < y + across and y - across < bulk.y2 and bulk.x1 <= x - along
+                and x + along <= ring.metal.x2 - mos.BUS):
+            raise ValueError(f"the VCASC shield at y = {y} um has no bulk bus under it at x = {x} um")
+        for k in range(count):
+            via1(d, round(x + (k - (count - 1) / 2) * pitch, 4), y, m1="x", m2="x")
+
+
 def layout(sizing):
+    s = sizes(sizing)
+    if s["mp_fingers"] != 3 or s["mb_fingers"] != 1:
+        raise ValueError(f"the VCASC shields are drawn for MP2 in 3 fingers and MB in 1, not {s['mp_fingers']} "
+                         f"and {s['mb_fingers']}")
     built = {name: mos.mos(kind, w, l, fingers, 0) for name, kind, w, l, fingers, *_ in devices(sizing)}
     d = Drawing(NAME)
     pins = {}
@@ -169,7 +256,10 @@ def layout(sizing):
     d.rect("met2", vx - half, v_bottom_y, vx + half, v_top_y)
     v_y = up((cv_box.y2 + min(boxes[name].y1 for name in boxes)) / 2)
     d.rect("met2", vx - half, v_y - PIN / 2, edge.x2, v_y + PIN / 2)
-    d.pin("VCASC", "met2", Box(edge.x2 - PIN, v_y - PIN / 2, edge.x2, v_y + PIN / 2))
+    d.pin("VCASC", "met2", Box(round(edge.x2 - VCASC_PIN, 4), v_y - PIN / 2, edge.x2, v_y + PIN / 2))
+    shield_vcasc(d, pins)
+    shield_vcasc_met2(d, Box(vx - half, v_bottom_y - R["via.1a"] / 2 - R["m2.5"], vx + half,
+                             v_top_y + R["via.1a"] / 2 + R["m2.5"]), v_y, ring, pins)
 
     # AVDD on met2: up from the pfets' joined bulk bus to the top edge
     ax = up((mp1["B"].x2 + mp2["B"].x1) / 2)

@@ -1,5 +1,6 @@
 """Every met1, met2 and met3 run of OUT, OUTB and VCASC must have AVSS metal of its layer beside it on both
-sides, within one track pitch, over its whole length."""
+sides, within one track pitch, over its whole length. Where the net's own metal of the layer lies beside the run,
+as the other run of a junction does, no shield fits within the layer's spacing of it, and none is asked there."""
 import argparse
 import sys
 
@@ -13,6 +14,7 @@ SHIELD = "AVSS"
 SEGMENT = 1.5
 SIDES = {"x": ("above", "below"), "y": ("right", "left")}
 PHRASE = {"above": "above", "below": "below", "right": "right of", "left": "left of"}
+SPACE = {"met1": tech.RULES["m1.2"], "met2": tech.RULES["m2.2"], "met3": tech.RULES["m3.2"]}
 
 
 def runs(metal, axis, dbu):
@@ -40,19 +42,40 @@ def bands(run, axis, depth):
     return found
 
 
-def uncovered(run, axis, band, shield):
-    """The intervals of the run's length where no shield shape lies in the band."""
+def intervals(pieces, axis, lo, hi):
+    """The extents along `axis` of the pieces, cut to [lo, hi] and merged."""
+    found = []
+    for start, end in sorted(extent(piece.bbox(), axis) for piece in pieces):
+        start, end = max(start, lo), min(end, hi)
+        if end <= start:
+            continue
+        if found and start <= found[-1][1]:
+            found[-1] = (found[-1][0], max(found[-1][1], end))
+        else:
+            found.append((start, end))
+    return found
+
+
+def uncovered(run, axis, band, shield, own=None):
+    """The intervals of the run's length where no shield shape lies in the band. With `own`, the net's own metal
+    of the layer widened by the layer's spacing, the band is asked only where some of it lies outside `own`;
+    where the net's metal fills the band across its depth, as at a junction of two runs, no shield fits."""
     lo, hi = extent(run.bbox(), axis)
+    needed = [(lo, hi)] if own is None else intervals((band - own).each(), axis, lo, hi)
     covered = sorted(extent(piece.bbox(), axis) for piece in (shield & band).each())
-    found, reach = [], lo
-    for start, end in covered:
-        if start > reach:
-            found.append((reach, min(start, hi)))
-        reach = max(reach, end)
-        if reach >= hi:
-            break
-    if reach < hi:
-        found.append((reach, hi))
+    found = []
+    for begin, finish in needed:
+        reach = begin
+        for start, end in covered:
+            if end <= reach:
+                continue
+            if start > reach:
+                found.append((reach, min(start, finish)))
+            reach = max(reach, end)
+            if reach >= finish:
+                break
+        if reach < finish:
+            found.append((reach, finish))
     return [(start, end) for start, end in found if end > start]
 
 
@@ -70,17 +93,18 @@ def shielded(nets, name, shield, shield_net, parts=()):
     count, total, gaps, left = 0, 0, [], 0
     owned = kdb.Region(list(parts))
     for layer in METALS:
-        metal = nets.region(net, layer)
-        left += (metal & owned).area()
-        metal -= owned
+        whole = nets.region(net, layer)
+        left += (whole & owned).area()
+        metal = whole - owned
         depth = round(tech.PITCH[layer] / nets.dbu)
+        own = whole.sized(round(SPACE[layer] / nets.dbu))
         for axis in "xy":
             for run in runs(metal, axis, nets.dbu):
                 lo, hi = extent(run.bbox(), axis)
                 count += 1
                 total += hi - lo
                 for side, band in bands(run, axis, depth).items():
-                    for start, end in uncovered(run, axis, band, shield[layer]):
+                    for start, end in uncovered(run, axis, band, shield[layer], own):
                         gaps.append((end - start, layer, side, edge_of(run, side), start, end))
     return count, total, gaps, left
 
@@ -116,7 +140,8 @@ def check(path, cell=None, parts=()):
         return False, [f"shields: FAIL {error}"]
 
     lines = [f"shields of {', '.join(SHIELDED)} by {SHIELD} on {', '.join(METALS)}: straight runs of "
-             f"{SEGMENT} um or more are checked, shorter pieces (via landings, pin stubs, drain columns) are not"]
+             f"{SEGMENT} um or more are checked, shorter pieces (via landings, pin stubs, drain columns) are not; "
+             "beside a run, no shield is asked within a spacing of the net's own metal (a junction)"]
     boxes = [kdb.Box(*(round(value / nets.dbu) for value in box)) for _, box in parts]
     if parts:
         lines.append("metal inside a part's own cell is not checked: " +
