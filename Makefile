@@ -35,11 +35,13 @@ gradient: all
 	$(PYTHON) -m wakrim.analysis.gradient build/gds/mirror_b6_w12_l3_f2.gds \
 		build/compare/gds/mirror_b6_w12_l3_f2_row.gds --sizing build/sizing/dac6.json --out doc/gradient.txt
 
-# counts of the extracted dac6 and ngspice's cost of one operating point of benches/supply.sp on it at tt;
-# the deck and its log are left in build/cost
+# counts of the extracted dac6 and of its unit array, AMD's fill of each nodal matrix, and ngspice's cost of one
+# operating point on each at tt; the decks and their logs are left in build/cost
 cost: all
 	$(SIGNOFF) extract signoff/dac.toml dac6
-	$(PYTHON) -m wakrim.analysis.cost
+	$(SIGNOFF) extract signoff/primitives.toml dac6_array
+	$(PYTHON) -m wakrim.analysis.cost --cell dac6
+	$(PYTHON) -m wakrim.analysis.cost --cell dac6_array
 
 pytest: all
 	$(SIGNOFF) extract signoff/primitives.toml $(FILTER)

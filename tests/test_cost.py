@@ -2,6 +2,7 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from wakrim import spice
@@ -174,3 +175,71 @@ def test_a_check_that_cannot_run_prints_no_figure(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert out == ""
     assert "cannot read" in err
+
+
+# AMD's figures
+
+def test_pattern_of_the_case():
+    # nodes: OUT G AVSS__a AVSS AVSS__b DVSS AVSSX n1 AVSS_c AVSS__d AVSS__e DVSS__a, case folded, so r5's two ends
+    # are one node; pairs: X0, X1 and X2 four nodes each (6 each, X2's DVSS twice among them), X3 and x4 two
+    # nodes each before the model (1 each), R0 to R6 seven, C0 to c2 three; 18 + 2 + 7 + 3 = 30
+    size, rows, cols = cost.pattern(NETLIST.read_text(), "case")
+    assert size == 12
+    assert len(rows) == len(cols) == 30
+
+
+def test_pattern_of_another_cell_of_the_file():
+    text = NETLIST.read_text()
+    size, rows, _ = cost.pattern(text, "case", cell="pad")
+    assert (size, len(rows)) == (3, 6 + 1 + 1)
+
+
+def _pairs(edges):
+    return np.array([a for a, _ in edges]), np.array([b for _, b in edges])
+
+
+@pytest.mark.parametrize("edges, size, expected", [
+    # a chain, each node eliminated with one neighbour left: one entry of L and one pair a step
+    ([(0, 1), (1, 2), (2, 3), (3, 4)], 5, (4, 4)),
+    # a star, the leaves first: the same
+    ([(0, 1), (0, 2), (0, 3), (0, 4)], 5, (4, 4)),
+    # a clique of four: L holds 3 + 2 + 1 entries, and the steps take 3^2 + 2^2 + 1^2 pairs
+    ([(i, j) for i in range(4) for j in range(i + 1, 4)], 4, (6, 14)),
+])
+def test_ordering_of_patterns_worked_by_hand(edges, size, expected):
+    assert cost.ordering(size, *_pairs(edges)) == expected
+
+
+def test_a_denser_pattern_costs_more_either_way_round():
+    chain = cost.ordering(4, *_pairs([(0, 1), (1, 2), (2, 3)]))
+    clique = cost.ordering(4, *_pairs([(i, j) for i in range(4) for j in range(i + 1, 4)]))
+    assert clique[1] > chain[1]
+    assert cost.ordering(4, *_pairs([(3, 2), (2, 1), (1, 0)])) == chain
+
+
+def test_an_empty_pattern_fails():
+    with pytest.raises(CostError, match="holds no node"):
+        cost.ordering(0, np.array([], dtype=int), np.array([], dtype=int))
+
+
+def test_a_missing_amd_library_fails():
+    with pytest.raises(CostError, match="cannot load nokit_amd.so"):
+        cost.ordering(2, np.array([0]), np.array([1]), library="nokit_amd.so")
+
+
+def test_the_array_reads_its_own_configuration_and_bench():
+    assert cost.CELLS["dac6_array"] == ("signoff/primitives.toml", "benches/array_cost.sp")
+    assert cost.spice_table(ROOT / "signoff" / "primitives.toml") == ("", ["set skywaterpdk"])
+    bench = (ROOT / "benches" / "array_cost.sp").read_text()
+    assert cost.deck(bench, "/x/dac6_array.spice", TT, "", "array_cost.sp").count(".include /x/dac6_array.spice") == 1
+
+
+def test_a_missing_array_netlist_names_its_configuration(tmp_path, capsys):
+    assert cost.main(["--cell", "dac6_array", "--netlist", str(tmp_path / "none.spice"),
+                      "--out", str(tmp_path / "out")]) == 1
+    assert "signoff extract signoff/primitives.toml dac6_array" in capsys.readouterr().err
+
+
+def test_an_unknown_cell_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        cost.main(["--cell", "nokit_cell", "--out", str(tmp_path / "out")])

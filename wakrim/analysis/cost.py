@@ -1,6 +1,7 @@
 """The deck's header is wakrim.spice.model_header, which at tt includes the same model files in the same order
 as signoff's run decks; tests/test_cost.py holds that list. signoff's unused spare parameters are left out."""
 import argparse
+import ctypes
 import math
 import re
 import sys
@@ -9,15 +10,25 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+import scipy.sparse as sparse
+
 from wakrim import spice
 from wakrim.sizing import dac6 as dac6_sizing
 
 ROOT = Path(__file__).resolve().parents[2]
-NETLIST = ROOT / "build" / "extracted" / "dac6.spice"
-BENCH = ROOT / "benches" / "supply.sp"
-CONFIG = ROOT / "signoff" / "dac.toml"
 OUT = ROOT / "build" / "cost"
 CELL = "dac6"
+# the extracted cell, the configuration whose [spice] table its runs carry, and the bench of one operating point
+CELLS = {
+    "dac6": ("signoff/dac.toml", "benches/supply.sp"),
+    "dac6_array": ("signoff/primitives.toml", "benches/array_cost.sp"),
+}
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+BENCH = ROOT / CELLS[CELL][1]
+CONFIG = ROOT / CELLS[CELL][0]
+AMD = "libamd.so.3"
+AMD_LNZ, AMD_NMULTSUBS_LU = 9, 12
 CORNER = "tt"
 GROUND = "avss"
 GENERATOR = "wakrim.analysis.cost"
@@ -70,16 +81,17 @@ def cards(text):
     return found
 
 
-def _cell(found, where):
-    """The cards of the one .subckt dac6, its ports, and the names of every subcircuit that the file defines."""
+def _cell(found, where, cell=CELL):
+    """The cards of the one .subckt of the cell, its ports, and the names of every subcircuit that the file
+    defines."""
     named = [(i, card.split()[1].lower()) for i, (_, card) in enumerate(found)
              if card.split()[0].lower() == ".subckt" and len(card.split()) > 1]
     defined = {name for _, name in named}
-    heads = [i for i, name in named if name == CELL]
+    heads = [i for i, name in named if name == cell]
     if not heads:
-        raise CostError(f"{where} holds no .subckt {CELL}")
+        raise CostError(f"{where} holds no .subckt {cell}")
     if len(heads) > 1:
-        raise CostError(f"{where} defines .subckt {CELL} {len(heads)} times")
+        raise CostError(f"{where} defines .subckt {cell} {len(heads)} times")
     start = heads[0]
     ports = [port.lower() for port in found[start][1].split()[2:] if "=" not in port]
     body = []
@@ -88,17 +100,17 @@ def _cell(found, where):
         if word == ".ends":
             return ports, body, defined
         if word == ".subckt":
-            raise CostError(f"{where}, line {number}: a .subckt inside {CELL}, which is counted flat only")
+            raise CostError(f"{where}, line {number}: a .subckt inside {cell}, which is counted flat only")
         body.append((number, card))
-    raise CostError(f"{where}: .subckt {CELL} has no .ends")
+    raise CostError(f"{where}: .subckt {cell} has no .ends")
 
 
-def count(text, where):
-    """Counts of the flat .subckt dac6 of a netlist's text: X, R and C lines, the R lines with both terminals on
-    AVSS pieces, and the distinct AVSS pieces among the X lines' nodes."""
-    ports, body, defined = _cell(cards(text), where)
+def count(text, where, cell=CELL):
+    """Counts of the flat .subckt of the cell in a netlist's text: X, R and C lines, the R lines with both
+    terminals on AVSS pieces, and the distinct AVSS pieces among the X lines' nodes."""
+    ports, body, defined = _cell(cards(text), where, cell)
     if GROUND not in ports:
-        raise CostError(f"{where}: .subckt {CELL} has no port AVSS, so its pieces cannot be told")
+        raise CostError(f"{where}: .subckt {cell} has no port AVSS, so its pieces cannot be told")
     tally = {kind: 0 for kind in ELEMENTS.values()}
     avss_resistors = 0
     pieces = set()
@@ -122,17 +134,66 @@ def count(text, where):
                                 "same file, so the netlist is not flat")
             pieces.update(node.lower() for node in nodes if avss_piece(node))
     if not tally["devices"]:
-        raise CostError(f"{where}: .subckt {CELL} holds no device")
+        raise CostError(f"{where}: .subckt {cell} holds no device")
     return Counts(tally["devices"], tally["resistors"], avss_resistors, tally["capacitors"], len(pieces))
 
 
-def read_counts(path=NETLIST):
+def read_netlist(path=NETLIST, cell=CELL):
     try:
-        text = Path(path).read_text(errors="replace")
+        return Path(path).read_text(errors="replace")
     except OSError as error:
-        raise CostError(f"cannot read {path}: {error.strerror or error}; run signoff extract signoff/dac.toml "
-                        f"{CELL} first (make cost)") from None
-    return count(text, str(path))
+        raise CostError(f"cannot read {path}: {error.strerror or error}; run signoff extract {CELLS[cell][0]} "
+                        f"{cell} first (make cost)") from None
+
+
+def read_counts(path=NETLIST, cell=CELL):
+    return count(read_netlist(path, cell), str(path), cell)
+
+
+def pattern(text, where, cell=CELL):
+    """The node-to-node pattern of the cell's nodal matrix: both ends of every R and C line, and every pair of
+    an X line's nodes, with the diagonal; returns the node count and the pairs as index arrays."""
+    _, body, _ = _cell(cards(text), where, cell)
+    index = {}
+    rows, cols = [], []
+    for _, card in body:
+        words = card.split()
+        if words[0][0].lower() not in ELEMENTS:
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        nodes = positional[:2] if words[0][0].lower() in "rc" else positional[:-1]
+        found = [index.setdefault(node.lower(), len(index)) for node in nodes]
+        for i, a in enumerate(found):
+            for b in found[i + 1:]:
+                rows.append(a)
+                cols.append(b)
+    return len(index), np.array(rows, dtype=np.int64), np.array(cols, dtype=np.int64)
+
+
+def ordering(size, rows, cols, library=AMD):
+    """AMD's own figures for the pattern, the ordering that KLU takes: the nonzeros of L below the diagonal and
+    the multiply-subtract pairs of an LU factorization without pivoting. The matrix's values play no part, so
+    the figures of a drawing do not change with the load of the machine that times it."""
+    if not size:
+        raise CostError("the pattern holds no node")
+    try:
+        amd = ctypes.CDLL(library)
+    except OSError as error:
+        raise CostError(f"cannot load {library} (SuiteSparse's AMD): {error}") from None
+    ones = np.ones(len(rows))
+    matrix = sparse.coo_matrix((ones, (rows, cols)), shape=(size, size))
+    matrix = (matrix + matrix.T + sparse.identity(size)).tocsc()
+    matrix.sort_indices()
+    starts = matrix.indptr.astype(np.int32)
+    indices = matrix.indices.astype(np.int32)
+    order = np.zeros(size, dtype=np.int32)
+    info = (ctypes.c_double * 20)()
+    status = amd.amd_order(ctypes.c_int(size), starts.ctypes.data_as(ctypes.c_void_p),
+                           indices.ctypes.data_as(ctypes.c_void_p), order.ctypes.data_as(ctypes.c_void_p), None,
+                           info)
+    if status != 0:
+        raise CostError(f"AMD returned status {status} on a pattern of {size} nodes")
+    return int(info[AMD_LNZ]), int(info[AMD_NMULTSUBS_LU])
 
 
 def rusage(text, where):
@@ -207,17 +268,24 @@ def relative(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Devices, resistors and capacitors of the extracted dac6, and "
-                                     "ngspice's cost of one operating point of benches/supply.sp on it.")
-    parser.add_argument("--netlist", default=str(NETLIST))
-    parser.add_argument("--bench", default=str(BENCH))
+    parser = argparse.ArgumentParser(description="Devices, resistors and capacitors of an extracted cell, AMD's "
+                                     "fill of its nodal matrix, and ngspice's cost of one operating point on it.")
+    parser.add_argument("--cell", default=CELL, choices=sorted(CELLS))
+    parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
+    parser.add_argument("--bench", help="default: the cell's own operating-point bench")
     parser.add_argument("--corner", default=CORNER, help="a corner of signoff/dac.limits.toml")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
-    netlist, bench, out = Path(args.netlist).resolve(), Path(args.bench), Path(args.out)
+    config, bench_path = CELLS[args.cell]
+    netlist = Path(args.netlist or ROOT / "build" / "extracted" / f"{args.cell}.spice").resolve()
+    bench = Path(args.bench or ROOT / bench_path)
+    out = Path(args.out)
     name = f"{bench.stem}_{args.corner}"
     try:
-        counts = read_counts(netlist)
+        text = read_netlist(netlist, args.cell)
+        counts = count(text, str(netlist), args.cell)
+        size, rows, cols = pattern(text, str(netlist), args.cell)
+        nonzeros, pairs = ordering(size, rows, cols)
         corners = dac6_sizing.load_corners()
         if args.corner not in corners:
             raise CostError(f"{dac6_sizing.LIMITS} has no corner {args.corner}")
@@ -225,20 +293,25 @@ def main(argv=None):
             bench_text = bench.read_text()
         except OSError as error:
             raise CostError(f"cannot read {bench}: {error.strerror or error}") from None
-        options, init = spice_table()
-        text = deck(bench_text, netlist, corners[args.corner], options, str(bench))
+        options, init = spice_table(ROOT / config)
+        deck_text = deck(bench_text, netlist, corners[args.corner], options, str(bench))
         count_threads = threads()
         print(f"netlist = {relative(netlist)}")
         print(f"devices = {counts.devices}")
         print(f"resistors = {counts.resistors}")
         print(f"resistors_on_avss = {counts.avss_resistors}")
         print(f"capacitors = {counts.capacitors}")
-        print(f"avss_pieces_at_devices = {counts.avss_pieces_at_devices}", flush=True)
+        print(f"avss_pieces_at_devices = {counts.avss_pieces_at_devices}")
+        print(f"matrix_nodes = {size}")
+        print(f"amd_l_nonzeros = {nonzeros}")
+        print(f"amd_lu_mflop = {2e-6 * pairs:.1f}", flush=True)
         start = time.monotonic()
-        spice.run(text, out, name=name, init=init)
+        spice.run(deck_text, out, name=name, init=init)
         wall = time.monotonic() - start
         log = out / f"{name}.log"
         figures = rusage(log.read_text(errors="replace"), str(log))
+        if not figures["op_iterations"]:
+            raise CostError(f"{log} counts no iteration, so no factorization was timed")
     except (CostError, spice.SpiceError, spice.ModelError, dac6_sizing.SizingError, OSError) as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1
@@ -247,6 +320,7 @@ def main(argv=None):
     print(f"ngspice_threads = {count_threads}")
     for key, value in figures.items():
         print(f"{key} = {value}")
+    print(f"op_factor_ms_per_iteration = {1e3 * figures['op_matrix_factor_s'] / figures['op_iterations']:.1f}")
     print(f"ngspice_wall_s = {wall:.3f}")
     return 0
 

@@ -33,6 +33,9 @@ STRAP_CUTS = 3
 PLANE_TIE = 2.0
 PLANE_GRID = 0.1
 EDGE_PIN = 0.3
+# via3 from the met3 plane up to the met4 plane every 4 um rather than every 2 um: the extracted array's
+# factorization takes about 0.57 of the time, for a source spread of 43 uV instead of 34 uV at tt
+TOP_TIE = 4.0
 
 
 def placement():
@@ -187,7 +190,7 @@ def layout(sizing):
     # solid met4 plane on AVSS over the whole array, cut down to the met3 plane, so that the units' sources
     # see one ground wherever the block feeds it
     top = d.rect("met4", x_left, y_low, x_right, y_high)
-    tie_up(d, plane, top, PLANE_TIE)
+    tie_up(d, plane, top, TOP_TIE)
     d.pin("AVSS", "met4", Box(top.x1, top.y1, top.x2, top.y1 + 1.0))
     return d, report
 
