@@ -513,6 +513,41 @@ One factorization took 66 ms alone on this machine and up to 200 ms in repeated 
 other work on the host shared its 8 MB cache, and about 300 ms with thirteen runs on eight cores. Iteration
 counts are therefore the figures to compare, and every time below names its conditions.
 
+With via3 every 4 um between the array's met3 and met4 planes (commit c047b1f; the drawings tried are in the
+design review, AVSS drawing), ``make cost`` prints the following for the block and for its array alone. AMD's
+figures are the nonzeros below the diagonal of L and twice the multiply-subtract pairs of an LU in the
+ordering that KLU takes, counted from the netlist's pattern; they do not move with the machine's load. The
+times are one run each, with a 2-core CI run beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - dac6
+     - dac6_array
+   * - devices
+     - 629
+     - 428
+   * - resistors, of which both ends on AVSS
+     - 61,208, 56,332
+     - 44,427, 42,988
+   * - capacitors
+     - 4,928
+     - 4,225
+   * - AVSS pieces at a device terminal
+     - 494
+     - 454
+   * - matrix nodes, AMD's nonzeros of L
+     - 2,896, 225,278
+     - 1,925, 164,181
+   * - AMD's LU count (Mflop)
+     - 109.2
+     - 71.5
+   * - one operating point at tt (code 111111)
+     - 15 iterations, 141.5 ms each
+     - 15 iterations, 67.0 ms each
+
 DC sweeps in ngspice's HSPICE mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

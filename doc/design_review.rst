@@ -166,8 +166,9 @@ Findings R14 to R18
      - Fewer dummy terminals on AVSS could not bring a factorization near the first ceilings.
      - serious
      - The AVSS drawing is chosen by the measured factorization time and the source drop.
-     - ``make cost`` prints the counts and the times of a drawing. The drawings themselves are not tried
-       yet, and the carry, steps and ramp benches miss their ceilings on the drawing as built (pending).
+     - ``make cost`` prints the counts, AMD's multiply count and the times of dac6 and of its array. Fifteen
+       drawings are recorded in the AVSS drawing table below; via3 every 4 um is in. The aims of 15 and 20 ms
+       an iteration and the carry, steps and ramp ceilings are still missed (pending).
    * - R17
      - The ceilings times the runs did not add up to 60 minutes on 2 cores.
      - serious
@@ -301,6 +302,166 @@ about 7 s, the steps bench 50 s and the ramp 140 s. Three attempts on each are r
   went much below 3,400 while it stayed within 0.05 LSB of the DC transfer.
 
 The next step on all three is the cost of an iteration, which the AVSS drawing sets (R16).
+
+AVSS drawing
+~~~~~~~~~~~~
+
+The array's AVSS is drawn as met2 straps over the columns, a met3 plane wherever the routing leaves met3
+free, tied down to the straps by via2 every 2 um, and a met4 plane over the whole array, tied to the met3
+plane by via3. The drawings below were made by ``doc/avss_study.py`` from commit 00ba1f2 (the array alone)
+and from commit c047b1f (the whole block), each extracted by signoff. The source spread is the row
+array_source_drop at tt from ``signoff sim signoff/primitives.toml avss_drop --corner tt`` (limit 57.1 uV);
+it moved by less than 0.05 uV over the four corners of the row in the runs of the chosen drawing. The
+counts and AMD's multiply count come from ``wakrim.analysis.cost`` (``pattern`` and ``ordering``), the
+time from ``benches/array_cost.sp`` run by the same module, the least of five runs one after another on one
+core.
+
+Times on this machine are not repeatable. Its eight cores share 8 MiB of L3 cache, and a factorization of
+the array's matrix took 36 to 115 ms with the same netlist, depending on what else ran; a 2-core ``.ci/run`` was running beside
+these runs throughout. The least of five runs is given, and AMD's count of
+multiplies for the LU in KLU's own ordering is printed beside it, because it does not depend on the load.
+On the as-built drawing the least time was 63.7 ms against the 33.3 ms of the architecture's host, about
+1.9 times, and the same ratio held for via3 every 4 um (36.2 against 19.5 ms) and for no met4 (31.7 against
+15.7 ms), so the aim of 15 ms an iteration on the array is about 28 ms here and 20 ms on dac6 about 38 ms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10
+
+   * - Drawing of dac6_array
+     - AVSS resistors
+     - Matrix nodes
+     - AMD (Mflop)
+     - Least time (ms)
+     - Source spread (uV)
+     - dac6 AMD (Mflop)
+   * - as built: via3 every 2 um
+     - 62,903
+     - 2,070
+     - 103.3
+     - 63.7
+     - 33.7
+     - 114.9
+   * - via3 every 3 um
+     - 57,374
+     - 1,979
+     - 95.1
+     - 50.6
+     - 37.0
+     -
+   * - via3 every 4 um (chosen)
+     - 42,988
+     - 1,925
+     - 71.5
+     - 36.2
+     - 43.3
+     - 109.2
+   * - via3 every 5 um
+     - 49,922
+     - 1,943
+     - 76.4
+     - 106.0
+     - 47.3
+     -
+   * - via3 every 6 um
+     - 50,497
+     - 1,966
+     - 76.6
+     - 39.5
+     - 45.4
+     -
+   * - via3 every 7 um
+     - 45,000
+     - 1,921
+     - 62.0
+     - 36.8
+     - 56.3
+     - 95.9
+   * - via3 every 8 um
+     - 50,931
+     - 1,938
+     - 62.4
+     -
+     - 58.6 (fails)
+     -
+   * - via3 every 4 um, via2 every 4 um
+     - 52,158
+     - 1,956
+     - 62.5
+     - 36.7
+     - 48.7
+     - 92.8
+   * - via3 every 6 um, via2 every 3 um
+     - 47,765
+     - 1,891
+     - 71.2
+     - 40.7
+     - 50.6
+     -
+   * - via3 only over the straps, every 2 um
+     - 43,708
+     - 1,927
+     - 70.9
+     - 48.2
+     - 49.5
+     -
+   * - via3 only over the straps, every 6 um
+     - 44,500
+     - 1,937
+     - 56.8
+     - 53.1
+     - 56.5
+     - 93.6
+   * - met3 plane only in 3 um bands over the straps, via3 there every 3 um
+     - 51,276
+     - 1,963
+     - 58.4
+     - 69.6
+     - 45.6
+     -
+   * - the same, via3 every 4 um
+     - 49,101
+     - 1,962
+     - 61.9
+     - 102.2
+     - 50.9
+     -
+   * - no met4 plane, no via3
+     - 43,524
+     - 1,933
+     - 51.0
+     - 31.7
+     - 106.3 (fails)
+     -
+   * - via3 every 4 um, dummy tiles without devices
+     - 38,373
+     - 1,537
+     - 71.3
+     - 38.9
+     - 43.3
+     -
+
+Via3 every 4 um is chosen (commit c047b1f). Its least time on the array is 0.57 of the as-built drawing's
+and its spread keeps 13.8 uV of margin. Between 4 and 7 um the least times are alike, and the drawings that
+AMD rates cheaper either come near the spread's limit (via3 every 7 um or only over the straps every 6 um)
+or were slower in every timed run (the met3 bands). Via2 every 4 um as well would cut AMD's count on dac6
+from 109.2 to 92.8 Mflop for 5.4 uV more spread, with no difference in its time (161 to 168 ms against 165 to
+174 ms for the chosen drawing, four runs each, interleaved). Taking the dummies' devices away altogether
+changes neither the count nor the time: the cost is set by the AVSS nodes that signoff's node removal keeps
+because they have more than 100 links, not by the terminals.
+
+On dac6 the saving is smaller, because the block adds about 1,000 nodes and its own AVSS around the array.
+With the chosen drawing an operating point of dac6 took 150 to 173 ms an iteration against 159 to 214 ms for
+the as-built drawing (four interleaved runs each), and AMD's count fell from 114.9 to 109.2 Mflop. Neither
+aim is reached: 36 ms on the array against about 28 ms, and about 160 ms on dac6 against about 38 ms under
+this machine's load. The per-run budgets of the carry, steps and ramp benches stay missed under R16.
+
+The array's own weight bench was the largest single cost of the primitives' sign-off. It swept a selector
+with ``.dc`` and drove the switch lines through behavioural sources, and each point fell into gmin stepping
+at ff_hot_low, tt and ff_cold_high: 1,171, 511 and 400 s in the CI run at 4091aba, and the faults check ran
+it once more on its clean copy. It now alters the switch lines' own sources from one operating point to the
+next: 91 iterations at ff_hot_low, no gmin stepping at any corner, and about 30 s for the four corners on
+four cores, with the same figures (0.0090 LSB at tt).
 
 Whole CI
 ~~~~~~~~

@@ -1103,18 +1103,22 @@ table, so every AVSS wire on met1 and met2 is at least 0.233 um wide and every v
 cuts. A met2 strap 2.3 um wide runs over the M1 side of each column of tiles, clear of node P's met2, with
 three via cuts onto each tile's tap bus. The met3 left free by the routing is filled with an AVSS plane
 kept 0.4 um off every other met3 shape (the wide-metal rule), with two-cut via2 arrays every 2 um onto the
-straps, and a solid met4 plane over the whole array is cut down to it every 2 um. A unit's current moves
+straps, and a solid met4 plane over the whole array is cut down to it every 4 um. A unit's current moves
 by gm/I = 13.1 %/V of its source potential, about 1.3 % a mV, so the straps were judged by the spread of
 the source potential of the 128 M1 fingers that an extracted run shows. The command bench
 ``avss_drop`` (``benches/avss_drop.py``) reads each finger's AVSS terminal from the rc netlist, sets
 code 111111 with OUT and OUTB at 0.9 V, and prints the spread; the own row ``array_source_drop`` holds it
 to a tenth of the unit's sigma, 0.1 x 0.747 % / 13.08 %/V = 57.1 uV. A layout that was not committed read
 105 uV at tt with the straps and the met3 plane alone and 29 uV with the met4 plane added (``signoff sim``
-of the bench). The committed layout reads 34 uV, which moves a unit by 0.044 %. A test runs the bench's script on a hand-written netlist
+of the bench), and 34 uV with via3 every 2 um. The committed layout, with via3 every 4 um because that
+halves the array's factorization time (see the design review, AVSS drawing), reads 43.3 uV at every corner,
+which moves a unit by 0.057 %. A test runs the bench's script on a hand-written netlist
 of known resistors and currents and holds both figures to the hand values.
 
 The bench ``array_weights`` feeds 10 uA into G and biases VCASC from the sizing's replica diode. OUT and
-OUTB are held at 0.9 V, and one ``.dc`` sweep sets code 111111 and then steers each bit alone to OUTB.
+OUTB are held at 0.9 V. One operating point sets code 111111, and then each bit alone is steered to OUTB
+by ``alter`` of the switch lines' sources, each point starting from the last (a ``.dc`` over a selector fell
+into gmin stepping at every point at ff_hot_low).
 The fall of I(OUT) is bit k's weight at full scale, and its error against 2^k times the mean unit
 current (I(OUT) at 111111 over 63), in LSB, is 2^k times its relative error. The row ``array_weights``
 takes the largest of the six, at most 0.1 LSB. The solver is KLU, which takes one operating point of the
