@@ -342,7 +342,7 @@ post script, ``python3 -m wakrim.analysis.carry --run``, prints the run's endpoi
 dnl_carry_lsb = (y(100000) - y(011111) - lsb_v) / min(VLSB, lsb_v), with the smaller LSB as in
 ``linearity.py``.
 
-B2 over 40 samples at every corner, from the fresh-clone ``.ci/run`` at commit 4091aba, as
+B2 over 40 samples at every corner, from the fresh-clone ``.ci/run`` at commit 5a0b1b8, as
 ``python3 -m wakrim.analysis.carry`` printed it after signoff. Every figure but VLSB is in LSB of the
 corner's VLSB, the mean of its samples' lsb_v, and every sigma is over the 40 samples with n - 1:
 
@@ -350,20 +350,26 @@ corner's VLSB, the mean of its samples' lsb_v, and every sigma is over the 40 sa
 corner           VLSB  sigma y  sigma y  sigma y  sigma y     DNL    DNL      DNL    estimate  estimate
                  (mV)  000000   000111   111110   011111      mean   sigma    worst  raw       corrected
 ============  =======  =======  =======  =======  =======  =======  ======  =======  ========  =========
-tt            16.1280   0.0063   0.1784   1.4917   0.7519  +0.0243  0.0581  +0.1190    1.0634     0.0425
-ss_hot_low    19.0198   0.0043   0.1569   1.2712   0.6668  +0.0263  0.0562  +0.1177    0.9430     0.0537
-ff_cold_high  13.6430   0.0086   0.2009   1.6666   0.8397  +0.0282  0.0671  +0.1363    1.1876     0.0495
-ss_cold_low   17.6452   0.0064   0.1962   1.6331   0.8259  +0.0312  0.0730  +0.1516    1.1680     0.0495
-ff_hot_low    19.3250   0.0042   0.1589   1.2737   0.6753  +0.0261  0.0574  +0.1194    0.9550     0.0620
+tt            16.1147   0.0061   0.1420   1.2117   0.6020  +0.0121  0.0715  +0.1944    0.8513     0.0515
+ss_hot_low    19.0049   0.0041   0.1229   1.0194   0.5244  +0.0144  0.0696  +0.1936    0.7417     0.0446
+ff_cold_high  13.6329   0.0083   0.1616   1.3710   0.6804  +0.0139  0.0823  +0.2186    0.9623     0.0607
+ss_cold_low   17.6326   0.0062   0.1575   1.3427   0.6682  +0.0160  0.0910  +0.2491    0.9450     0.0595
+ff_hot_low    19.3107   0.0041   0.1245   1.0238   0.5314  +0.0140  0.0712  +0.1976    0.7514     0.0477
 ============  =======  =======  =======  =======  =======  =======  ======  =======  ========  =========
 
-B2 (mean plus and minus 3 sigma within 0.5 LSB) is met at every corner. The widest bound is 0.250 LSB
-at ss_cold_low, and the per-sample sigma of 0.056 to 0.073 LSB lies near the Pelgrom hand value of the
-sizing, 0.747 % times sqrt(63) = 0.0593 LSB at tt. The small DNL sigma also shows that a run keeps one mismatch
-sample across its codes. Were the units drawn again at each code, the two levels of the step would be
-independent and the DNL sigma would come near the raw estimate below. The runs of commit 2e3e3d3, with the
-drivers' nfets at 0.15 um and a reset before each code, read a widest bound of 0.252 LSB and a DNL sigma of
-0.059 to 0.077 LSB, so B2 did not move with the drivers.
+B2 (mean plus and minus 3 sigma within 0.5 LSB) is met at every corner. The widest bound is 0.289 LSB
+at ss_cold_low, and the per-sample sigma is 0.070 to 0.091 LSB against the Pelgrom hand value of the
+sizing, 0.747 % times sqrt(63) = 0.0593 LSB at tt. The small DNL sigma also shows that a run keeps one
+mismatch sample across its codes. Were the units drawn again at each code, the two levels of the step would
+be independent and the DNL sigma would come near the raw estimate below.
+
+The same bench and seeds at commit 4091aba, before the AVSS drawing of via3 every 4 um and the bias cell's
+shields, read a widest bound of 0.250 LSB and a DNL sigma of 0.056 to 0.073 LSB. A sigma from 40 samples is
+itself uncertain by about 11 %, and 0.0715 against 0.0581 at tt is a change of about two of those. A second
+draw on the same layout, ``signoff sim signoff/dac.toml carry --corner tt --samples 40 --seed 2`` at commit
+5a0b1b8 outside CI, read a DNL sigma of 0.057 LSB and bounds of -0.175 and +0.166 LSB at tt. The two draws
+together give about 0.065 LSB against the hand value of 0.0593, so the rise at seed 0 is read as the spread
+of a 40-sample draw and not as a property of the drawing.
 
 The raw estimate, sigma(y(011111)) x sqrt(2) / VLSB as the thesis takes it, reads 0.94 to 1.19 LSB, more
 than ten times the per-sample sigma. The sigma of a single level carries each sample's own full scale,

@@ -502,13 +502,24 @@ alone took most of the 3,256 s. What this change took off a run is kept: the loa
 2762dc2), and the ramp's iterations are halved. The figure of commit 2762dc2 (45 min 42 s and about 10,450
 core-s, with the ramps at 6,557 iterations) came from a host whose factorizations took 33 to 45 ms.
 
-2 cores
-^^^^^^^
+Fewer cores
+^^^^^^^^^^^
 
-A run under ``taskset -c 0,1`` was started on a fresh clone at 057407d with an empty HOME under
-``/usr/bin/time -v``. Its pytest part passed (1,022 passed, 1 expected failure, 99 s); the run was then
-stopped by the end of the working session before signoff's first spec stage ended, so
-``/usr/bin/time`` wrote no figure and there is no 2-core wall time for this commit. The 8-core run's
-26,176 core-s bound it from below: on 2 cores it cannot end in less than about 13,100 s (3 h 38 min),
-more than three times the 60 minutes. The 2-core time is to be taken again once the array's AVSS
-drawing has cut the factorization (R16); until then it stays open under R17.
+On fewer than 8 cores the run fails, and not only by its time. The faults check of ``signoff/dac.toml``
+runs two copies at a time and gives each a share of the cores: two jobs on 8 cores, one on 6 or fewer.
+msb_unit_removed_carry's copy then runs B2's 200 carry runs one after another, about 25 s each, and passes
+the check's time-out of 60 minutes. Two fresh-clone runs with an empty HOME showed it, both under
+``/usr/bin/time -v``:
+
+* at commit 00ba1f2 under ``taskset -c 0,1``: pytest passed (1,022 tests, 100 s), and the dac sign-off
+  ended SIGNOFF FAIL after 2 h 21 min (spec 4,475 s, faults 3,774 s with msb_unit_removed_carry's copy
+  stopped at its time-out). The run was stopped in the primitives' sign-off after 2 h 44 min to free the
+  machine, so ``/usr/bin/time`` wrote no figure.
+* at commit 14fa311 under ``taskset -c 2-7``, beside the first: pytest passed (1,114 tests, 92 s), and the
+  dac sign-off ended SIGNOFF FAIL after 1 h 27 min (spec 1,407 s, faults 3,647 s, the same time-out). It was
+  stopped in the primitives' spec, with no figure from ``/usr/bin/time``.
+
+``signoff/dac.toml`` now sets ``patience = 2``, which doubles signoff's time-outs, so that the copy can
+finish on such a machine. No limit or check changes with it. On 2 cores the whole run cannot end in less
+than its core-seconds over two, about 3 hours, so the 2-core aim stays open under R17 with the run-time
+ceilings of R16.
