@@ -466,7 +466,39 @@ four cores, with the same figures (0.0090 LSB at tt).
 Whole CI
 ~~~~~~~~
 
-``.ci/run`` in a fresh clone at commit 4091aba, with an empty HOME, under ``/usr/bin/time -v``, on 8
+``.ci/run`` in a fresh clone at commit 5a0b1b8 (via3 every 4 um, the array's weight bench by altered
+sources, ``patience = 2``), with an empty HOME, under ``/usr/bin/time -v``, on 8 cores, started at 21:57 and
+was still in the primitives' sign-off at the end of the working session, so it has no wall time or
+core-seconds yet. Its parts so far, and the primitives' sign-off of a second fresh clone at the same commit
+(``make all`` and ``signoff run signoff/primitives.toml`` on six cores beside it):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Part
+     - Wall time (s)
+   * - pytest (1,114 tests)
+     - 103
+   * - ``signoff/dac.toml``: lvs, drc, pex
+     - 51
+   * - ``signoff/dac.toml``: spec (SIGNOFF OPEN, the listed rows open)
+     - 1,346
+   * - ``signoff/dac.toml``: faults (5 of 5 caught)
+     - 5,154
+   * - ``signoff/primitives.toml``, second clone: drc, lvs, pex
+     - 81
+   * - ``signoff/primitives.toml``, second clone: spec
+     - 136
+   * - ``signoff/primitives.toml``, second clone: faults (6 of 6 caught, SIGNOFF OPEN)
+     - 851
+
+The primitives' spec fell from 1,221 s to 136 s with the weight bench's altered sources. The faults check of
+dac6 now sets the wall time: with five entries it gives each copy one job on 8 cores, so
+msb_unit_removed_carry's 200 carry runs ran one after another for about 85 minutes. The run misses 60
+minutes by more than before and stays open under R17.
+
+Before these changes, ``.ci/run`` in a fresh clone at commit 4091aba, with an empty HOME, under ``/usr/bin/time -v``, on 8
 cores, exited 0 after 7,013 s (1 h 56 min 53 s) and 26,176 core-s (25,882 s user and 295 s system time),
 373 % of one core on average. Both dac6 and the primitives ended SIGNOFF OPEN with only listed items open.
 The parts, as signoff and pytest printed them:
