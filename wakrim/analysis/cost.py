@@ -152,7 +152,7 @@ def read_counts(path=NETLIST, cell=CELL):
 
 def pattern(text, where, cell=CELL):
     """The node-to-node pattern of the cell's nodal matrix: both ends of every R and C line, and every pair of
-    an X line's nodes, with the diagonal; returns the node count and the pairs as index arrays."""
+    an X line's nodes; returns the node count and the pairs as index arrays (ordering adds the diagonal)."""
     _, body, _ = _cell(cards(text), where, cell)
     index = {}
     rows, cols = [], []
