@@ -51,9 +51,9 @@ def test_a_late_msb_glitches_and_settles_later_in_its_own_direction(tmp_path, la
     if late_edge == "rise":
         edit = (EDGE, "{t1 + 5n} {level(code_a, 5)} {t1 + 5n + trise} {level(code_b, 5)}")
     else:
-        edit = ("Vd5 d5 0 dc 0 pwl(0 {level(code_a, 5)} {t1} {level(code_a, 5)} {t1 + trise} {level(code_b, 5)}\n"
+        edit = ("Vd5 d5 0 dc {level(code, 5)} pwl(0 {level(code_a, 5)} {t1} {level(code_a, 5)} {t1 + trise} {level(code_b, 5)}\n"
                 "+ {t1 + hold} {level(code_b, 5)} {t1 + hold + trise} {level(code_a, 5)})",
-                "Vd5 d5 0 dc 0 pwl(0 {level(code_a, 5)} {t1} {level(code_a, 5)} {t1 + trise} {level(code_b, 5)}\n"
+                "Vd5 d5 0 dc {level(code, 5)} pwl(0 {level(code_a, 5)} {t1} {level(code_a, 5)} {t1 + trise} {level(code_b, 5)}\n"
                 "+ {t1 + hold + 5n} {level(code_b, 5)} {t1 + hold + 5n + trise} {level(code_a, 5)})")
     found = run(tmp_path, edits=(edit,))
     tau = R_LOAD * 1e-12 * 1e9
