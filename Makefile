@@ -62,11 +62,14 @@ signoff: all
 	echo; echo "Open items, signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 
-# the ramp at tt against the committed .dc transfer of the steps bench, and the carry table of B2's runs
+# the ramp at tt against the committed .dc transfer of the steps bench, the carry table of B2's runs, and the
+# hand checks of the settle and ripple benches on the extracted block
 test: pytest signoff
 	$(PYTHON) -m wakrim.analysis.linearity build/signoff/dac/spec/ramp/tt/transfer.txt \
 		--against tests/cases/steps_tt.txt --within 0.05
 	$(PYTHON) -m wakrim.analysis.carry
+	$(SIGNOFF) extract signoff/dac.toml dac6
+	$(PYTHON) -m pytest -q -s -rxXs tests/extracted
 
 clean:
 	rm -rf build

@@ -209,6 +209,19 @@ cannot rise above the supply and the reference current is not counted in AVDD's.
        decodes; ``transfer.txt`` holds y = V(AVDD) - V(OUT) at each code
      - ``full_scale_v``, and ``min_step_lsb`` from ``linearity.py`` as the post script
      - B3, run outside CI from ``benches/steps.toml``
+   * - settle
+     - 011111 to 100000 and back after 200 ns, edges of 100 ps at DVDD levels, 1 pF from OUT to ground,
+       largest time step 1 ns; operating points at 000000, 111111 and 100000, each after a reset from its
+       own code's nodesets
+     - ``settle_rise_ns``, ``settle_fall_ns``, ``settle_ns`` (the larger), ``glitch_lsb``,
+       ``iref_kick_mv`` and ``lsb_mv``
+     - B4
+   * - ripple
+     - ``.ac`` with 1 V on DVDD at 10 MHz and then on AVDD at 1 MHz, at 000000 and 111111, each code from
+       its own nodesets after a reset, the drivers fed through the island's RC filter as drawn
+     - ``dvdd_rejection_db`` (the worse code), ``avdd_rejection_db``, each code's figure, and the
+       rejection of OUT minus OUTB (``_diff_db``)
+     - B5, S_avdd_rejection
 
 ``tests/test_bench_dac6.py`` runs the decks on a stand-in block of six switched sinks with ideal loads.
 The ideal block reads back every code in order with steps of exactly one LSB, in the steps, ramp and carry
@@ -479,6 +492,256 @@ The msb_unit_removed patch must also fail B3. Its entry, msb_unit_removed_steps,
 in ``signoff/dac.toml`` and stands open in ``signoff/pending``. Run outside CI at tt on an earlier layout,
 the patched block read a smallest step of 0.017 LSB at nominal, just above B3's limit of 0, and -0.0145 LSB
 in one mismatch sample, so B3 catches it only through the samples whose carry step turns negative.
+
+B4
+~~
+
+The settle bench steps the code from 011111 to 100000 and back, with 1 pF from OUT to ground and input
+edges of 100 ps at DVDD levels. settle_ns is the time from the input edge to the last time OUT leaves a
+band of 0.5 LSB around its final value, in each direction, and the row takes the larger. The LSB is the
+endpoint LSB of the run, (y(000000) - y(111111)) / 63. The bench prints the largest glitch beyond the two
+levels, in LSB, and the largest excursion of the gate line (IREF) from the DC level of the code in force.
+
+The final value is the bench's own operating point at the new code. The level at 100000 comes from an
+operating point and the level at 011111 from the transient's initial point, which is the same operating
+point. A level read at the end of the hold would carry what is left of the gate line's recovery, whose time
+constant is near 85 ns at tt (see Gate-line kick below), so the band would be centred on a level that is
+still moving and a slow tail could pass unseen. The operating point is where the output ends.
+
+The hold is 200 ns, more than twice the recovery's time constant, so that an exit from the band in the tail
+is seen. The largest time step is 1 ns. At 5 ns the stand-in's settling read up to 15 % short, because the
+band's crossing is interpolated between time points, and the run cost 151 s instead of 177 s at tt.
+
+B4 at every corner, ``signoff sim signoff/dac.toml settle ripple`` at commit 34086f3 on the extraction of
+that commit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 14 12 12
+
+   * - Corner
+     - rising (ns)
+     - falling (ns)
+     - glitch (LSB)
+     - IREF kick (mV)
+     - LSB (mV)
+     - iterations
+   * - tt
+     - 4.70
+     - 2.01
+     - 3.22
+     - 2.82
+     - 16.08
+     - 1,407
+   * - ss_hot_low
+     - 2.59
+     - 2.70
+     - 3.09
+     - 3.34
+     - 18.96
+     - 1,309
+   * - ff_cold_high
+     - 9.57
+     - 17.96
+     - 3.70
+     - 3.21
+     - 13.60
+     - 1,421
+   * - ss_cold_low
+     - 1.10
+     - 3.32
+     - 4.41
+     - 6.55
+     - 17.59
+     - 1,406
+   * - ff_hot_low
+     - 2.44
+     - 2.63
+     - 2.81
+     - 3.15
+     - 19.26
+     - 1,181
+
+B4 (at most 50 ns) is met at every corner. The worst is 17.96 ns at ff_cold_high, falling, a margin of
+32 ns. The glitch of 3 to 4.4 LSB is the charge of the switch lines' edges on OUT and on the gate line,
+and it settles within the figures above.
+
+``tests/test_bench_settle.py`` runs the deck on the stand-in block. A step from 000000 to 111111 settles in
+ln(2 x 63) time constants of the load with 1 pF, and with 0.5 pF of the block's own beside it, within 5 %.
+The major carry of an ideal block settles in ln 2 time constants with no glitch and no kick. An MSB edge 5 ns
+late on one edge only glitches by 31 (1 - exp(-5 ns / tau)) LSB and settles later in that direction alone.
+10 fF from D5 onto a gate line of 1 pF kicks it by 17.8 mV. A load of 300 pF never enters the band, and a
+run with no code change prints no figure.
+
+The hand check on the extracted block is ``tests/extracted/test_dac6_hand.py``, which ``make test`` runs
+after the sign-off. It steps the block from 000000 to 111111 and back and compares each direction with
+ln(2 x 63) R (1 pF + C), where R and C are the output's own at the code that the step ends on, from the
+admittance of OUT at 10 MHz (``tests/cases/output_admittance.sp``). At tt, on the extraction of commit
+34086f3, R and C read 1,617.5 ohm and 286 fF at 000000 and 1,548.7 ohm and 769 fF at 111111, where the on
+switches are in triode and join their switch nodes to OUT. The step back to 000000 settled in 10.12 ns
+against 10.06 ns by hand. The step to 111111 settled in 6.85 ns against 13.25 ns, 48 % early. All 63 switch
+lines rise on that step, and their coupling to the gate line (below) raises every unit's current for some
+80 ns, so OUT overshoots towards the band and enters it early. The case stays in as a listed miss.
+
+B5 and S_avdd_rejection
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ripple bench runs ``.ac`` with 1 V on DVDD at 10 MHz, and then with 1 V on AVDD at 1 MHz, at 000000 and
+at 111111. The drivers run from VF, the output of the RC filter in the deep-n-well island, as drawn. Each
+code's operating point starts afresh from that code's nodesets, switch lines included, after a reset,
+because an ``alter`` of the code fell into gmin stepping at ff_cold_high. A run takes 26 to 34 iterations.
+The same runs as the B4 table:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - DVDD, 000000 (dB)
+     - DVDD, 111111 (dB)
+     - DVDD, OUT - OUTB (dB)
+     - AVDD (dB)
+     - AVDD, OUT - OUTB (dB)
+   * - tt
+     - 98.6
+     - 49.05
+     - 49.1
+     - 0.0007
+     - 30.1
+   * - ss_hot_low
+     - 98.6
+     - 50.68
+     - 50.7
+     - 0.0046
+     - 15.6
+   * - ff_cold_high
+     - 91.3
+     - 43.74
+     - 43.8
+     - 0.0005
+     - 33.7
+   * - ss_cold_low
+     - 99.4
+     - 48.85
+     - 48.9
+     - 0.0016
+     - 22.8
+   * - ff_hot_low
+     - 98.3
+     - 49.91
+     - 50.0
+     - 0.0056
+     - 14.0
+
+B5 (at least 40 dB) is met at every corner, worst at 111111, where every unit is on OUT. The worst is
+43.74 dB at ff_cold_high, a margin of 3.7 dB. At 000000 no gate that switches current into OUT follows VF,
+and OUT rejects DVDD by more than 90 dB. S_avdd_rejection (at least 40 dB, a stretch row) reads 0 dB at
+every corner, as R12 foresaw: OUT is AVDD minus I R, and at 000000 it is AVDD itself. The rejection of
+OUT minus OUTB is printed beside it as this project's own figure. It is 14 to 34 dB at 1 MHz, and it is set
+by how far the two loads and the two sides' currents differ at the corner, worst at ff_hot_low.
+
+``tests/test_bench_ripple.py`` runs the deck on the stand-in block. 10 fF from DVDD onto OUT reads
+2 pi f R C within 0.05 dB, AVDD reaches OUT at 0 dB, and 100 kohm beside OUTB's load gives the differential
+figure by hand. A path of 1 uA/V at one code only is found at that code, with D5 high and with D5 low. A
+block without the nets that the nodesets name gives no figure.
+
+The hand check in ``tests/extracted/test_dac6_hand.py`` ties VF to the DVDD pin in a copy of the deck, so
+the filter is bypassed, and compares the rejection at 111111 with steer_kick's printed
+``rejection_alone_db`` at tt from the primitives' sign-off (43.32 dB, 1.086 fF a unit with the 1,587 ohm
+load), within 3 dB. On the extraction of commit 34086f3 the copy read 26.25 dB, 17 dB worse. With the
+gate line's wiring capacitance to the switch lines and to VF deleted from the netlist as well, it read
+38.09 dB, and with the gate line's wiring to the M1 drains deleted too, 38.33 dB. At 111111 all six SW
+lines carry the ripple, and their 44 fF to the gate line move every unit's current, which outweighs the 68
+fF of the on switches' own gates into OUT. The remaining 5 dB have not been traced. The case stays in as a
+listed miss.
+
+B5 holds with its margin because of the filter (R7). Without it the block reads 26 dB at tt, and the
+leading path is the switch lines' coupling to the gate line, not the on switches' gate coupling that
+steer_kick measures. steer_kick's limit of 1.319 fF is the coupling that alone would meet B5 with no
+filter, and the row is missed at three corners (1.52 to 1.79 fF). The margin of B5 does not rest on that row,
+so its miss does not put B5 at risk. The row keeps its limit and stays listed.
+
+Gate-line kick
+--------------
+
+A code change kicks the gate line of the 63 units' M1 (IREF), and the gate line recovers through the
+reference unit with a time constant near 85 ns at tt, so every unit's current is off for some 100 ns. The
+mechanism was split on the extraction of commit 34086f3 at tt. Each run is a copy of the settle bench with
+code_a = 0 and code_b = 32 (D5 alone), 1 pF, a hold of 200 ns and waveforms written out, in which one path
+at a time is removed: coupling capacitors between the gate line's nodes and a named net deleted from the
+netlist, or VF held at 1.8 V by a source on the island's node. The kick is read against the DC level of the
+gate line, 686.793 mV at both codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Copy
+     - D5 rising, peak (mV)
+     - D5 falling, peak (mV)
+     - at 100 ns, rising (mV)
+     - settle rising (ns)
+     - settle falling (ns)
+   * - as drawn
+     - +3.33
+     - -3.64
+     - +1.00
+     - 106.9
+     - 8.69
+   * - VF held
+     - +3.67
+     - -3.20
+     - +1.03
+     - 108.0
+     - 8.70
+   * - gate line to SW5 and SWB5 deleted (23.69 and 3.17 fF)
+     - +1.01
+     - -1.57
+     - -0.17
+     - 7.67
+     - 8.69
+   * - gate line to every switch line and VF deleted (53.6 fF)
+     - +0.86
+     - -1.49
+     - -0.16
+     - 7.65
+     - 8.69
+   * - the same, VF held
+     - +0.97
+     - -1.35
+     - -0.16
+     - 7.45
+     - 8.71
+   * - the same, gate line to the M1 drains deleted as well (68.5 fF)
+     - +0.92
+     - -1.33
+     - -0.16
+     - 7.48
+     - 8.72
+
+The kick that follows the direction of the code change comes from the wiring between the switch lines and
+the gate line inside the array. The gate line (G of dac6_array) is routed last and runs beside SW5 in four
+places, 5.92 fF each, while SWB5 couples 0.79 fF at each of the same places. Since SW5 and SWB5 swing in
+opposite directions, the unbalanced 20.5 fF moves about 36 fC onto the gate line on a D5 edge of about
+1.75 V. The gate line holds 16.3 pF at 10 MHz, mostly the gates of the units' M1 of 12/3 um (from the
+admittance of IREF in a copy of the output-admittance deck), so by hand the kick is 2.2 mV, against the
+2.3 mV (rising) and 2.1 mV (falling) that deleting the two couplings removed. The other switch lines are
+balanced no better (SW2 8.35 fF against SWB2 1.20 fF, SW4 5.95 against 1.33, SW3 4.41 against 0.46). On the
+major carry their pull partly cancels that of SW5, so the B4 step is kicked less than a D5 step alone.
+
+VF drooped by 61 mV on D5 rising and by 151 mV on D5 falling. Holding it at 1.8 V raised the rising peak by
+0.34 mV and lowered the falling one by 0.44 mV. The droop lowers the on gates and so every switch node, and
+pulls the gate line down on both edges through the M1 drains and the high lines' wiring. It does not follow
+the code's direction. With the wiring deleted and VF held, a spike of about -1.0 mV (rising) and -1.3 mV
+(falling) is left in the first 0.2 ns, with +0.9 mV at 0.9 ns on the rising edge. It comes through the M1
+drains: the 68.5 fF of wiring between the gate line and the M1 drains changed it by less than 0.05 mV, so
+it is M1's own gate-drain capacitance, moved by the switch nodes as the steering pair changes sides. The
+switch nodes themselves couple 0.09 fF to the gate line.
+
+As drawn a D5 step alone takes 107 ns to settle to 0.5 LSB into 1 pF, and 7.5 to 7.7 ns with the switch
+lines' coupling to the gate line deleted. The major carry of B4 settles in 4.7 ns at tt and 18 ns at worst
+because its bits' couplings oppose each other. The ramp's code time of 500 ns is set by this kick, since
+at 20 ns a code the ramp read 0.59 LSB off the DC transfer and at 100 ns 0.32 LSB.
 
 DC convergence on the extracted block
 -------------------------------------

@@ -85,7 +85,10 @@ Findings R1 to R13
      - The shared diffusion is drawn in the unit cell and held by the unit cell's layout test. The filter
        cell of the drivers' supply is held to at least 20 dB at 10 MHz and a pole at or under 1 MHz at
        every corner by the rows rcf_attenuation and rcf_pole. The steering pair's gate coupling to OUT is
-       the row steer_kick. The ripple bench of dac6 at every corner does not exist yet (pending).
+       the row steer_kick. The ripple bench runs dac6 with the filter as drawn at every corner in the
+       sign-off (B5, worst 43.74 dB at ff_cold_high), and ``test_unfiltered_ripple_against_steer_kick`` in
+       ``tests/extracted/test_dac6_hand.py`` bypasses the filter in a copy (a listed miss, see the dac6
+       reference, B5).
    * - R8
      - With the load at 1918 ohm (ff poly width, 125 C) the lowest OUT is 0.411 V at ff_hot_low, while
        6/3 um sources needed 0.44 V with margin.
@@ -104,9 +107,9 @@ Findings R1 to R13
        proved no cheaper than one operating point a code, because signoff's HSPICE mode starts every
        ``.dc`` point afresh, so steps and carry step their codes by ``alter`` and ``op``.
      - ``.ci/run`` timed on 8 and on 2 cores, with each part's time in the run-time table below, which also
-       gives the per-run times and iterations of the supply, carry, steps and ramp benches; the cause of
-       the gmin stepping is in the dac6 reference (DC convergence). The settle, ripple and gradient
-       benches do not exist yet (pending).
+       gives the per-run times and iterations of the supply, carry, steps, ramp, settle and ripple benches;
+       the cause of the gmin stepping is in the dac6 reference (DC convergence). The gradient bench does
+       not exist yet (pending).
    * - R10
      - For a 3sigma row ``spec/values.csv`` holds only mean minus and plus 3 sigma.
      - minor
@@ -123,7 +126,8 @@ Findings R1 to R13
      - OUT = AVDD minus I R follows AVDD ripple at about 0 dB.
      - minor
      - None; S_avdd_rejection is unmet by construction and the differential output is printed beside it.
-     - The ripple bench. Not built yet (pending).
+     - The ripple bench prints S_avdd_rejection (0 dB at every corner) and the rejection of OUT minus OUTB
+       (14.0 to 33.7 dB at 1 MHz) in the sign-off.
    * - R13
      - The gain error follows the load resistor corner, about +12 and -15 LSB.
      - minor

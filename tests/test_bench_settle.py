@@ -9,6 +9,7 @@ from wakrim import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE = ROOT / "benches" / "settle.sp"
+ADMITTANCE = ROOT / "tests" / "cases" / "output_admittance.sp"
 FIGURES = ["settle_rise_ns", "settle_fall_ns", "settle_ns", "glitch_lsb", "iref_kick_mv", "lsb_mv"]
 IDEAL = [1, 2, 4, 8, 16, 32]
 EDGE = "{t1} {level(code_a, 5)} {t1 + trise} {level(code_b, 5)}"
@@ -83,3 +84,12 @@ def test_an_output_that_never_settles_gives_no_figure(tmp_path):
 def test_no_step_gives_no_figure(tmp_path):
     with pytest.raises(spice.SpiceError):
         run(tmp_path, 31, 31)
+
+
+def test_output_admittance_of_the_stand_in(tmp_path):
+    # the hand check on the extracted block takes R and C of OUT from this deck: here the load and 0.5 pF
+    text = deck(ADMITTANCE, IDEAL).replace(".ends dac6", "Cown out avss 0.5p\n.ends dac6", 1)
+    found = spice.run(text, tmp_path, ["r_out_000000", "c_out_000000_ff", "r_out_111111", "c_out_111111_ff"])
+    for code in ("000000", "111111"):
+        assert found[f"r_out_{code}"] == pytest.approx(R_LOAD, rel=1e-6)
+        assert found[f"c_out_{code}_ff"] == pytest.approx(500, rel=1e-6)
