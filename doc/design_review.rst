@@ -183,8 +183,12 @@ Findings R14 to R18
      - D5 alone kicked the mirror gate line by +3.25 mV rising and -3.92 mV falling, which recovered in 75
        to 105 ns and did not come from break-before-make.
      - serious
-     - The mechanism is to be found before the gate line is resized.
-     - The settle bench and the study of the kick. Not built yet (pending).
+     - The kick came from the gate line's wiring beside SW5 in the array (23.69 fF against 3.17 fF to
+       SWB5). The gate line runs behind met1 AVSS guards, at most 2.13 fF to any switch line.
+     - The study of the kick in the dac6 reference (Gate-line kick), with copies of the settle bench that
+       delete one coupling at a time: a D5 step alone settled in 106.9 ns as drawn and 7.74 ns guarded.
+       The settle bench in the sign-off (B4 at every corner) and the guard test of
+       ``tests/test_dac6_array.py``.
 
 Second review, S1 to S3
 -----------------------

@@ -43,7 +43,7 @@ def printed(log, name):
     return float(found[0])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss wakrim:miss:settle_full_scale_hand: the gate-line kick")
+@pytest.mark.xfail(strict=True, reason="listed miss wakrim:miss:settle_full_scale_hand")
 def test_full_scale_step_against_ln_126_rc(tmp_path):
     # by hand: from 000000 to 111111 OUT moves 63 LSB, and a single-pole step comes within half an LSB of its
     # end after ln(2 x 63) time constants; R and C are the output's own, at the code it ends on, from the
@@ -60,7 +60,7 @@ def test_full_scale_step_against_ln_126_rc(tmp_path):
     assert found["settle_fall_ns"] == pytest.approx(fall, rel=0.2)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss wakrim:miss:ripple_unfiltered_hand: the gate line's coupling")
+@pytest.mark.xfail(strict=True, reason="listed miss wakrim:miss:ripple_unfiltered_hand")
 def test_unfiltered_ripple_against_steer_kick(tmp_path):
     # the drivers' supply VF tied to the DVDD pin in a copy of the deck, so the filter is bypassed; at 111111
     # every on switch's gate then carries the whole ripple, and steer_kick's figure at tt is the rejection that
