@@ -13,18 +13,18 @@ Vd2 d2 d 0
 Vd3 d3 d 0
 Vd4 d4 d 0
 Vd5 d5 d 0
-Csw0 sw0 0 6.12f
-Cswb0 swb0 0 6.05f
-Csw1 sw1 0 13.88f
+Csw0 sw0 0 6.01f
+Cswb0 swb0 0 5.99f
+Csw1 sw1 0 13.60f
 Cswb1 swb1 0 10.68f
-Csw2 sw2 0 29.09f
-Cswb2 swb2 0 28.37f
-Csw3 sw3 0 37.06f
-Cswb3 swb3 0 40.72f
-Csw4 sw4 0 52.12f
-Cswb4 swb4 0 59.86f
-Csw5 sw5 0 78.38f
-Cswb5 swb5 0 86.74f
+Csw2 sw2 0 28.72f
+Cswb2 swb2 0 28.23f
+Csw3 sw3 0 36.25f
+Cswb3 swb3 0 40.45f
+Csw4 sw4 0 50.18f
+Cswb4 swb4 0 57.61f
+Csw5 sw5 0 78.09f
+Cswb5 swb5 0 86.09f
 XDUT d0 d1 d2 d3 d4 d5 sw0 sw1 sw2 sw3 sw4 sw5 swb0 swb1 swb2 swb3 swb4 swb5 vf dvdd 0 0 dac6_drivers
 
 .control

@@ -9,9 +9,7 @@ import pytest
 from wakrim import tech
 from wakrim.arrays import centroid
 from wakrim.blocks import dac6_array
-from wakrim.layout import Box
 from wakrim.checks import density, shields
-from wakrim.checks import nets as netlist
 from wakrim.route import density as table
 from wakrim.views import pins as pinlist
 
@@ -62,11 +60,10 @@ def test_edge_pins(built):
     names = {pin.name for pin in found}
     assert names == set(dac6_array.PORTS)
     for pin in found:
-        if pin.name in dac6_array.SWITCH_PORTS:
+        if pin.name in dac6_array.SWITCH_PORTS + ["G"]:
             assert pin.layer == "met3" and pin.box.x1 == pytest.approx(box.left, abs=1e-3)
-        elif pin.name in dac6_array.RIGHT_PORTS:
+        elif pin.name in dac6_array.SHIELDED:
             assert pin.layer == "met3" and pin.box.x2 == pytest.approx(box.right, abs=1e-3)
-    assert set(dac6_array.SHIELDED) < set(dac6_array.RIGHT_PORTS) and "G" in dac6_array.RIGHT_PORTS
 
 
 def test_shields_check_passes(built):
@@ -110,69 +107,3 @@ def test_dummy_ring_keeps_no_switch_gate(sized):
     gates = lambda d: (d.region("poly") & d.region("diff")).count()
     assert gates(unit) - gates(dummy) == 2
     assert [pin.name for pin in dummy.pins] == ["AVSS"]
-
-
-def unit_height(sized):
-    from wakrim.blocks import dac6_unit
-    return dac6_unit.unit_layout(vars(sized)).bbox(["met1"]).height
-
-
-def test_gate_lanes_lie_beside_the_g_edges(sized):
-    height = unit_height(sized)
-    bottoms = dac6_array.row_bottoms(height)
-    rows = dac6_array.gate_rows()
-    assert rows == list(range(1, dac6_array.SIDE - 1))
-    lanes = dac6_array.gate_lanes(bottoms, height, 0.6, 90.0)
-    assert len(lanes) == len(rows)
-    space = tech.RULES["m1.2"]
-    width = table.width("met1", dac6_array.CURRENTS["AVSS"])
-    for row, (strip, guard) in zip(rows, lanes):
-        assert (guard.x1, guard.x2, strip.x1, strip.x2) == (0.6, 90.0, 0.6, 90.0)
-        assert guard.height == pytest.approx(width)
-        if dac6_array.flipped(row):
-            edge = bottoms[row]
-            assert guard.y2 == pytest.approx(edge - space) and strip.y1 == pytest.approx(guard.y2)
-            assert strip.y2 == pytest.approx(edge + dac6_array.GATE_STRIP)
-        else:
-            edge = bottoms[row] + height
-            assert guard.y1 == pytest.approx(edge + space) and strip.y2 == pytest.approx(guard.y1)
-            assert strip.y1 == pytest.approx(edge - dac6_array.GATE_STRIP)
-        # the guard lies in the channel, clear of every row
-        for other in range(dac6_array.SIDE):
-            assert guard.y2 <= bottoms[other] or guard.y1 >= bottoms[other] + height
-
-
-def test_gate_line_keeps_to_its_strips_behind_the_guards(built, sized):
-    nets = netlist.extract(str(built))
-    nm = 1 / nets.dbu
-    height = unit_height(sized)
-    bottoms = dac6_array.row_bottoms(height)
-    lanes = dac6_array.gate_lanes(bottoms, height, -dac6_array.LEFT, 200.0)
-
-    def region(box):
-        return kdb.Region(kdb.Box(*(round(v * nm) for v in (box.x1, box.y1, box.x2, box.y2))))
-
-    g = nets.net("G")
-    avss = nets.region(nets.net("AVSS"), "met1")
-    gate = nets.region(g, "met1")
-    strips = kdb.Region()
-    for strip, _ in lanes:
-        strips += region(strip)
-    # off the strips G has met1 only at the reference unit's drain
-    (row, col), = [place for place, name in dac6_array.placement().items() if name == "REF"]
-    tile = region(Box(col * dac6_array.PITCH_X, bottoms[row], (col + 1) * dac6_array.PITCH_X, bottoms[row] + height))
-    assert not (gate - strips).is_empty() and ((gate - strips) - tile).is_empty()
-
-    # the guard covers each strip from the first G pin to the line's turn onto met2 at the right
-    for strip, guard in lanes:
-        run = (gate & region(strip)).bbox()
-        assert run.width() > 0.8 * 9 * dac6_array.PITCH_X * nm
-        band = region(Box(run.left / nm, guard.y1, run.right / nm, guard.y2))
-        assert (band - avss).is_empty(), f"guard beside the strip at y {strip.y1:.3f} has a gap"
-
-    # no switch line comes within one and a half track pitches of G on any layer; the track beside G, where
-    # SW5 ran before the guards, is 0.35 um off on met1
-    for layer in ("met1", "met2", "met3"):
-        near = nets.region(g, layer).sized(round(1.5 * tech.PITCH[layer] * nm))
-        for name in [f"SW{k}" for k in range(6)] + [f"SWB{k}" for k in range(6)]:
-            assert (near & nets.region(nets.net(name), layer)).is_empty(), f"{name} beside G on {layer}"

@@ -214,6 +214,7 @@ def test_skew_row_holds_the_sizing_limit():
     limit = json.loads(text)["skew_limit_ps"]
     rows = re.findall(r'name = "driver_skew_(?:rise|fall)"\nfigure = "[^"]+"\nmax = ([\d.]+)',
                       (ROOT / "signoff" / "primitives.toml").read_text())
+    # the rows keep 5.8 ps from the sizing with 0.15 um nfets, tighter than twice today's spread (2.93 ps)
     assert rows and all(float(value) <= limit + 1e-9 for value in rows)
 
 

@@ -131,8 +131,8 @@ def block_layout(parts):
     array = Placed(d, parts["array"], 0, 0)
     core = array.box()
     ring = rings.draw_ptap_ring(d, "AVSS", rings.grown(core, RING_GAP), rings.WIDTH)
-    y_pins = (min(array.pin(net)[1].y1 for net in dac6_array.SWITCH_PORTS) +
-              max(array.pin(net)[1].y2 for net in dac6_array.SWITCH_PORTS)) / 2
+    y_pins = (min(array.pin(net)[1].y1 for net in dac6_array.SWITCH_PORTS + ["G"]) +
+              max(array.pin(net)[1].y2 for net in dac6_array.SWITCH_PORTS + ["G"])) / 2
 
     # drivers' island beside the switch lines, the filter's island turned upright beyond it
     drv = parts["drivers"].drawing.bbox()

@@ -22,7 +22,6 @@ CURRENTS = {"OUT": 0.63, "OUTB": 0.63, "G": 0.01, "AVSS": 0.65}
 SWITCH_PORTS = [f"SW{k}" for k in range(BITS)] + [f"SWB{k}" for k in range(BITS)] + ["SWREF", "SWBREF"]
 PORTS = ["OUT", "OUTB"] + SWITCH_PORTS + ["VCASC", "G", "AVSS"]
 SHIELDED = ("OUT", "OUTB", "VCASC")
-RIGHT_PORTS = ("G", "OUTB", "OUT", "VCASC")
 
 PITCH_X = 9.2
 TOP_CHANNEL = 3.4
@@ -37,8 +36,6 @@ EDGE_PIN = 0.3
 # via3 from the met3 plane up to the met4 plane every 4 um rather than every 2 um: the extracted array's
 # factorization takes about 0.57 of the time, for a source spread of 43 uV instead of 34 uV at tt
 TOP_TIE = 4.0
-# G may run on met1 this far into a row from its G edge, where the unit holds no metal but its G pin
-GATE_STRIP = 0.45
 
 
 def placement():
@@ -142,16 +139,17 @@ def layout(sizing):
             y = round((bus.y1 + bus.y2) / 2, 4)
             via_array(d, "via", STRAP_CUTS, "x", x, y)
 
-    # edge pins: switch lines on the left, G and the shielded nets on the right beside dac6's bias branch
+    # edge pins: switch lines and G on the left, the shielded nets on the right
     x_left = -LEFT
     x_right = (SIDE - 1) * PITCH_X + metal.x2 + RIGHT
     y_mid = snap((bottoms[0] + bottoms[-1] + height) / 2)
+    left_names = SWITCH_PORTS + ["G"]
     edge = {}
-    for k, net in enumerate(SWITCH_PORTS):
-        y = snap(y_mid + (k - (len(SWITCH_PORTS) - 1) / 2) * 1.36)
+    for k, net in enumerate(left_names):
+        y = snap(y_mid + (k - (len(left_names) - 1) / 2) * 1.36)
         edge[net] = Box(x_left, y - EDGE_PIN / 2, x_left + EDGE_PIN, y + EDGE_PIN / 2)
-    for k, net in enumerate(RIGHT_PORTS):
-        y = snap(y_mid + (k - 2) * 4.08)
+    for k, net in enumerate(("OUTB", "OUT", "VCASC")):
+        y = snap(y_mid + (k - 1) * 4.08)
         edge[net] = Box(x_right - EDGE_PIN, y - EDGE_PIN / 2, x_right, y + EDGE_PIN / 2)
     for net, box in edge.items():
         d.pin(net, "met3", box)
@@ -163,48 +161,22 @@ def layout(sizing):
     for strap in (straps[0], straps[SIDE - 1]):
         d.pin("AVSS", "met2", Box(strap.x1, strap.y1, strap.x2, strap.y1 + 1.0))
 
-    # met1 AVSS guard in the channel beside each row edge that carries G pins, tied to every strap it crosses.
-    # G runs on the strip between that edge and the guard, because a switch line beside G couples unequal
-    # charge from SWk and SWBk into the mirror gate at every code step
-    lanes = gate_lanes(bottoms, height, straps[0].x1, straps[-1].x2)
-    strips = [strip for strip, _ in lanes]
-    guards = [d.rect("met1", guard.x1, guard.y1, guard.x2, guard.y2) for _, guard in lanes]
-    for guard in guards:
-        y = snap((guard.y1 + guard.y2) / 2)
-        for strap in straps:
-            if guard.x1 <= strap.x1 and strap.x2 <= guard.x2:
-                via_array(d, "via", STRAP_CUTS, "x", snap((strap.x1 + strap.x2) / 2), y)
-
-    # the reference unit's switch pins go before G, whose step down to that unit's drain would block them
-    order = ["OUT", "OUTB", "VCASC", "SWREF", "SWBREF", "G"] + [f"SW{k}" for k in reversed(range(BITS))] + \
-        [f"SWB{k}" for k in reversed(range(BITS))]
+    order = ["OUT", "OUTB", "VCASC"] + [f"SW{k}" for k in reversed(range(BITS))] + \
+        [f"SWB{k}" for k in reversed(range(BITS))] + ["SWREF", "SWBREF", "G"]
     if sorted(order + ["AVSS"]) != sorted(PORTS):
         raise ValueError(f"the route order {order} does not cover the ports {PORTS}")
     # inside the array met2 is kept for the step from a pin to its row's wire, so that the shielded nets run
     # on met3 over the rows and the others in the channels, and all of them turn on met2 at the edges
     core = Box(-0.5, y_low, (SIDE - 1) * PITCH_X + metal.x2 + 0.3, y_high)
-    trunk = Box(straps[SIDE - 1].x2 + 0.5, y_low, core.x2, y_high)
-    # the switch lines keep out of the margin on the right, which G shares with the shielded nets only
-    margin = Box(core.x2, y_low, x_right, y_high)
     nets = []
     for name in order:
         shield = name in SHIELDED
         layers = ("met2", "met3") if shield else router.LAYERS
         reach = 1.5 if shield else 5.0
-        if name == "G":
-            # G's pins on the strips join there on met1, and the strips meet on met2 beyond the last column's
-            # strap; other met2 only at the reference unit's drain
-            drains = [pin for pin in pins[name] if not any(_inside(pin.box, strip) for strip in strips)]
-            keepout = tuple(("met2", box) for box in _outside(core, [trunk], _keepout(core, drains, reach)))
-            keepout += tuple(("met1", box) for box in _outside(core, strips))
-            keepout += tuple(("met3", box) for box in _outside(core, [trunk]))
-        else:
-            keepout = tuple(("met2", box) for box in _keepout(core, pins[name], reach))
-        if name in SWITCH_PORTS:
-            keepout += tuple((layer, margin) for layer in router.LAYERS)
+        keepout = tuple(("met2", box) for box in _keepout(core, pins[name], reach))
         nets.append(Net(name, tuple(pins[name]), CURRENTS.get(name, 0.0), shield, layers, keepout))
-    ground = Net("AVSS", tuple(Pin("met2", s) for s in straps) + tuple(Pin("met1", b) for b in avss) +
-                 tuple(Pin("met1", g) for g in guards), CURRENTS["AVSS"])
+    ground = Net("AVSS", tuple(Pin("met2", s) for s in straps) + tuple(Pin("met1", b) for b in avss),
+                 CURRENTS["AVSS"])
     area = Box(x_left, y_low, x_right, y_high)
     report = router.route(d, nets, ground, area=area)
 
@@ -221,45 +193,6 @@ def layout(sizing):
     tie_up(d, plane, top, TOP_TIE)
     d.pin("AVSS", "met4", Box(top.x1, top.y1, top.x2, top.y1 + 1.0))
     return d, report
-
-
-def gate_rows():
-    """Rows that hold active units, and so G pins along their edge on the side of the top channel."""
-    grid = placement()
-    return [row for row in range(SIDE) if any(grid[(row, col)] for col in range(SIDE))]
-
-
-def gate_lanes(bottoms, height, x1, x2):
-    """(strip, guard) from x1 to x2 beside the G edge of every active row: the met1 strip inside the row in
-    which G runs along its pins, and the AVSS guard beyond it in the channel, at the least spacing from the
-    row's edge."""
-    width = density.width("met1", CURRENTS["AVSS"])
-    space = R["m1.2"]
-    lanes = []
-    for row in gate_rows():
-        if flipped(row):
-            edge = bottoms[row]
-            y1 = snap(edge - space - width)
-            strip = Box(x1, round(y1 + width, 4), x2, round(edge + GATE_STRIP, 4))
-        else:
-            edge = round(bottoms[row] + height, 4)
-            y1 = snap(edge + space)
-            strip = Box(x1, round(edge - GATE_STRIP, 4), x2, y1)
-        lanes.append((strip, Box(x1, y1, x2, round(y1 + width, 4))))
-    return lanes
-
-
-def _inside(box, outer):
-    return outer.x1 <= box.x1 and box.x2 <= outer.x2 and outer.y1 <= box.y1 and box.y2 <= outer.y2
-
-
-def _outside(core, holes, within=None):
-    """The parts of the core, or of the boxes `within` it, outside every hole."""
-    nm = router.NM
-    region = kdb.Region([kdb.Box(*(round(v * nm) for v in (b.x1, b.y1, b.x2, b.y2))) for b in (within or [core])])
-    for hole in holes:
-        region -= kdb.Region(kdb.Box(*(round(v * nm) for v in (hole.x1, hole.y1, hole.x2, hole.y2))))
-    return [Box(*(v / nm for v in rect)) for rect in router.region_rects(region)]
 
 
 def _keepout(core, pins, reach):
