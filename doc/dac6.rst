@@ -249,12 +249,13 @@ are recorded in ``doc/ramp_study.txt``. A run at tt takes 3,430 Newton iteration
 code time of 500 ns, 100 ps edges and a largest step of 50 ns.
 
 The code time is set by the mirror gate line, not by OUT. The switching pumps the gate line (IREF), whose
-level sets every unit's current, and it recovers over hundreds of ns. In a ramp at 20 ns a code the gate line stood 0.3 to 0.6 mV above its DC level
-after a few codes, and the drivers' supply VF sagged from 1.79 V to 1.41 V, although VF itself moved the DC
-output at 111111 by only 0.2 mV over that range (both runs with the AVSS mesh merged, as below). The likely source is the break-before-make of the drivers (both
-switches of a bit's units off for an inverter delay on every rising D_k), which this study did not isolate.
-Against the per-code DC operating points at tt, with the AVSS mesh of the extraction merged into one node
-(see DC convergence), the largest difference of a ramp sample was:
+level sets every unit's current, and it recovers over hundreds of ns. In a ramp at 20 ns a code the gate line
+stood 0.3 to 0.6 mV above its DC level after a few codes, and the drivers' supply VF sagged from 1.79 V to
+1.41 V, although VF itself moved the DC output at 111111 by only 0.2 mV over that range (both runs with the
+AVSS mesh merged, as below). The source was later traced to the switch lines' wiring beside the gate line
+in the array, not to the drivers' break-before-make (see Gate-line kick). Against the
+per-code DC operating points at tt, with the AVSS mesh of the extraction merged into one node (see DC
+convergence), the largest difference of a ramp sample was:
 
 .. list-table::
    :header-rows: 1
@@ -510,10 +511,10 @@ still moving and a slow tail could pass unseen. The operating point is where the
 
 The hold is 200 ns, more than twice the recovery's time constant, so that an exit from the band in the tail
 is seen. The largest time step is 1 ns. At 5 ns the stand-in's settling read up to 15 % short, because the
-band's crossing is interpolated between time points, and the run cost 151 s instead of 177 s at tt.
+band's crossing is interpolated between time points.
 
-B4 at every corner, ``signoff sim signoff/dac.toml settle ripple`` at commit 467516f, with the gate line
-guarded from the switch lines (see Gate-line kick below):
+B4 at every corner, ``signoff sim signoff/dac.toml settle ripple`` at commit 34086f3 on the extraction of
+that commit, whose layout is the one in main:
 
 .. list-table::
    :header-rows: 1
@@ -527,47 +528,45 @@ guarded from the switch lines (see Gate-line kick below):
      - LSB (mV)
      - iterations
    * - tt
-     - 5.26
-     - 1.94
-     - 3.24
-     - 2.75
-     - 16.07
-     - 1,408
+     - 4.70
+     - 2.01
+     - 3.22
+     - 2.82
+     - 16.08
+     - 1,407
    * - ss_hot_low
-     - 2.49
-     - 2.73
-     - 3.20
+     - 2.59
+     - 2.70
      - 3.09
-     - 18.95
-     - 1,393
+     - 3.34
+     - 18.96
+     - 1,309
    * - ff_cold_high
-     - 13.24
-     - 0.44
-     - 3.98
-     - 3.04
-     - 13.59
-     - 1,430
+     - 9.57
+     - 17.96
+     - 3.70
+     - 3.21
+     - 13.60
+     - 1,421
    * - ss_cold_low
-     - 1.11
-     - 3.54
-     - 4.56
-     - 6.22
-     - 17.58
-     - 1,428
+     - 1.10
+     - 3.32
+     - 4.41
+     - 6.55
+     - 17.59
+     - 1,406
    * - ff_hot_low
-     - 2.51
-     - 2.68
-     - 2.89
-     - 3.41
+     - 2.44
+     - 2.63
+     - 2.81
+     - 3.15
      - 19.26
-     - 1,285
+     - 1,181
 
-B4 (at most 50 ns) is met at every corner. The worst is 13.24 ns at ff_cold_high, rising, a margin of
-37 ns. Before the guards (commit 34086f3) the worst was 17.96 ns at ff_cold_high, falling. The glitch of 2.9
-to 4.6 LSB is the charge of the switch lines' edges on OUT and on the gate line, and it settles within the
-figures above. The gate line's excursion on the major carry is the fast spike through the M1 drains
-described below, and it was about the same before the guards, because on this step the bits' wiring
-couplings already cancelled in part.
+B4 (at most 50 ns) is met at every corner. The worst is 17.96 ns at ff_cold_high, falling, a margin of
+32 ns. The glitch of 2.8 to 4.4 LSB is the charge of the switch lines' edges on OUT and on the gate line,
+and it settles within the figures above. On this step the bits' couplings to the gate line (see Gate-line
+kick below) cancel in part.
 
 ``tests/test_bench_settle.py`` runs the deck on the stand-in block. A step from 000000 to 111111 settles in
 ln(2 x 63) time constants of the load with 1 pF, and with 0.5 pF of the block's own beside it, within 5 %.
@@ -581,13 +580,14 @@ after the sign-off. It steps the block from 000000 to 111111 and back and compar
 ln(2 x 63) R (1 pF + C), where R and C are the output's own at the code that the step ends on, from the
 admittance of OUT at 10 MHz (``tests/cases/output_admittance.sp``). At tt R and C read 1,617.5 ohm and
 286 fF at 000000 and 1,548.7 ohm and 769 fF at 111111, where the on switches are in triode and join their
-switch nodes to OUT. On the layout of commit 467516f the step back to 000000 settled in 10.16 ns against
-10.08 ns by hand. The step to 111111 settled in 9.00 ns against 13.26 ns, 32 % early, so the case stays in
-as a listed miss. Before the guards it settled in 6.85 ns, when the switch lines' coupling to the gate line
-raised every unit's current after the step. What is left has not been traced. The step spends most of its
-swing with the switches in saturation, where OUT's own capacitance is near the 286 fF of 000000, and with
-that value the hand figure is 9.64 ns, but the test keeps the capacitance of the code that the step ends on,
-as it was written.
+switch nodes to OUT. On the layout of commit 34086f3 the step back to 000000 settled in 10.12 ns against
+10.06 ns by hand. The step to 111111 settled in 6.85 ns against 13.25 ns, 48 % early, so the case stays in
+as a listed miss. All 63 switch lines rise on that step, and their coupling to the gate line (below) raises
+every unit's current for some 80 ns, so OUT overshoots towards the band and enters it early. With the gate
+line guarded (the trial below) the step settled in 9.00 ns against 13.26 ns, still 32 % early, and that
+rest has not been traced. The step spends most of its swing with the switches in saturation, where OUT's
+own capacitance is near the 286 fF of 000000, and with that value the hand figure is 9.64 ns, but the test
+keeps the capacitance of the code that the step ends on, as it was written.
 
 B5 and S_avdd_rejection
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -596,7 +596,7 @@ The ripple bench runs ``.ac`` with 1 V on DVDD at 10 MHz, and then with 1 V on A
 at 111111. The drivers run from VF, the output of the RC filter in the deep-n-well island, as drawn. Each
 code's operating point starts afresh from that code's nodesets, switch lines included, after a reset,
 because an ``alter`` of the code fell into gmin stepping at ff_cold_high. A run takes 26 to 34 iterations.
-The same runs as the B4 table, at commit 467516f:
+The same runs as the B4 table, at commit 34086f3:
 
 .. list-table::
    :header-rows: 1
@@ -609,43 +609,43 @@ The same runs as the B4 table, at commit 467516f:
      - AVDD (dB)
      - AVDD, OUT - OUTB (dB)
    * - tt
-     - 100.0
-     - 58.54
-     - 58.6
+     - 98.6
+     - 49.05
+     - 49.1
      - 0.0007
-     - 30.0
+     - 30.1
    * - ss_hot_low
-     - 99.6
-     - 58.68
-     - 58.8
-     - 0.0045
-     - 15.7
+     - 98.6
+     - 50.68
+     - 50.7
+     - 0.0046
+     - 15.6
    * - ff_cold_high
-     - 91.9
-     - 47.39
-     - 47.5
-     - 0.0006
-     - 33.5
+     - 91.3
+     - 43.74
+     - 43.8
+     - 0.0005
+     - 33.7
    * - ss_cold_low
-     - 101.0
-     - 59.24
-     - 59.3
+     - 99.4
+     - 48.85
+     - 48.9
      - 0.0016
-     - 22.7
+     - 22.8
    * - ff_hot_low
-     - 99.1
-     - 57.47
-     - 55.9
+     - 98.3
+     - 49.91
+     - 50.0
      - 0.0056
-     - 14.1
+     - 14.0
 
-B5 (at least 40 dB) is met at every corner, worst at 111111, where every unit is on OUT. The worst is
-47.39 dB at ff_cold_high, a margin of 7.4 dB. Before the guards (commit 34086f3) B5 read 43.74 to 50.68 dB,
-because the filtered ripple on the switch lines also reached every unit's gate. At 000000 no gate that switches current into OUT follows VF,
-and OUT rejects DVDD by more than 90 dB. S_avdd_rejection (at least 40 dB, a stretch row) reads 0 dB at
-every corner, as R12 foresaw: OUT is AVDD minus I R, and at 000000 it is AVDD itself. The rejection of
-OUT minus OUTB is printed beside it as this project's own figure. It is 14 to 34 dB at 1 MHz, and it is set
-by how far the two loads and the two sides' currents differ at the corner, worst at ff_hot_low.
+B5 (at least 40 dB) is met at every corner, worst at 111111, where every unit is on OUT. The worst is 43.74 dB
+at ff_cold_high, a margin of 3.7 dB. With the gate line guarded (the trial below) B5 read 47.39 to 59.24 dB,
+because the filtered ripple on the switch lines then no longer reached every unit's gate. At 000000 no gate that switches current
+into OUT follows VF, and OUT rejects DVDD by more than 90 dB. S_avdd_rejection (at least 40 dB, a stretch row)
+reads 0 dB at every corner, as R12 foresaw: OUT is AVDD minus I R, and at 000000 it is AVDD itself. The
+rejection of OUT minus OUTB is printed beside it as this project's own figure. It is 14 to 34 dB at 1 MHz, and
+it is set by how far the two loads and the two sides' currents differ at the corner, worst at ff_hot_low.
 
 ``tests/test_bench_ripple.py`` runs the deck on the stand-in block. 10 fF from DVDD onto OUT reads
 2 pi f R C within 0.05 dB, AVDD reaches OUT at 0 dB, and 100 kohm beside OUTB's load gives the differential
@@ -655,26 +655,27 @@ block without the nets that the nodesets name gives no figure.
 The hand check in ``tests/extracted/test_dac6_hand.py`` ties VF to the DVDD pin in a copy of the deck, so
 the filter is bypassed, and compares the rejection at 111111 with steer_kick's printed
 ``rejection_alone_db`` at tt from the primitives' sign-off (43.32 dB, 1.086 fF a unit with the 1,587 ohm
-load), within 3 dB. Before the guards (commit 34086f3) the copy read 26.25 dB, 17 dB worse. At 111111 all
+load), within 3 dB. On the layout of commit 34086f3 the copy read 26.25 dB, 17 dB worse. At 111111 all
 six SW lines carry the ripple, and their 44 fF to the gate line moved every unit's current, which outweighed
 the 68 fF of the on switches' own gates into OUT. With that wiring deleted from the netlist the copy read
-38.09 dB, and with the gate line's wiring to the M1 drains deleted as well, 38.33 dB. With the guards
-(commit 467516f) it reads 35.85 dB, 7.5 dB under steer_kick's figure. The remaining path has not been
-traced, and the case stays in as a listed miss.
+38.09 dB, and with the gate line's wiring to the M1 drains deleted as well, 38.33 dB. With the gate line
+guarded (the trial below) it read 35.85 dB, 7.5 dB under steer_kick's figure, and that rest has not been
+traced. The case stays in as a listed miss.
 
-B5 holds with its margin because of the filter (R7). Without it the block reads 35.85 dB at tt (26.25 dB
-before the guards), and the leading path is not the on switches' gate coupling that steer_kick measures. steer_kick's limit of 1.319 fF is the coupling that alone would meet B5 with no
-filter, and the row is missed at three corners (1.52 to 1.79 fF). The margin of B5 does not rest on that row,
-so its miss does not put B5 at risk. The row keeps its limit and stays listed.
+B5 holds with its margin because of the filter (R7). Without it the block reads 26.25 dB at tt, and the
+leading path is the switch lines' coupling to the gate line, not the on switches' gate coupling that
+steer_kick measures.
+steer_kick's limit of 1.319 fF is the coupling that alone would meet B5 with no filter, and the row is missed
+at three corners (1.52 to 1.79 fF). The margin of B5 does not rest on that row, so its miss does not put B5 at
+risk. The row keeps its limit and stays listed.
 
 Gate-line kick
 --------------
 
-As first drawn, a code change kicked the gate line of the 63 units' M1 (IREF), and the gate line recovered
-through the reference unit with a time constant near 85 ns at tt, so every unit's current was off for some
-100 ns. The mechanism was split on the extraction of commit 34086f3 at tt. Each run is a copy of the settle bench with
-code_a = 0 and code_b = 32 (D5 alone), 1 pF, a hold of 200 ns and waveforms written out, in which one path
-at a time is removed: coupling capacitors between the gate line's nodes and a named net deleted from the
+A code change kicks the gate line of the 63 units' M1 (IREF), and the gate line recovers through the
+reference unit with a time constant near 85 ns at tt, so every unit's current is off for some 100 ns. The mechanism was split on the extraction of commit 34086f3 at tt. Each run is a copy of the settle bench
+with code_a = 0 and code_b = 32 (D5 alone), 1 pF, a hold of 200 ns and waveforms written out, in which one
+path at a time is removed: coupling capacitors between the gate line's nodes and a named net deleted from the
 netlist, or VF held at 1.8 V by a source on the island's node. The kick is read against the DC level of the
 gate line, 686.793 mV at both codes.
 
@@ -744,20 +745,20 @@ drains: the 68.5 fF of wiring between the gate line and the M1 drains changed it
 it is M1's own gate-drain capacitance, moved by the switch nodes as the steering pair changes sides. The
 switch nodes themselves couple 0.09 fF to the gate line.
 
-As drawn a D5 step alone takes 107 ns to settle to 0.5 LSB into 1 pF, and 7.5 to 7.7 ns with the switch
-lines' coupling to the gate line deleted. The major carry of B4 settles in 4.7 ns at tt and 18 ns at worst
-because its bits' couplings oppose each other. The ramp's code time of 800 ns is set by this kick, since
-at 20 ns a code the ramp read 0.59 LSB off the DC transfer, at 100 ns 0.32 LSB and at 500 ns 0.032 LSB.
-The code time costs the ramp almost nothing, because its time steps double through the settling (see the
-ramp's time-step study), so a mend of the kick would not shorten the ramp's run.
+A D5 step alone takes 107 ns to settle to 0.5 LSB into 1 pF, and 7.5 to 7.7 ns with the switch lines'
+coupling to the gate line deleted. The major carry of B4 settles in 4.7 ns at tt and 18 ns at worst,
+because its bits' couplings oppose each other. The ramp's code time of 800 ns is set by this kick, since at 20
+ns a code the ramp read 0.59 LSB off the DC transfer, at 100 ns 0.32 LSB and at 500 ns 0.032 LSB. The code
+time costs the ramp almost nothing, because its time steps double through the settling (see the ramp's
+time-step study), so a mend of the kick would not shorten the ramp's run.
 
-The gate line is therefore guarded in the array (commit 0f00032, merged at 467516f). G runs on met1 along
-the row edges that carry its pins, between the edge and a met1 AVSS guard in the channel, and leaves the
-array on the right beside the bias side, so no switch line comes within 1.5 track pitches of it (the
-primitives reference, dac6_array). The mend uses no area: the guards lie in the channels, and dac6 stays at
-19,904 um2 against S_area's 20,000 um2. On the extraction of commit 467516f the gate line couples at most
-2.13 fF to any switch line (SW5 2.13 fF, SWB5 2.11 fF) and at most 0.49 fF between SW_k and SWB_k, and the
-same copy of the settle bench reads:
+The mend is to guard the gate line in the array, and it was drawn and tried (commit 0f00032, on branch
+gshield). G runs on met1 along the row edges that carry its pins, between the edge and a met1 AVSS guard in
+the channel, and leaves the array on the right beside the bias side, so no switch line comes within 1.5
+track pitches of it. It uses no area: the guards lie in the channels, and dac6 stays at 19,904 um2 against
+S_area's 20,000 um2. On its extraction (commit 467516f) the gate line couples at most 2.13 fF to any switch
+line (SW5 2.13 fF, SWB5 2.11 fF) and at most 0.49 fF between SW_k and SWB_k, and the same copy of the settle
+bench reads:
 
 .. list-table::
    :header-rows: 1
@@ -768,7 +769,7 @@ same copy of the settle bench reads:
      - settle falling (ns)
      - glitch (LSB)
      - IREF kick (mV)
-   * - as drawn before, commit 34086f3
+   * - as drawn, commit 34086f3
      - 106.9
      - 8.69
      - 1.10
@@ -779,10 +780,16 @@ same copy of the settle bench reads:
      - 0.61
      - 1.46
 
-A D5 step alone now settles like the copies with the coupling deleted. The kick that is left is the spike
+A D5 step alone then settles like the copies with the coupling deleted. The kick that is left is the spike
 through M1's gate-drain capacitance in the first nanosecond, which does not follow the direction of the
-code. The mend does not change the ramp's cost, whose code time of 800 ns stays, and the ramp at a shorter
-code time has not been run again. It raised B5's margin from 3.7 to 7.4 dB.
+code. B4 read 2.68 to 13.24 ns and B5 47.39 to 59.24 dB over the corners, and the fresh-clone ``.ci/run``
+at commit 13e9911 met both. The mend did not change the ramp's cost.
+
+The mend is not in main. In that run two planted faults of ``signoff/primitives.toml``, shield_deleted and
+unit_cascode_bypassed, no longer built: in each patched copy the router left one of the reference unit's
+drain pins on G unreached (met1 at 54.405, 52.380 um), so the faults check failed. The guarded route of G
+reaches that pin with too little room to survive a change elsewhere in the array, and it must be made
+robust before the mend comes in. Until then the kick stands as described above, under R18.
 
 DC convergence on the extracted block
 -------------------------------------

@@ -183,12 +183,12 @@ Findings R14 to R18
      - D5 alone kicked the mirror gate line by +3.25 mV rising and -3.92 mV falling, which recovered in 75
        to 105 ns and did not come from break-before-make.
      - serious
-     - The kick came from the gate line's wiring beside SW5 in the array (23.69 fF against 3.17 fF to
-       SWB5). The gate line runs behind met1 AVSS guards, at most 2.13 fF to any switch line.
+     - The kick comes from the gate line's wiring beside SW5 in the array (23.69 fF against 3.17 fF to
+       SWB5). The mend is to guard the gate line from the switch lines.
      - The study of the kick in the dac6 reference (Gate-line kick), with copies of the settle bench that
-       delete one coupling at a time: a D5 step alone settled in 106.9 ns as drawn and 7.74 ns guarded.
-       The settle bench in the sign-off (B4 at every corner) and the guard test of
-       ``tests/test_dac6_array.py``.
+       delete one coupling at a time, and the settle bench in the sign-off (B4 at every corner). The
+       guarded drawing settled a D5 step alone in 7.74 ns against 106.9 ns, but two planted faults no
+       longer built with it, and it is not in main (pending).
 
 Second review, S1 to S3
 -----------------------
@@ -290,11 +290,27 @@ for the carry bench the figure is the mean of the 40 samples of the corner.
      - 3,444 and 3,872
      - not run
      - 806 and 1,044
+   * - settle
+     - 10
+     - 1,407 and 1,421
+     - 288 (tt)
+     - 330 and 338
+   * - ripple
+     - 10
+     - 30 and 34
+     - 13.5 and 17.3
+     - 19.7 and 25.7
 
 The load meets its budget since ``set skywaterpdk`` is in signoff's ``.spiceinit`` (from the ``[spice] init``
 of ``signoff/dac.toml``); without it the same load took 8.8 s. The supply bench meets its budget. The carry,
 steps and ramp benches miss theirs (pending under R16) by the factorization alone: at 40 ms an iteration the carry would take
-about 7 s, the steps bench 50 s and the ramp 140 s. Three attempts on each are recorded:
+about 7 s, the steps bench 50 s and the ramp 140 s. The settle and ripple benches, added later, were run
+on the extraction of commit 8e32bba: "alone" there means one run at a time on one core, with a helper's
+runs on four other cores. Their iterations are from ``signoff sim`` at commit 34086f3, and their "in CI"
+figures from the fresh-clone run at commit 13e9911, whose layout had the gate line guarded (see the dac6
+reference, Gate-line kick) and took 1,408 and 1,430 iterations. The
+settle bench misses its 10 s by its transient, 400 ns of time steps of at most 1 ns through two edges of the
+extracted block, and the ripple bench misses by its two fresh operating points; both stay under R16. Three attempts on each are recorded:
 
 * carry: a reset before each code (the bench of 2762dc2, 21.8 s at tt on the machine of that commit, 4
   netlist expansions of 1.4 to 3 s each); a point at 0 V supplies before each code in one ``.dc`` (257 to 411
@@ -474,7 +490,39 @@ four cores, with the same figures (0.0090 LSB at tt).
 Whole CI
 ~~~~~~~~
 
-``.ci/run`` in a fresh clone at commit 5a0b1b8 (via3 every 4 um, the array's weight bench by altered
+``.ci/run`` in a fresh clone at commit 13e9911 (the settle and ripple benches in the sign-off, the gate line
+guarded, row_placement_dac6 in ``signoff/primitives.toml`` so that dac6's four spec faults get two jobs
+each), with an empty HOME, under ``/usr/bin/time -v``, on 8 cores, took 5,302 s (1 h 28 min 22 s) and
+22,084 core-s (21,810 s user and 274 s system time), 416 % of one core on average. It exited 2: dac6 ended
+SIGNOFF OPEN with only listed items open, and the primitives ended SIGNOFF FAIL because the planted faults
+shield_deleted and unit_cascode_bypassed no longer built with the guarded gate line (see the dac6 reference,
+Gate-line kick). The guards were taken out again for the commit that follows it. The parts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Part
+     - Wall time (s)
+   * - pytest (1,131 tests)
+     - 133
+   * - ``signoff/dac.toml``: lvs, drc, pex
+     - 47
+   * - ``signoff/dac.toml``: spec (200 carry runs, 5 ramps, 5 settle, 5 ripple, 5 supply)
+     - 1,462
+   * - ``signoff/dac.toml``: faults (4 entries, two jobs each)
+     - 2,681
+   * - ``signoff/primitives.toml``: drc, lvs, pex
+     - 91
+   * - ``signoff/primitives.toml``: spec
+     - 143
+   * - ``signoff/primitives.toml``: faults (7 entries, two failed to build)
+     - 800
+
+With two jobs for each of dac6's faults, msb_unit_removed_carry's 200 carry runs took about 45 minutes
+instead of about 85. The run still misses 60 minutes and 12,000 core-s, and R17 stays open.
+
+Earlier, ``.ci/run`` in a fresh clone at commit 5a0b1b8 (via3 every 4 um, the array's weight bench by altered
 sources, ``patience = 2``), with an empty HOME, under ``/usr/bin/time -v``, on 8 cores, started at 21:57 and
 was still in the primitives' sign-off at the end of the working session, so it has no wall time or
 core-seconds yet. Its parts so far, and the primitives' sign-off of a second fresh clone at the same commit

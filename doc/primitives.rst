@@ -937,9 +937,10 @@ The bench ``drivers`` loads each output of the extracted cell with the array's s
 capacitor, feeds VF and DVDD from vdd, steps every D_k at once, and prints the delay of each output
 for both directions of the D edge. ``skew_rise_ps`` and ``skew_fall_ps`` are the spread over the six bits,
 largest less smallest, the larger of the SW_k and SWB_k spreads. The rows ``driver_skew_rise`` and
-``driver_skew_fall`` allow 5.6 ps, about twice the largest spread of the sizing's delays at any corner,
-2.77 ps at ss_cold_low with D falling with the array's loads of the guarded gate line, so that the layout
-may add as much skew as the widths leave.
+``driver_skew_fall`` allow 5.8 ps, twice the largest spread of the sizing's delays at any corner when the
+nfets were 0.15 um long (2.89 ps at ss_cold_low with D falling), so that the layout may add as much skew as
+the widths leave. With the nfets at 0.18 um the sizing's largest spread is 2.93 ps, and the rows keep
+5.8 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1057,7 +1058,7 @@ gates, so that M2's drain reaches the contacted switch drains, and every termina
 LVS drops the dummies as shorted devices. Rows alternate in orientation, so the tops of two rows (switch,
 VCASC and G pins) face one channel of 3.4 um and their bottoms (SWB pins and the tap buses) face one of
 2.72 um. Two rows and their channels take 20.4 um, 30 met3 tracks. The cell is 106.2 by 99.6 um
-(10,580 um2), with 8.28 um on the left for the switch lines and 6.44 um on the right for G, OUT, OUTB
+(10,580 um2), with 8.28 um on the left for the switch lines and G and 6.44 um on the right for OUT, OUTB
 and VCASC.
 
 .. list-table::
@@ -1082,7 +1083,7 @@ and VCASC.
    * - G
      - met3
      - source-nfet gates of all 64 units and both switch drains of the reference unit, which is a diode
-       through its cascode and switch, right edge below OUTB
+       through its cascode and switch, left edge
    * - AVSS
      - met2, met4
      - sources, taps and dummies; the bottom ends of the outer straps and the met4 plane
@@ -1090,20 +1091,10 @@ and VCASC.
 The subcircuit holds the unit's subcircuit and one instance a unit (``XD5_0`` to ``XD5_31`` down to
 ``XD0_0`` and ``XREF``), so each unit's node P can be found by its instance name.
 
-The nets are routed in the order OUT, OUTB, VCASC, SWREF, SWBREF, G, SW5 to SW0 and SWB5 to SWB0. Inside
+The nets are routed in the order OUT, OUTB, VCASC, SW5 to SW0, SWB5 to SWB0, SWREF, SWBREF and G. Inside
 the array every net is kept off met2 except in a window about each of its pins, so the shielded nets run
-on met3 over the rows, one wire a row each, and the switch lines run in the channels. OUT, OUTB, VCASC and
-G turn down the right edge on met2 and the switch lines down the left edge.
-
-G runs on met1 along the row edges that carry its pins, in a strip between that edge and a met1 AVSS guard
-in the channel at the least spacing, tied to every strap it crosses. The strips meet on met2 beyond the
-last column's strap. The guards keep the switch lines away from the gate line, because a switch line
-beside G couples unequal charge from SW_k and SWB_k into every unit's gate at each code step (see the dac6
-reference, Gate-line kick). Before the guards G was routed last, in the channels, and it coupled 23.69 fF
-to SW5 against 3.17 fF to SWB5. With them the extracted dac6 reads at most 2.13 fF to any switch line and
-at most 0.49 fF between SW_k and SWB_k. ``tests/test_dac6_array.py`` holds the guards, the strips and a
-clearance of 1.5 track pitches between G and every switch line. The shields check does not cover G,
-because the row side of G's strip is AVSS only in part. The route report of the run
+on met3 over the rows, one wire a row each, and the others run in the channels. OUT, OUTB and VCASC turn
+down the right edge on met2 and the switch lines and G down the left edge. The route report of the run
 below gives OUT 600 um of met3 and 69 um of met2, 63 layer changes of three via cuts and 72 of two via2
 cuts.
 
@@ -1120,10 +1111,8 @@ code 111111 with OUT and OUTB at 0.9 V, and prints the spread; the own row ``arr
 to a tenth of the unit's sigma, 0.1 x 0.747 % / 13.08 %/V = 57.1 uV. A layout that was not committed read
 105 uV at tt with the straps and the met3 plane alone and 29 uV with the met4 plane added (``signoff sim``
 of the bench), and 34 uV with via3 every 2 um. The committed layout, with via3 every 4 um because that
-halves the array's factorization time (see the design review, AVSS drawing), read 43.3 uV at every corner,
-which moves a unit by 0.057 %. With the gate line's guards, which tie more met1 to the straps, it read
-41.07 uV at tt (``signoff sim signoff/primitives.toml array_weights avss_drop --corner tt`` at commit
-0f00032). A test runs the bench's script on a hand-written netlist
+halves the array's factorization time (see the design review, AVSS drawing), reads 43.3 uV at every corner,
+which moves a unit by 0.057 %. A test runs the bench's script on a hand-written netlist
 of known resistors and currents and holds both figures to the hand values.
 
 The bench ``array_weights`` feeds 10 uA into G and biases VCASC from the sizing's replica diode. OUT and
