@@ -1,7 +1,8 @@
 """Hand checks of the settle and ripple benches on the extracted dac6 at tt.
 
 They need the block extracted by `signoff extract signoff/dac.toml dac6` and the primitives' sign-off run of
-steer_kick, so `make test` runs them after the sign-off; a missing input fails them.
+steer_kick, so `make test` runs them after the sign-off. A missing input, a stale edit or a garbled log fails
+them outright rather than as the listed miss, which only an assertion on a figure may show.
 """
 import math
 import re
@@ -10,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from wakrim import spice
+from wakrim.analysis import cost
 from wakrim.sizing.dac6 import LIMITS, load_corners
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,29 +23,39 @@ ADMITTANCE = ROOT / "tests" / "cases" / "output_admittance.sp"
 CLOAD = 1e-12
 
 
-def extracted(path, edits=()):
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run signoff extract signoff/dac.toml dac6"
+def extracted(path, options, edits=()):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing: run signoff extract signoff/dac.toml dac6")
     text = path.read_text()
     for old, new in edits:
-        assert old in text, old
+        if old not in text:
+            pytest.fail(f"{path} no longer holds {old!r}")
         text = text.replace(old, new)
     lines = text.splitlines()
     header = spice.model_header(load_corners(LIMITS)["tt"])
-    return "\n".join([lines[0], header, ".option rshunt=1e10", f".include {NETLIST}"] + lines[1:]) + "\n"
+    option = [f".option {options}"] if options else []
+    return "\n".join([lines[0], header, *option, f".include {NETLIST}"] + lines[1:]) + "\n"
 
 
 def run(path, tmp_path, figures, edits=()):
-    return spice.run(extracted(path, edits), tmp_path, figures, init=["set skywaterpdk"])
+    # the options and .spiceinit lines that signoff adds to every run of signoff/dac.toml
+    options, init = cost.spice_table()
+    try:
+        return spice.run(extracted(path, options, edits), tmp_path, figures, init=init)
+    except spice.SpiceError as error:
+        pytest.fail(str(error))
 
 
 def printed(log, name):
-    assert log.is_file(), f"{log} is missing: the primitives' sign-off must run first"
+    if not log.is_file():
+        pytest.fail(f"{log} is missing: the primitives' sign-off must run first")
     found = re.findall(rf"^{name}\s*=\s*({spice.NUMBER})\s*$", log.read_text(), re.M)
-    assert len(found) == 1, f"{log}: {len(found)} values of {name}"
+    if len(found) != 1:
+        pytest.fail(f"{log}: {len(found)} values of {name}")
     return float(found[0])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss wakrim:miss:settle_full_scale_hand")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss wakrim:miss:settle_full_scale_hand")
 def test_full_scale_step_against_ln_126_rc(tmp_path):
     # by hand: from 000000 to 111111 OUT moves 63 LSB, and a single-pole step comes within half an LSB of its
     # end after ln(2 x 63) time constants; R and C are the output's own, at the code it ends on, from the
@@ -60,7 +72,7 @@ def test_full_scale_step_against_ln_126_rc(tmp_path):
     assert found["settle_fall_ns"] == pytest.approx(fall, rel=0.2)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss wakrim:miss:ripple_unfiltered_hand")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss wakrim:miss:ripple_unfiltered_hand")
 def test_unfiltered_ripple_against_steer_kick(tmp_path):
     # the drivers' supply VF tied to the DVDD pin in a copy of the deck, so the filter is bypassed; at 111111
     # every on switch's gate then carries the whole ripple, and steer_kick's figure at tt is the rejection that
