@@ -47,23 +47,29 @@ pytest: all
 	$(SIGNOFF) extract signoff/primitives.toml $(FILTER)
 	$(PYTHON) -m pytest -q
 
+# the configurations run side by side, so that the cores which one leaves idle in its faults check, where each
+# planted fault gets an even share, serve the others
 signoff: all
-	@mkdir -p build/verdicts; status=0; \
+	@mkdir -p build/verdicts; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/verdicts/$$name.rc; \
+		{ $(SIGNOFF) run $$config > build/verdicts/$$name.txt 2>&1; echo $$? > build/verdicts/$$name.rc; } & \
+	done; wait; status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		$(SIGNOFF) run $$config > build/verdicts/$$name.txt 2>&1; rc=$$?; \
 		cat build/verdicts/$$name.txt; \
+		rc=$$(cat build/verdicts/$$name.rc 2>/dev/null || echo none); \
 		last=$$(tail -n 1 build/verdicts/$$name.txt); \
 		case "$$last" in \
-			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$rc -eq 0 ] || status=1 ;; \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ "$$rc" = 0 ] || status=1 ;; \
 			*) echo "make: $$config ended in '$$last' (exit $$rc)"; status=1 ;; \
 		esac; \
 	done; \
 	echo; echo "Open items, signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 
-# the ramp at tt against the committed .dc transfer of the steps bench, the carry table of B2's runs, and the
-# hand checks of the settle and ripple benches on the extracted block
+# the ramp at tt against the committed .dc transfer of the steps bench, the carry table of B2's runs, the
+# hand checks of the settle and ripple benches and the gradient bench's known-shift test on the extracted block
 test: pytest signoff
 	$(PYTHON) -m wakrim.analysis.linearity build/signoff/dac/spec/ramp/tt/transfer.txt \
 		--against tests/cases/steps_tt.txt --within 0.05
