@@ -222,6 +222,13 @@ cannot rise above the supply and the reference current is not counted in AVDD's.
      - ``dvdd_rejection_db`` (the worse code), ``avdd_rejection_db``, each code's figure, and the
        rejection of OUT minus OUTB (``_diff_db``)
      - B5, S_avdd_rejection
+   * - gradient
+     - a command bench (``wakrim/analysis/gradient_bench.py``): a copy of the extracted netlist with a series
+       gate source of G d on every unit source finger, then one operating point at each of the 64 codes as
+       in the steps bench
+     - ``inl_lsb`` (the larger of ``inl_endpoint_lsb`` and ``inl_bestfit_lsb``, both printed),
+       ``units`` and ``largest_shift_mv``
+     - B1_gradient
 
 ``tests/test_bench_dac6.py`` runs the decks on a stand-in block of six switched sinks with ideal loads.
 The ideal block reads back every code in order with steps of exactly one LSB, in the steps, ramp and carry
@@ -668,6 +675,165 @@ steer_kick measures.
 steer_kick's limit of 1.319 fF is the coupling that alone would meet B5 with no filter, and the row is missed
 at three corners (1.52 to 1.79 fF). The margin of B5 does not rest on that row, so its miss does not put B5 at
 risk. The row keeps its limit and stays listed.
+
+Gradient
+~~~~~~~~
+
+B1_gradient is the INL of the extracted block under the stated threshold gradient, 0.2 mV/um along the
+array diagonal. The gradient bench is a command bench (``wakrim/analysis/gradient_bench.py``, ``cell =
+"dac6"``) that works on its own copy of the rc netlist that signoff hands it in ``$SIGNOFF_NETLIST``.
+
+The units and their places come from the built ``build/gds/dac6.gds``, through the gate extraction of the
+centroid check. Each weight's units are traced from its switch line (the centroid check's switch key), so a
+unit keeps its weight wherever its tile is placed. A unit's place is the centroid of its two M1 fingers, and
+its distance is d = ((x - xc) + (y - yc)) / sqrt(2) from the centre of the unit gates' bounding box, dummies
+included, as in the hand model of ``wakrim/analysis/gradient.py``.
+
+In the netlist an M1 finger is an nfet of the units' W and L (6/3 um) with one side on AVSS and the other on
+a net that a device gated by VCASC also has on a side. That net is the unit's own node P, between M1 and
+M2. Extraction renumbers the devices and keeps the schematic's name of P for few units, so the bench keys
+each unit by a point of its node P:
+
+* The rc netlist names an unlabelled net after a point on it, in um with ``_`` for the decimal point and
+  ``n`` for a minus (``net_12_49_41_315`` is the point (12.49, 41.315) um). A name that reads two ways
+  (``net_12_41_315``) is tried both ways.
+* A node that keeps a schematic name (``xa_xref_p`` and ``xa_xd0_0_p`` on this layout) is placed by
+  Magic's own point in its piece names (``xa_xd0_0_p__a_8018_8263t0``). Magic's unit, 0.005 um, is read
+  from the pieces that carry both kinds of name.
+* The node belongs to the unit whose gate centroid lies within half a pitch of the point, and to no other.
+
+The point lies on the drawn node, so it moves with whatever a layout fault moves, and the place is read from
+the same GDS, never from a name or the order of the devices. The bench fails unless each of the 64 units owns
+exactly one node with two fingers. A finger of another size leaves its node with one finger, a node that
+joins two units lies near both of them, and a unit with no node is named in the message.
+
+Every finger's gate is moved behind a series source of G d, so it sees the gate line less G d and its
+threshold rises by G d. A unit above and to the right of the centre (d > 0) loses current. The 64 codes are
+then taken as fresh operating points after ``alter`` of a code source, as in the steps bench, because the
+figure is static. At tt the ramp's transfer lies within 0.05 LSB of the DC transfer (``make test``). The
+figure ``inl_lsb`` is the larger of the endpoint and the best-fit INL of ``linearity.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Corner
+     - inl_lsb
+     - Endpoint
+     - Best fit
+     - B1_endpoint (ramp, no gradient)
+     - Iterations
+   * - tt
+     - 0.032
+     - 0.032
+     - 0.025
+     - 0.033
+     - 1,171
+   * - ss_hot_low
+     - 0.192
+     - 0.192
+     - 0.177
+     - 0.151
+     - 1,542
+   * - ff_cold_high
+     - 0.030
+     - 0.030
+     - 0.025
+     - 0.022
+     - 1,082
+   * - ss_cold_low
+     - 0.060
+     - 0.060
+     - 0.046
+     - 0.054
+     - 1,395
+   * - ff_hot_low
+     - 0.236
+     - 0.236
+     - 0.222
+     - 0.172
+     - 1,418
+
+B1_gradient (at most 0.5 LSB) is met at every corner, worst 0.236 LSB at ff_hot_low (``signoff sim
+signoff/dac.toml gradient`` with the bench of commit 15881ef, on the layout of main at 1af0c8d). The ramp's
+B1_endpoint beside it is from the fresh-clone CI run at commit 82156a4. The stress gradient moves the units by up to 9.6 mV (a corner
+unit 48 um from the centre along the diagonal), and the common-centroid placement cancels its linear part
+between the weights.
+
+The planted fault ``row_placement_gradient`` of ``signoff/dac.toml`` (the patch
+``tests/faults/row_placement_dac6.patch``, the array filled row by row) reads 1.070 LSB at tt, so it fails
+B1_gradient. The hand model of ``wakrim/analysis/gradient.py`` (each finger's current scaled by
+1 - (gm/I) G d, gm/I = 13.08 /V from the sizing, on the same two GDS files) gives 1.146 LSB for the row fill
+and 0.017 LSB for the common centroid at the same G. The simulated row figure is 7 % under the hand one,
+because the unit's gm is degenerated by the AVSS wiring and its sources' own resistance (the known-shift test
+below reads 2.5 % under gm times the shift on one unit).
+
+The known-shift test (``tests/extracted/test_gradient_shift.py``, run by ``make test`` after the sign-off)
+shifts the two fingers of the D5 unit at (67.835, 85.115) um by 2 mV at code 111111 and compares the change
+of their drain current with gm times the shift, gm being the sum of the fingers' kit operating-point gm. At tt
+it read -253.3 nA against -259.8 nA, within the test's 5 %. The same file checks that 64 units and 128
+fingers are found, with the count of each weight, and that a finger made 5.9 um wide and two units' nodes
+joined under one name each fail the bench.
+
+INL against G at tt, both placements, for the datasheet. The runs are the bench's module run by hand with
+``--g`` on the extracted netlists of ``signoff sim signoff/dac.toml gradient --corner tt`` (at commit
+15881ef for the common centroid, and on a copy of it with ``tests/faults/row_placement_dac6.patch``
+applied for the row fill), with the environment that signoff gives a command bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - G (mV/mm)
+     - Common centroid, endpoint (LSB)
+     - Common centroid, best fit (LSB)
+     - Row fill, endpoint (LSB)
+     - Row fill, best fit (LSB)
+   * - 0
+     - 0.022
+     - 0.018
+     - 0.107
+     - 0.092
+   * - 10
+     - 0.022
+     - 0.017
+     - 0.066
+     - 0.044
+   * - 20
+     - 0.023
+     - 0.017
+     - 0.050
+     - 0.042
+   * - 50
+     - 0.024
+     - 0.019
+     - 0.198
+     - 0.190
+   * - 100
+     - 0.026
+     - 0.021
+     - 0.483
+     - 0.474
+   * - 200
+     - 0.032
+     - 0.025
+     - 1.070
+     - 1.059
+   * - 300
+     - 0.047
+     - 0.036
+     - 1.682
+     - 1.665
+
+The G = 200 row is the sign-off run at tt. At G = 0 the row fill already reads 0.107 LSB against 0.022 LSB
+for the common centroid, because its weights sit at different places in the array's own systematic errors
+(AVSS drop and wiring), which the common centroid cancels as it cancels a gradient. That error and a small
+gradient partly cancel in the row fill, so its INL dips at 10 and 20 mV/mm before the gradient takes over.
+Near 10 mV/mm, the gradient expected beside the microcontroller core, the two placements read 0.022 and
+0.066 LSB, both far inside B1's 0.5 LSB, so only the stress value tells them apart, as the architecture
+states. One gradient run took 229 s of ngspice time (the row-placed copy, alone on one core) at tt against the architecture's 70 s for a ramp run
+(pending under R16): its 64 fresh operating points cost 1,143 Newton iterations of about 0.14 s of
+factorization each.
 
 Gate-line kick
 --------------

@@ -39,16 +39,19 @@ Findings R1 to R13
        weights at point-symmetric central positions.
      - The row_placement fault against the centroid check, and a test of the gradient model against a
        hand calculation on the built 6-bit array. Both exist. The fault row_placement_dac6 plants the
-       same placement in dac6's array, which the centroid check fails. B1_gradient waits for the dac6
-       layout and is open under its own row of the dac configuration.
+       same placement in dac6's array, which the centroid check fails, and row_placement_gradient of
+       ``signoff/dac.toml`` plants it against B1_gradient, which reads 1.070 LSB at tt with it against
+       0.032 LSB as drawn (hand model 1.146 and 0.017 LSB).
    * - R3
      - The kit's nfet_01v8 has no threshold-shift instance parameter and extracted devices are renumbered,
        so the gradient cannot be applied in a plain deck.
      - serious
      - A command bench reads the extracted netlist, finds each M1 by its own source-to-cascode net, and
        adds a series gate source of G times d.
-     - A test that shifts one unit by a known amount and compares its current change with gm times the
-       shift. Not built yet (pending).
+     - ``test_known_shift_moves_the_unit_by_gm_times_the_shift`` in ``tests/extracted/test_gradient_shift.py``
+       (2 mV on one D5 unit at tt, -253.3 nA against -259.8 nA), with the tests beside it that a netlist
+       with an M1 finger of another size or two units' nodes joined fails the bench and that 64 units are
+       found; ``tests/test_gradient_bench.py`` for the netlist reading.
    * - R4
      - The MIM top plate connects only through via3 to met4, so a router on met1 to met3 leaves C1 and C2
        open in LVS.
@@ -108,8 +111,8 @@ Findings R1 to R13
        ``.dc`` point afresh, so steps and carry step their codes by ``alter`` and ``op``.
      - ``.ci/run`` timed on 8 and on 2 cores, with each part's time in the run-time table below, which also
        gives the per-run times and iterations of the supply, carry, steps, ramp, settle and ripple benches;
-       the cause of the gmin stepping is in the dac6 reference (DC convergence). The gradient bench does
-       not exist yet (pending).
+       the cause of the gmin stepping is in the dac6 reference (DC convergence). The gradient bench's runs
+       are in the same table. No run on 2 cores has a figure (R17).
    * - R10
      - For a 3sigma row ``spec/values.csv`` holds only mean minus and plus 3 sigma.
      - minor
@@ -172,7 +175,7 @@ Findings R14 to R18
      - The AVSS drawing is chosen by the measured factorization time and the source drop.
      - ``make cost`` prints the counts, AMD's multiply count and the times of dac6 and of its array. Fifteen
        drawings are recorded in the AVSS drawing table below; via3 every 4 um is in. The aims of 15 and 20 ms
-       an iteration and the carry, steps and ramp ceilings are still missed (pending).
+       an iteration and the carry, steps, ramp, settle, ripple and gradient ceilings are still missed (pending).
    * - R17
      - The ceilings times the runs did not add up to 60 minutes on 2 cores.
      - serious
@@ -300,6 +303,11 @@ for the carry bench the figure is the mean of the 40 samples of the corner.
      - 30 and 34
      - 13.5 and 17.3
      - 19.7 and 25.7
+   * - gradient
+     - 70
+     - 1,171 and 1,082
+     - 229 (tt, the row-placed copy, 1,143 iterations)
+     - @@GRADIENT_CI@@
 
 The load meets its budget since ``set skywaterpdk`` is in signoff's ``.spiceinit`` (from the ``[spice] init``
 of ``signoff/dac.toml``); without it the same load took 8.8 s. The supply bench meets its budget. The carry,
@@ -324,6 +332,11 @@ extracted block, and the ripple bench misses by its two fresh operating points; 
 * ramp: about 50 variants of edge time, largest step, integration and code time, recorded in
   ``doc/ramp_study.txt``; the bench halves the iterations of 2762dc2's (6,557 to 3,430 at tt), and no variant
   went much below 3,400 while it stayed within 0.05 LSB of the DC transfer.
+
+The gradient bench, added last, takes the 64 codes as fresh operating points like the steps bench, and
+misses its 70 s in the same way (pending under R16). Its iterations are from ``signoff sim signoff/dac.toml
+gradient`` at every corner on the layout of main at 1af0c8d, five runs on two cores; its "alone" figure is
+ngspice's elapsed time for the row-placed copy at tt, run alone on one core.
 
 The next step on all three is the cost of an iteration, which the AVSS drawing sets (R16).
 
@@ -490,7 +503,14 @@ four cores, with the same figures (0.0090 LSB at tt).
 Whole CI
 ~~~~~~~~
 
-``.ci/run`` in a fresh clone at commit 13e9911 (the settle and ripple benches in the sign-off, the gate line
+``.ci/run`` in a fresh clone at commit 82156a4 (the gate line's guards out again), with an empty HOME, under
+``/usr/bin/time -v``, on 8 cores, exited 0 after 5,457 s (1 h 30 min 57 s) and 21,443 core-s (21,152 s user
+and 291 s system time). pytest passed 1,129 tests with 1 expected failure. dac6 ended SIGNOFF OPEN (spec 7 of
+9 in 1,476 s, faults 4 of 4 in 2,534 s) and the primitives ended SIGNOFF OPEN (faults 7 of 7 in 774 s), both
+with only listed items open, and ``make test``'s checks after the sign-off passed with the two listed misses
+of ``tests/extracted``.
+
+Before it, ``.ci/run`` in a fresh clone at commit 13e9911 (the settle and ripple benches in the sign-off, the gate line
 guarded, row_placement_dac6 in ``signoff/primitives.toml`` so that dac6's four spec faults get two jobs
 each), with an empty HOME, under ``/usr/bin/time -v``, on 8 cores, took 5,302 s (1 h 28 min 22 s) and
 22,084 core-s (21,810 s user and 274 s system time), 416 % of one core on average. It exited 2: dac6 ended
