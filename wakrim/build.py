@@ -46,6 +46,13 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     return cells, parts
 
 
+def simple_parts(parts, sizing_path=dac6_sizing.OUTPUT):
+    """The parts of dac6_simple: dac6's own, with the array and the bias part drawn without the cascode. The
+    drivers stay those sized on dac6's array, so that the two blocks differ in the cascode alone."""
+    values = dataclasses.asdict(dac6_sizing.load(sizing_path))
+    return dict(parts, array=dac6_array.array(values, cascode=False), bias=dac6_bias.bias(values, cascode=False))
+
+
 def comparisons(sizing_path=dac6_sizing.OUTPUT):
     sizing = dac6_sizing.load(sizing_path)
     return [mirror.mirror_array(6, sizing.m1_w, sizing.m1_l, sizing.m1_fingers, placement="row")]
@@ -76,7 +83,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     names = []
     cells, parts = primitives()
-    for primitive in cells + [dac6.block(parts)]:
+    for primitive in cells + [dac6.block(parts), dac6.block(simple_parts(parts), cascode=False)]:
         write(primitive, args.out)
         names.append(primitive.name)
     # arrays drawn only to be compared with a listed cell, never signed off

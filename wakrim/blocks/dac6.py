@@ -46,11 +46,15 @@ def block_nets(part, primitive):
     return tuple(rename.get(port, port) for port in primitive.ports)
 
 
-def block_schematic(parts):
+def cell_name(cascode=True):
+    return BLOCK + ("" if cascode else "_simple")
+
+
+def block_schematic(parts, cascode=True):
     """The subcircuits of the parts, each once, and the block's own subcircuit over them."""
     text = "".join(parts[part].spice for part in INSTANCES)
     devices = [(instance, block_nets(part, parts[part]), parts[part].name, {}) for part, instance in INSTANCES.items()]
-    return text + subckt(BLOCK, BLOCK_PORTS, devices)
+    return text + subckt(cell_name(cascode), BLOCK_PORTS, devices)
 
 
 def _trans(dx, dy, turn=0):
@@ -124,10 +128,11 @@ def _array_ground(primitive, placed):
     return anchors
 
 
-def block_layout(parts):
+def block_layout(parts, cascode=True):
     """Array in the middle inside the AVSS P+ ring; the drivers' island and the filter's island on the side of the
-    switch gate lines; the loads and the bias branch on the side of OUT; every net routed."""
-    d = Drawing(BLOCK)
+    switch gate lines; the loads and the bias branch on the side of OUT; every net routed. Without the cascode
+    the array has no VCASC pin, and the bias part, CG alone, is placed under the loads."""
+    d = Drawing(cell_name(cascode))
     array = Placed(d, parts["array"], 0, 0)
     core = array.box()
     ring = rings.draw_ptap_ring(d, "AVSS", rings.grown(core, RING_GAP), rings.WIDTH)
@@ -150,9 +155,12 @@ def block_layout(parts):
     res = parts["loads"].drawing.bbox()
     loads = Placed(d, parts["loads"], ring.extent.x2 + SPACE - res.x1, out_pin.y2 + LOAD_RISE - res.y1)
     bias_box = _moved(parts["bias"].drawing.bbox(), 0, 0, 90)
-    bias_pin = _moved(pin_box(parts["bias"], "VCASC"), 0, 0, 90)
-    bias = Placed(d, parts["bias"], ring.extent.x2 + SPACE - bias_box.x1,
-                  array.pin("VCASC")[1].centre[1] - bias_pin.centre[1], turn=90)
+    if cascode:
+        bias_pin = _moved(pin_box(parts["bias"], "VCASC"), 0, 0, 90)
+        bias_y = array.pin("VCASC")[1].centre[1] - bias_pin.centre[1]
+    else:
+        bias_y = loads.box().y1 - SPACE - bias_box.y2
+    bias = Placed(d, parts["bias"], ring.extent.x2 + SPACE - bias_box.x1, bias_y, turn=90)
 
     # AVSS: the array's straps to the ring, the islands' and the right-hand parts' rings to it by met1 bars
     straps = [(col * dac6_array.PITCH_X + dac6_array.STRAP[0], col * dac6_array.PITCH_X + dac6_array.STRAP[1])
@@ -240,16 +248,17 @@ def block_layout(parts):
                 owners[pin] = part
 
     # the array's shields beside VCASC run on past its pin, so that the block's shields join them
-    vcasc = array.pin("VCASC")[1]
     nm = router.NM
-    y_vcasc = snap(vcasc.centre[1])
-    window = kdb.Region(kdb.Box(round((vcasc.x2 - 0.01) * nm), round((y_vcasc - 1.2) * nm), round(vcasc.x2 * nm),
-                                round((y_vcasc + 1.2) * nm)))
-    for rect in router.region_rects(parts["array"].report.ground["met3"].moved(
-            round(array.dx * nm), round(array.dy * nm)) & window.sized(round(0.3 * nm), 0)):
-        y1, y2 = rect[1] / nm, rect[3] / nm
-        if R["m3.1"] <= y2 - y1 < 0.5:
-            d.rect("met3", vcasc.x2 - 0.1, y1, vcasc.x2 + 0.5, y2)
+    if cascode:
+        vcasc = array.pin("VCASC")[1]
+        y_vcasc = snap(vcasc.centre[1])
+        window = kdb.Region(kdb.Box(round((vcasc.x2 - 0.01) * nm), round((y_vcasc - 1.2) * nm),
+                                    round(vcasc.x2 * nm), round((y_vcasc + 1.2) * nm)))
+        for rect in router.region_rects(parts["array"].report.ground["met3"].moved(
+                round(array.dx * nm), round(array.dy * nm)) & window.sized(round(0.3 * nm), 0)):
+            y1, y2 = rect[1] / nm, rect[3] / nm
+            if R["m3.1"] <= y2 - y1 < 0.5:
+                d.rect("met3", vcasc.x2 - 0.1, y1, vcasc.x2 + 0.5, y2)
 
     blockages = []
 
@@ -269,6 +278,8 @@ def block_layout(parts):
     order = ["VCASC", "OUT", "OUTB"] + [f"SW{k}" for k in reversed(range(BITS))] + \
         [f"SWB{k}" for k in reversed(range(BITS))] + ["VF", "DVSS", "IREF", "AVDD", "DVDD"] + \
         [f"D{k}" for k in range(BITS)]
+    if not cascode:
+        order.remove("VCASC")
     missing = sorted(set(pins) - set(order))
     if missing:
         raise ValueError(f"the route order leaves out {', '.join(missing)}")
@@ -293,7 +304,8 @@ def block_layout(parts):
     report = router.route(d, nets, ground, blockages=blockages, area=area)
 
     # internal nets named where the checks and the benches look for them
-    d.label("VCASC", "met3", *vcasc.centre)
+    if cascode:
+        d.label("VCASC", "met3", *vcasc.centre)
     for net in ("VF",) + tuple(f"SW{k}" for k in range(BITS)) + tuple(f"SWB{k}" for k in range(BITS)):
         layer, box = (filt if net == "VF" else drivers).pin(net)
         d.label(net, layer, *box.centre)
@@ -301,9 +313,9 @@ def block_layout(parts):
     return d, report, owned
 
 
-def block(parts):
-    d, report, owned = block_layout(parts)
-    primitive = Primitive(d, list(BLOCK_PORTS), block_schematic(parts),
+def block(parts, cascode=True):
+    d, report, owned = block_layout(parts, cascode)
+    primitive = Primitive(d, list(BLOCK_PORTS), block_schematic(parts, cascode),
                           "wakrim/blocks/dac6.py from its parts", {"bits": BITS})
     primitive.report = report
     primitive.parts = owned

@@ -23,6 +23,14 @@ SWITCH_PORTS = [f"SW{k}" for k in range(BITS)] + [f"SWB{k}" for k in range(BITS)
 PORTS = ["OUT", "OUTB"] + SWITCH_PORTS + ["VCASC", "G", "AVSS"]
 SHIELDED = ("OUT", "OUTB", "VCASC")
 
+
+def ports(cascode=True):
+    return list(PORTS) if cascode else [port for port in PORTS if port != "VCASC"]
+
+
+def cell_name(cascode=True):
+    return NAME + ("" if cascode else "_simple")
+
 PITCH_X = 9.2
 TOP_CHANNEL = 3.4
 BOTTOM_CHANNEL = 2.72
@@ -54,18 +62,22 @@ def instances():
     return names
 
 
-def unit_nets(name):
-    """Nets on the unit ports OUT OUTB SW SWB VCASC G AVSS of a unit of weight `name`."""
+def unit_nets(name, cascode=True):
+    """Nets on the unit ports OUT OUTB SW SWB VCASC G AVSS of a unit of weight `name`, VCASC left out without
+    the cascode."""
     if name == "REF":
-        return ("G", "G", "SWREF", "SWBREF", "VCASC", "G", "AVSS")
-    k = name[1:]
-    return ("OUT", "OUTB", f"SW{k}", f"SWB{k}", "VCASC", "G", "AVSS")
+        nets = ("G", "G", "SWREF", "SWBREF", "VCASC", "G", "AVSS")
+    else:
+        k = name[1:]
+        nets = ("OUT", "OUTB", f"SW{k}", f"SWB{k}", "VCASC", "G", "AVSS")
+    return nets if cascode else tuple(net for net in nets if net != "VCASC")
 
 
-def schematic(sizing):
+def schematic(sizing, cascode=True):
     """The array's subcircuit after the unit's, which it instantiates."""
-    devices = [(instance, unit_nets(name), "dac6_unit", {}) for instance, name in instances()]
-    return dac6_unit.unit_schematic(sizing) + subckt(NAME, PORTS, devices)
+    unit = dac6_unit.cell_name(cascode)
+    devices = [(instance, unit_nets(weight, cascode), unit, {}) for instance, weight in instances()]
+    return dac6_unit.unit_schematic(sizing, cascode) + subckt(cell_name(cascode), ports(cascode), devices)
 
 
 def flipped(row):
@@ -81,10 +93,10 @@ def row_bottoms(height):
     return bottoms
 
 
-def layout(sizing):
-    unit = dac6_unit.unit_layout(sizing)
-    dummy = dac6_unit.unit_layout(sizing, dummy=True)
-    d = Drawing(NAME)
+def layout(sizing, cascode=True):
+    unit = dac6_unit.unit_layout(sizing, cascode=cascode)
+    dummy = dac6_unit.unit_layout(sizing, dummy=True, cascode=cascode)
+    d = Drawing(cell_name(cascode))
     metal = unit.bbox(["met1"])
     height = metal.height
     bottoms = row_bottoms(height)
@@ -118,8 +130,8 @@ def layout(sizing):
                 d.rect("nsdm", gap.x1, gap.y1, gap.x2, gap.y2)
             if not name:
                 continue
-            nets = unit_nets(name)
-            for port, net in zip(dac6_unit.UNIT_PORTS, nets):
+            nets = unit_nets(name, cascode)
+            for port, net in zip(dac6_unit.ports(cascode), nets):
                 if port == "AVSS":
                     continue
                 pins.setdefault(net, []).append(Pin("met1", moved(pin_box(unit, port))))
@@ -148,7 +160,7 @@ def layout(sizing):
     for k, net in enumerate(left_names):
         y = snap(y_mid + (k - (len(left_names) - 1) / 2) * 1.36)
         edge[net] = Box(x_left, y - EDGE_PIN / 2, x_left + EDGE_PIN, y + EDGE_PIN / 2)
-    for k, net in enumerate(("OUTB", "OUT", "VCASC")):
+    for k, net in enumerate(("OUTB", "OUT", "VCASC")[:3 if cascode else 2]):
         y = snap(y_mid + (k - 1) * 4.08)
         edge[net] = Box(x_right - EDGE_PIN, y - EDGE_PIN / 2, x_right, y + EDGE_PIN / 2)
     for net, box in edge.items():
@@ -161,10 +173,10 @@ def layout(sizing):
     for strap in (straps[0], straps[SIDE - 1]):
         d.pin("AVSS", "met2", Box(strap.x1, strap.y1, strap.x2, strap.y1 + 1.0))
 
-    order = ["OUT", "OUTB", "VCASC"] + [f"SW{k}" for k in reversed(range(BITS))] + \
+    order = ["OUT", "OUTB"] + (["VCASC"] if cascode else []) + [f"SW{k}" for k in reversed(range(BITS))] + \
         [f"SWB{k}" for k in reversed(range(BITS))] + ["SWREF", "SWBREF", "G"]
-    if sorted(order + ["AVSS"]) != sorted(PORTS):
-        raise ValueError(f"the route order {order} does not cover the ports {PORTS}")
+    if sorted(order + ["AVSS"]) != sorted(ports(cascode)):
+        raise ValueError(f"the route order {order} does not cover the ports {ports(cascode)}")
     # inside the array met2 is kept for the step from a pin to its row's wire, so that the shielded nets run
     # on met3 over the rows and the others in the channels, and all of them turn on met2 at the edges
     core = Box(-0.5, y_low, (SIDE - 1) * PITCH_X + metal.x2 + 0.3, y_high)
@@ -295,9 +307,9 @@ def via_array(d, cut, count, axis, x, y):
         d.rect(layer, (xn - hx) / nm, (yn - hy) / nm, (xn + hx) / nm, (yn + hy) / nm)
 
 
-def array(sizing):
-    d, report = layout(sizing)
-    primitive = Primitive(d, list(PORTS), schematic(sizing), "wakrim/blocks/dac6_array.py with the unit of "
-                          "wakrim/sizing/dac6.py", {"bits": BITS})
+def array(sizing, cascode=True):
+    d, report = layout(sizing, cascode)
+    primitive = Primitive(d, ports(cascode), schematic(sizing, cascode), "wakrim/blocks/dac6_array.py with the "
+                          "unit of wakrim/sizing/dac6.py", {"bits": BITS})
     primitive.report = report
     return primitive

@@ -1,5 +1,6 @@
 """Cascode bias of dac6: MN copies the unit's source nfet from the gate line G, the pfet mirror MP1 and MP2
-feeds its current into the diode MB, whose gate is VCASC, and nfet MOS capacitors hold G and VCASC to AVSS."""
+feeds its current into the diode MB, whose gate is VCASC, and nfet MOS capacitors hold G and VCASC to AVSS.
+Without the cascode only CG, the capacitor on G, is left."""
 from wakrim import tech
 from wakrim.devices import mos
 from wakrim.devices.rings import CLEAR, WIDTH, draw_ptap_ring, grown, placed
@@ -31,6 +32,14 @@ AVDD_MA = 0.66
 AVSS_MA = 0.67
 
 
+def ports(cascode=True):
+    return list(PORTS) if cascode else ["G", "AVSS"]
+
+
+def cell_name(cascode=True):
+    return NAME + ("" if cascode else "_simple")
+
+
 def sizes(sizing):
     missing = [key for key in KEYS if key not in sizing]
     if missing:
@@ -38,10 +47,10 @@ def sizes(sizing):
     return {key: sizing[key] for key in KEYS}
 
 
-def devices(sizing):
+def devices(sizing, cascode=True):
     """(name, kind, total W, L, fingers, drain, gate, source, bulk) of every device, in drawing order."""
     s = sizes(sizing)
-    return [
+    rows = [
         ("MN", "nfet", s["m1_w"], s["m1_l"], s["m1_fingers"], GATE, "G", "AVSS", "AVSS"),
         ("MP1", "pfet", s["mp_w"], s["mp_l"], s["mp_fingers"], GATE, GATE, "AVDD", "AVDD"),
         ("MP2", "pfet", s["mp_w"], s["mp_l"], s["mp_fingers"], "VCASC", GATE, "AVDD", "AVDD"),
@@ -50,18 +59,19 @@ def devices(sizing):
         ("CV", "nfet", s["cap_vcasc_w"] * s["cap_vcasc_fingers"], s["cap_vcasc_l"], s["cap_vcasc_fingers"], "AVSS",
          "VCASC", "AVSS", "AVSS"),
     ]
+    return rows if cascode else [row for row in rows if row[0] == "CG"]
 
 
-def schematic(sizing):
+def schematic(sizing, cascode=True):
     """One instance a finger, drain and source alternating as the device code draws them."""
     rows = []
-    for name, kind, w, l, fingers, drain, gate, source, bulk in devices(sizing):
+    for device, kind, w, l, fingers, drain, gate, source, bulk in devices(sizing, cascode):
         finger_w = mos.check(kind, w, l, fingers, 0)
         model = NFET if kind == "nfet" else PFET
         for i in range(fingers):
             nets = (drain, gate, source, bulk) if i % 2 == 0 else (source, gate, drain, bulk)
-            rows.append((f"X{name}_{i + 1}", nets, model, {"w": finger_w, "l": l}))
-    return subckt(NAME, PORTS, rows)
+            rows.append((f"X{device}_{i + 1}", nets, model, {"w": finger_w, "l": l}))
+    return subckt(cell_name(cascode), ports(cascode), rows)
 
 
 def tie(d, a, b):
@@ -153,7 +163,42 @@ def shield_vcasc_met2(d, column, v_y, ring, pins):
             via1(d, round(x + (k - (count - 1) / 2) * pitch, 4), y, m1="x", m2="x")
 
 
-def layout(sizing):
+def gate_capacitor_layout(sizing):
+    """CG alone as the full drawing has it: upside down, its drains and sources on its bulk, in an AVSS ring
+    that its drain and bulk buses join, and its gate out to the left edge on met2."""
+    _, kind, w, l, fingers, *_ = devices(sizing, cascode=False)[0]
+    built = mos.mos(kind, w, l, fingers, 0)
+    d = Drawing(cell_name(False))
+    y = built.drawing.bbox().y2
+    d.place(built.drawing, 0, y, upside_down=True)
+    cap = {p.name: placed(p.box, 0, y, True) for p in built.pins}
+
+    # drains to sources, sources to bulk
+    tie(d, cap["S"], cap["B"])
+    drain = cap["D"]
+    d.rect("met1", drain.x2 - mos.BUS, drain.y1, drain.x2, cap["S"].y2)
+    d.rect("met1", cap["S"].x1, cap["S"].y1, drain.x2, cap["S"].y2)
+
+    # guard ring on AVSS, joined by the drain bus and the bulk bus
+    ring = draw_ptap_ring(d, "AVSS", grown(d.bbox(), CLEAR), WIDTH)
+    d.rect("met1", drain.x2 - mos.BUS, ring.metal.y1, drain.x2, drain.y2)
+    bulk = cap["B"]
+    d.rect("met1", ring.metal.x1, bulk.y1, bulk.x2, bulk.y2)
+
+    # G on met2 out to the left edge
+    edge = ring.extent
+    gate = cap["G"]
+    gx = round((gate.x1 + gate.x2) / 2, 4)
+    g_y = round(round(gate.centre[1] / tech.GRID) * tech.GRID, 4)
+    via1(d, gx, g_y, m1="x", m2="x")
+    d.rect("met2", edge.x1, g_y - PIN / 2, gx, g_y + PIN / 2)
+    d.pin("G", "met2", Box(edge.x1, g_y - PIN / 2, edge.x1 + PIN, g_y + PIN / 2))
+    return d
+
+
+def layout(sizing, cascode=True):
+    if not cascode:
+        return gate_capacitor_layout(sizing)
     s = sizes(sizing)
     if s["mp_fingers"] != 3 or s["mb_fingers"] != 1:
         raise ValueError(f"the VCASC shields are drawn for MP2 in 3 fingers and MB in 1, not {s['mp_fingers']} "
@@ -275,6 +320,6 @@ def layout(sizing):
     return d
 
 
-def bias(sizing):
-    return Primitive(layout(sizing), list(PORTS), schematic(sizing),
+def bias(sizing, cascode=True):
+    return Primitive(layout(sizing, cascode), ports(cascode), schematic(sizing, cascode),
                      "wakrim/blocks/dac6_bias.py with the sizes of wakrim/sizing/dac6.py", sizes(sizing))

@@ -10,6 +10,14 @@ UNIT_PORTS = ["OUT", "OUTB", "SW", "SWB", "VCASC", "G", "AVSS"]
 PAD_GAP = 0.25
 
 
+def ports(cascode=True):
+    return list(UNIT_PORTS) if cascode else [port for port in UNIT_PORTS if port != "VCASC"]
+
+
+def cell_name(cascode=True, dummy=False):
+    return ("dac6_dummy" if dummy else "dac6_unit") + ("" if cascode else "_simple")
+
+
 def unit_sizes(sizing):
     keys = ("m1_w", "m1_l", "m1_fingers", "m2_w", "m2_l", "sw_w", "sw_l")
     missing = [key for key in keys if key not in sizing]
@@ -22,18 +30,20 @@ def unit_sizes(sizing):
     return sizes
 
 
-def unit_schematic(sizing):
-    """The unit cell's subcircuit, written from its topology alone."""
+def unit_schematic(sizing, cascode=True):
+    """The unit cell's subcircuit, written from its topology alone; without the cascode M1's drains are X."""
     s = unit_sizes(sizing)
     devices = []
     finger_w = round(s["m1_w"] / s["m1_fingers"], 4)
+    drain = "P" if cascode else "X"
     for i in range(s["m1_fingers"]):
-        nets = ("P", "G", "AVSS", "AVSS") if i % 2 == 0 else ("AVSS", "G", "P", "AVSS")
+        nets = (drain, "G", "AVSS", "AVSS") if i % 2 == 0 else ("AVSS", "G", drain, "AVSS")
         devices.append((f"XM1{chr(ord('a') + i)}", nets, NFET, {"w": finger_w, "l": s["m1_l"]}))
-    devices.append(("XM2", ("X", "VCASC", "P", "AVSS"), NFET, {"w": s["m2_w"], "l": s["m2_l"]}))
+    if cascode:
+        devices.append(("XM2", ("X", "VCASC", "P", "AVSS"), NFET, {"w": s["m2_w"], "l": s["m2_l"]}))
     devices.append(("XM3", ("OUT", "SW", "X", "AVSS"), NFET, {"w": s["sw_w"], "l": s["sw_l"]}))
     devices.append(("XM4", ("OUTB", "SWB", "X", "AVSS"), NFET, {"w": s["sw_w"], "l": s["sw_l"]}))
-    return subckt("dac6_unit", UNIT_PORTS, devices)
+    return subckt(cell_name(cascode), ports(cascode), devices)
 
 
 def _tap_top(m1_regions):
@@ -42,14 +52,16 @@ def _tap_top(m1_regions):
     return min(-R["difftap.3"], s_y2 - (mos.BUS - R["licon.1"]) / 2 + R["licon.7"])
 
 
-def unit_layout(sizing, dummy=False):
+def unit_layout(sizing, dummy=False, cascode=True):
     """M1 on the left; M2's drain and both switch sources form one uncontacted diffusion on the right.
 
     The dummy keeps M1, M2 and the diffusion of the unit but leaves out the switch gates, so that M2's drain
     reaches the contacted switch drains, and ties every terminal to AVSS in li1, so that LVS drops it.
+    Without the cascode M2's gate is left out and its diffusion kept, so that M1's drains reach the switch
+    sources through it.
     """
     s = unit_sizes(sizing)
-    d = Drawing("dac6_dummy" if dummy else "dac6_unit")
+    d = Drawing(cell_name(cascode, dummy))
     m1_fw = round(s["m1_w"] / s["m1_fingers"], 4)
     fingers = s["m1_fingers"]
     if fingers % 2:
@@ -89,14 +101,17 @@ def unit_layout(sizing, dummy=False):
 
     pad_top = top + PAD_GAP - R["licon.8a"]
     pad_bottom = bottom - PAD_GAP - R["licon.1"] - R["licon.8a"]
-    d.rect("poly", x_g2, bottom - R["poly.8"], x_g2 + m2_l, pad_top)
-    vcasc_li = mos.poly_strap(d, x_g2, x_g2 + m2_l, pad_top)
+    vcasc_li = None
+    if cascode:
+        d.rect("poly", x_g2, bottom - R["poly.8"], x_g2 + m2_l, pad_top)
+        vcasc_li = mos.poly_strap(d, x_g2, x_g2 + m2_l, pad_top)
+    vcasc_top = vcasc_li.y2 if cascode else pad_top + R["licon.8a"] + R["licon.1"]
     p2_li, p2_metal = mos.sd_column(d, xa, bottom, top)
     out_li, out_metal = mos.sd_column(d, x_out, top - sw_w, top)
     _, outb_metal = mos.sd_column(d, x_out, bottom, bottom + sw_w)
     if dummy:
         # M2's source, gate and drain to the right source region of M1; OUTB joins through the diffusion
-        d.rect("li1", m1_regions[-1][0].x1, out_li.y2 - R["li.1"], out_li.x2, vcasc_li.y2)
+        d.rect("li1", m1_regions[-1][0].x1, out_li.y2 - R["li.1"], out_li.x2, vcasc_top)
         d.pin("AVSS", "met1", mos.tap_strip(d, "nfet", 0, m1_end, _tap_top(m1_regions))[1])
         d.rect("nsdm", -R["nsd.5a"], min(bottom, 0) - R["nsd.5a"], x_end + R["nsd.5a"],
                max(top, m1_fw) + R["nsd.5a"])
@@ -108,7 +123,7 @@ def unit_layout(sizing, dummy=False):
     d.rect("poly", x_g3, pad_bottom + mos.STRAP_H, x_g3 + sw_l, bottom + sw_w + R["poly.8"])
     sw_li = mos.poly_strap(d, x_g3, x_g3 + sw_l, pad_top)
     swb_li = mos.poly_strap(d, x_g3, x_g3 + sw_l, pad_bottom)
-    vcasc_metal = mos.mcon_row(d, vcasc_li)
+    vcasc_metal = mos.mcon_row(d, vcasc_li) if cascode else None
     sw_metal = mos.mcon_row(d, sw_li)
     swb_metal = mos.mcon_row(d, swb_li)
 
@@ -132,14 +147,15 @@ def unit_layout(sizing, dummy=False):
     d.pin("OUTB", "met1", outb_metal)
     d.pin("SW", "met1", sw_metal)
     d.pin("SWB", "met1", swb_metal)
-    d.pin("VCASC", "met1", vcasc_metal)
+    if cascode:
+        d.pin("VCASC", "met1", vcasc_metal)
     d.pin("G", "met1", g_metal)
     d.pin("AVSS", "met1", avss)
     return d
 
 
-def unit(sizing):
-    return Primitive(unit_layout(sizing), list(UNIT_PORTS), unit_schematic(sizing),
+def unit(sizing, cascode=True):
+    return Primitive(unit_layout(sizing, cascode=cascode), ports(cascode), unit_schematic(sizing, cascode),
                      "wakrim/blocks/dac6_unit.py with the sizes of wakrim/sizing/dac6.py",
                      {key: sizing[key] for key in ("m1_w", "m1_l", "m2_w", "m2_l", "sw_w", "sw_l")})
 
