@@ -47,10 +47,13 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
 
 
 def simple_parts(parts, sizing_path=dac6_sizing.OUTPUT):
-    """The parts of dac6_simple: dac6's own, with the array and the bias part drawn without the cascode. The
-    drivers stay those sized on dac6's array, so that the two blocks differ in the cascode alone."""
+    """The cells drawn without the cascode (unit, array and bias part), and the parts of dac6_simple: dac6's own
+    with that array and bias part. The drivers stay those sized on dac6's array, so that the two blocks differ
+    in the cascode alone."""
     values = dataclasses.asdict(dac6_sizing.load(sizing_path))
-    return dict(parts, array=dac6_array.array(values, cascode=False), bias=dac6_bias.bias(values, cascode=False))
+    array = dac6_array.array(values, cascode=False)
+    bias = dac6_bias.bias(values, cascode=False)
+    return [dac6_unit.unit(values, cascode=False), array, bias], dict(parts, array=array, bias=bias)
 
 
 def comparisons(sizing_path=dac6_sizing.OUTPUT):
@@ -83,7 +86,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     names = []
     cells, parts = primitives()
-    for primitive in cells + [dac6.block(parts), dac6.block(simple_parts(parts), cascode=False)]:
+    simple_cells, simple = simple_parts(parts)
+    for primitive in cells + [dac6.block(parts)] + simple_cells + [dac6.block(simple, cascode=False)]:
         write(primitive, args.out)
         names.append(primitive.name)
     # arrays drawn only to be compared with a listed cell, never signed off
