@@ -1111,3 +1111,122 @@ each layer change at least the net's current over the cut's limit, rounded up. A
 The density check counts the cuts at every layer change of each net in the block's current table, as well
 as the wire widths, and fails a change with too few. Both are built and run on ``dac6_array`` (see the
 primitives reference); the table of dac6 itself adds AVDD when the block is assembled.
+
+Simple-mirror variant
+---------------------
+
+``dac6_simple`` is dac6 without the cascode, for the comparison of specification item 5. The build draws it
+from the same generators with ``cascode=False``. Its unit has no M2, and M1's drains reach the shared source
+of the steering pair through the diffusion that M2 stood on, so the unit stack is otherwise drawn as in dac6.
+The array routes no VCASC, and the bias part keeps only CG, the capacitor on the gate line. The VCASC
+generator (MN, MP1, MP2 and MB) and its capacitor CV are left out. The drivers, the supply filter and the
+loads are dac6's own parts, placed by the same code, and the bias part sits under the loads. LVS matches 439
+devices, and the block's area is 19,006 um2 against dac6's 19,904 um2. ``make cells`` commits the views of the
+block and of the three parts drawn without the cascode (``dac6_unit_simple``, ``dac6_array_simple`` and
+``dac6_bias_simple``), which are not signed off on their own. Adding the variant left ``cells/dac6.spice`` and
+``cells/dac6.pins`` unchanged, and ``strmcmp`` found no difference between ``build/gds/dac6.gds`` built before
+and after (the two files differ only in the eight bytes of their time stamps).
+
+``signoff/dac_simple.toml`` runs DRC, LVS and rc extraction of dac6_simple and the ramp at the five corners of
+dac6. Make writes the ramp deck from ``benches/ramp.sp`` with the cell name changed and the VCASC nodeset
+removed. Its two rows, S_simple_endpoint and S_simple_bestfit, hold the ramp's INL to the 0.5 LSB of B1 as
+stretch rows, so they gate nothing.
+
+Ramp INL on the extracted blocks, in LSB:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - dac6, endpoint
+     - dac6, best fit
+     - dac6_simple, endpoint
+     - dac6_simple, best fit
+   * - tt
+     - 0.033
+     - 0.020
+     - 0.374
+     - 0.297
+   * - ss_hot_low
+     - 0.151
+     - 0.136
+     - 0.865
+     - 0.719
+   * - ff_cold_high
+     - 0.022
+     - 0.018
+     - 0.178
+     - 0.106
+   * - ss_cold_low
+     - 0.054
+     - 0.039
+     - 0.601
+     - 0.486
+   * - ff_hot_low
+     - 0.172
+     - 0.164
+     - 0.878
+     - 0.747
+   * - thesis, 0.35 um at 3.3 V
+     - not given
+     - 0.105
+     - not given
+     - 2.62
+
+The dac6 columns are from ``signoff sim signoff/dac.toml ramp -j 3 --out build/sim/dac6_ramp`` at commit
+d6c254e, and equal those of the fresh-clone CI run of main at 82156a4 to the printed digits. The dac6_simple
+columns are from ``signoff run signoff/dac_simple.toml`` at commit d6c254e. The thesis figures are from
+"Analysis and simulation of a CMOS current-steering digital-to-analog converter" (bachelor's thesis,
+University of Padova, 2010/2011), section 5.4.4 for the simple mirror and section 6.3.4 for the cascode
+mirror. Both are taken from the least-squares line after offset and gain removal, in a 0.35 um process with a
+2.8 V swing, so only the ratio of the two carries over. There the cascode cut the INL 25 times. Here it cuts
+the best-fit INL at tt 14.5 times. The simple version misses the 0.5 LSB of B1 in endpoint INL at ss_hot_low,
+ss_cold_low and ff_hot_low, and in best-fit INL at ss_hot_low and ff_hot_low.
+
+The difference is the unit's output resistance. With n of N units on the load R_L, each unit's current falls
+from its value I at OUT = AVDD by (AVDD - V(OUT)) / r_out, and AVDD - V(OUT) is about n I R_L. The output is
+then n I R_L (1 - n R_L / r_out). Its deviation from the line through the end codes is n (N - n) R_L / r_out
+in LSB, so the endpoint INL is N^2 R_L / (4 r_out), at mid-scale. The best-fit line leaves two thirds of it,
+at the end codes. With N = 63 and R_L = 1,617.5 ohm (R of OUT at 000000 at tt, from the hand check of the
+settle step in the Sign-off section) the numerator is 1.60 Mohm. ``tests/cases/unit_rout.sp`` sweeps OUT of
+one unit from 0.7 to 1.8 V at tt, each unit with its own reference unit and dac6's bias part for VCASC, and
+``tests/test_dac6_simple.py`` runs it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure at tt (schematic)
+     - with M2
+     - without M2
+   * - r_out over OUT from 0.8 to 1.8 V
+     - 296 Mohm
+     - 12.5 Mohm
+   * - r_out at OUT = 1.3 V
+     - 661 Mohm
+     - 27.1 Mohm
+   * - r_out at OUT = 0.9 V
+     - not printed
+     - 3.9 Mohm
+   * - INL_endpoint from N^2 R_L / (4 r_out), r_out over the range
+     - 0.005 LSB
+     - 0.128 LSB
+   * - INL endpoint and best fit of the ramp that the swept unit current predicts on R_L
+     - 0.013 and 0.012 LSB
+     - 0.303 and 0.281 LSB
+   * - ramp on the extracted block, endpoint and best fit
+     - 0.033 and 0.020 LSB
+     - 0.374 and 0.297 LSB
+
+The formula with one r_out underestimates the simple version. Its steering switch M3 sits in series with M1
+and, with its gate at VF, holds M1's drain (X) as a source follower while it is saturated. X stood at 0.92 V
+with OUT at 1.7 V and at 0.89 V with OUT at 1.3 V, so M1 saw 26 mV of a 400 mV swing, and the unit's r_out
+stood near 30 Mohm over the upper part of the swing. M3 is thus a partial cascode. Near full scale OUT comes
+within M3's saturation voltage of X, M3 enters triode, X follows OUT (0.83 V at OUT = 0.9 V), and r_out falls
+to 3.9 Mohm, for which the formula gives 0.41 LSB. The error therefore gathers in the top codes. The ramp
+predicted from the swept unit current keeps that shape and comes within 0.071 LSB (endpoint) and 0.016 LSB
+(best fit) of the extracted block at tt. The other 0.020 LSB of dac6's endpoint INL at tt lies beyond what the
+units' output resistance predicts and has not been traced here. The simple version is worst at the three
+corners with AVDD at 1.62 V and the resistor high, where OUT falls furthest (about 0.44 V at code 63 at
+ss_hot_low, 1.62 V less a full scale with a gain error of +11.3 LSB). The unit was not swept at those corners.
