@@ -46,6 +46,16 @@ def primitives(sizing_path=dac6_sizing.OUTPUT):
     return cells, parts
 
 
+def simple_parts(parts, sizing_path=dac6_sizing.OUTPUT):
+    """The cells drawn without the cascode (unit, array and bias part), and the parts of dac6_simple: dac6's own
+    with that array and bias part. The drivers stay those sized on dac6's array, so that the two blocks differ
+    in the cascode alone."""
+    values = dataclasses.asdict(dac6_sizing.load(sizing_path))
+    array = dac6_array.array(values, cascode=False)
+    bias = dac6_bias.bias(values, cascode=False)
+    return [dac6_unit.unit(values, cascode=False), array, bias], dict(parts, array=array, bias=bias)
+
+
 def comparisons(sizing_path=dac6_sizing.OUTPUT):
     sizing = dac6_sizing.load(sizing_path)
     return [mirror.mirror_array(6, sizing.m1_w, sizing.m1_l, sizing.m1_fingers, placement="row")]
@@ -76,7 +86,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     names = []
     cells, parts = primitives()
-    for primitive in cells + [dac6.block(parts)]:
+    simple_cells, simple = simple_parts(parts)
+    for primitive in cells + [dac6.block(parts)] + simple_cells + [dac6.block(simple, cascode=False)]:
         write(primitive, args.out)
         names.append(primitive.name)
     # arrays drawn only to be compared with a listed cell, never signed off
