@@ -1334,7 +1334,7 @@ Ramp INL on the extracted blocks, in LSB:
      - 0.164
      - 0.878
      - 0.747
-   * - thesis, 0.35 um at 3.3 V
+   * - thesis, in its own process
      - not given
      - 0.105
      - not given
@@ -1345,8 +1345,8 @@ d6c254e, and equal those of the fresh-clone CI run of main at 82156a4 to the pri
 columns are from ``signoff run signoff/dac_simple.toml`` at commit d6c254e. The thesis figures are from
 "Analysis and simulation of a CMOS current-steering digital-to-analog converter" (bachelor's thesis,
 University of Padova, 2010/2011), section 5.4.4 for the simple mirror and section 6.3.4 for the cascode
-mirror. Both are taken from the least-squares line after offset and gain removal, in a 0.35 um process with a
-2.8 V swing, so only the ratio of the two carries over. There the cascode cut the INL 25 times. Here it cuts
+mirror. Both are taken from the least-squares line after offset and gain removal, in the thesis's own
+process and with a 2.8 V swing, so only the ratio of the two carries over. There the cascode cut the INL 25 times. Here it cuts
 the best-fit INL at tt 14.5 times. The simple version misses the 0.5 LSB of B1 in endpoint INL at ss_hot_low,
 ss_cold_low and ff_hot_low, and in best-fit INL at ss_hot_low and ff_hot_low.
 
