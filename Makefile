@@ -58,14 +58,12 @@ pytest: all
 
 # the configurations run side by side, so that the cores which dac6's faults check leaves idle (each planted
 # fault gets an even share, one job on 8 cores, and the carry copy's 200 runs take over an hour on it) serve
-# the others; those run at a lower priority, so that dac6's spec, which the faults wait for, is not slowed
+# the others; all at one priority, because a lower one starved dac6_simple's ramps past their time-out
 signoff: all
 	@mkdir -p build/verdicts; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); rm -f build/verdicts/$$name.rc; \
-		case $$config in signoff/dac.toml) nice=0 ;; *) nice=10 ;; esac; \
-		{ nice -n $$nice $(SIGNOFF) run $$config > build/verdicts/$$name.txt 2>&1; \
-		  echo $$? > build/verdicts/$$name.rc; } & \
+		{ $(SIGNOFF) run $$config > build/verdicts/$$name.txt 2>&1; echo $$? > build/verdicts/$$name.rc; } & \
 	done; wait; status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -782,48 +782,71 @@ applied for the row fill), with the environment that signoff gives a command ben
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 10 15 15 15 15 15 15
 
    * - G (mV/mm)
      - Common centroid, endpoint (LSB)
      - Common centroid, best fit (LSB)
      - Row fill, endpoint (LSB)
      - Row fill, best fit (LSB)
+     - Common centroid, hand (LSB)
+     - Row fill, hand (LSB)
    * - 0
      - 0.022
      - 0.018
      - 0.107
      - 0.092
+     - 0.000
+     - 0.000
    * - 10
      - 0.022
      - 0.017
      - 0.066
      - 0.044
+     - 0.001
+     - 0.057
    * - 20
      - 0.023
      - 0.017
      - 0.050
      - 0.042
+     - 0.002
+     - 0.114
    * - 50
      - 0.024
      - 0.019
      - 0.198
      - 0.190
+     - 0.004
+     - 0.286
    * - 100
      - 0.026
      - 0.021
      - 0.483
      - 0.474
+     - 0.009
+     - 0.572
    * - 200
      - 0.032
      - 0.025
      - 1.070
      - 1.059
+     - 0.017
+     - 1.145
    * - 300
      - 0.047
      - 0.036
      - 1.682
      - 1.665
+     - 0.026
+     - 1.720
+
+The hand columns are the endpoint INL of the gradient alone from the hand model of
+``wakrim/analysis/gradient.py`` on the same two GDS files (1 - (gm/I) G d for each finger, gm/I = 13.08 /V),
+computed in a Python session with that module's ``table`` at commit 15881ef, the arrays read with the
+centroid check's switch key. At 200 and 300 mV/mm the row fill's simulated INL is within 7 % of the hand
+figure. Below that the row fill's own error at G = 0 adds to or takes from the gradient's, and the common
+centroid's simulated figures are mostly the block's own error, which the hand model leaves out.
 
 The G = 200 row is the sign-off run at tt. At G = 0 the row fill already reads 0.107 LSB against 0.022 LSB
 for the common centroid, because its weights sit at different places in the array's own systematic errors

@@ -307,7 +307,7 @@ for the carry bench the figure is the mean of the 40 samples of the corner.
      - 70
      - 1,171 and 1,082
      - 229 (tt, the row-placed copy, 1,143 iterations)
-     - @@GRADIENT_CI@@
+     - 314 and 273
 
 The load meets its budget since ``set skywaterpdk`` is in signoff's ``.spiceinit`` (from the ``[spice] init``
 of ``signoff/dac.toml``); without it the same load took 8.8 s. The supply bench meets its budget. The carry,
@@ -336,7 +336,8 @@ extracted block, and the ripple bench misses by its two fresh operating points; 
 The gradient bench, added last, takes the 64 codes as fresh operating points like the steps bench, and
 misses its 70 s in the same way (pending under R16). Its iterations are from ``signoff sim signoff/dac.toml
 gradient`` at every corner on the layout of main at 1af0c8d, five runs on two cores; its "alone" figure is
-ngspice's elapsed time for the row-placed copy at tt, run alone on one core.
+ngspice's elapsed time for the row-placed copy at tt, run alone on one core. Its "in CI" figures are ngspice's elapsed
+times in the fresh-clone run at commit 33a9504.
 
 The next step on all three is the cost of an iteration, which the AVSS drawing sets (R16).
 
@@ -503,7 +504,17 @@ four cores, with the same figures (0.0090 LSB at tt).
 Whole CI
 ~~~~~~~~
 
-``.ci/run`` in a fresh clone at commit 82156a4 (the gate line's guards out again), with an empty HOME, under
+``.ci/run`` in a fresh clone at commit 33a9504 (the gradient bench and row_placement_gradient in
+``signoff/dac.toml``, dac6_simple in ``signoff/dac_simple.toml``, the three configurations run side by side
+with the two other than dac6's at nice 10) was stopped after 41 minutes. pytest had passed 1,171 tests with 1
+expected failure in 113 s, and dac6's spec had ended 8 of 9 in 1,886 s with B1_gradient met at every corner.
+At nice 10 the other two configurations were starved while dac6's spec kept every core busy: the primitives'
+spec took 1,361 s against 143 s before, and four of dac6_simple's five ramps passed signoff's 30-minute
+time-out, so its rows were not measured and ``tests/extracted/test_simple_mirror.py`` would have failed
+``make test``. In that run's faults check row_placement_gradient's copy read 1.070 LSB at tt, as outside CI.
+The three configurations now run at one priority, and ``signoff/dac_simple.toml`` sets ``patience = 2``.
+
+Before it, ``.ci/run`` in a fresh clone at commit 82156a4 (the gate line's guards out again), with an empty HOME, under
 ``/usr/bin/time -v``, on 8 cores, exited 0 after 5,457 s (1 h 30 min 57 s) and 21,443 core-s (21,152 s user
 and 291 s system time). pytest passed 1,129 tests with 1 expected failure. dac6 ended SIGNOFF OPEN (spec 7 of
 9 in 1,476 s, faults 4 of 4 in 2,534 s) and the primitives ended SIGNOFF OPEN (faults 7 of 7 in 774 s), both
