@@ -307,7 +307,12 @@ for the carry bench the figure is the mean of the 40 samples of the corner.
      - 70
      - 1,171 and 1,082
      - 229 (tt, the row-placed copy, 1,143 iterations)
-     - 314 and 273
+     - 619 and 566
+   * - ramp of dac6_simple
+     - 70
+     - 3,337 and 3,752
+     - not run
+     - 657 and 804
 
 The load meets its budget since ``set skywaterpdk`` is in signoff's ``.spiceinit`` (from the ``[spice] init``
 of ``signoff/dac.toml``); without it the same load took 8.8 s. The supply bench meets its budget. The carry,
@@ -337,7 +342,8 @@ The gradient bench, added last, takes the 64 codes as fresh operating points lik
 misses its 70 s in the same way (pending under R16). Its iterations are from ``signoff sim signoff/dac.toml
 gradient`` at every corner on the layout of main at 1af0c8d, five runs on two cores; its "alone" figure is
 ngspice's elapsed time for the row-placed copy at tt, run alone on one core. Its "in CI" figures are ngspice's elapsed
-times in the fresh-clone run at commit 33a9504.
+times in the fresh-clone run at commit 9005c80, where the three configurations ran side by side on 8 cores,
+as are those of dac6_simple's ramp, which misses the ramp's 70 s like dac6's own.
 
 The next step on all three is the cost of an iteration, which the AVSS drawing sets (R16).
 
@@ -504,7 +510,51 @@ four cores, with the same figures (0.0090 LSB at tt).
 Whole CI
 ~~~~~~~~
 
-``.ci/run`` in a fresh clone at commit 33a9504 (the gradient bench and row_placement_gradient in
+``.ci/run`` in a fresh clone at commit 9005c80 (the gradient bench and row_placement_gradient in
+``signoff/dac.toml``, dac6_simple in ``signoff/dac_simple.toml``, the three configurations side by side at
+one priority), with an empty HOME, under ``/usr/bin/time -v``, on 8 cores, exited 2 after 7,620 s (2 h 7 min 0 s) and 22,152 core-s (21,840 s user and 311 s system time).
+dac6 ended SIGNOFF FAIL: its faults check could not apply ``tests/faults/cascode_bias_open.patch`` for
+cascode_bias_open_supply and cascode_bias_open_ramp, because the simple-mirror variant had changed the lines of
+``wakrim/blocks/dac6_array.py`` that the patch edits, and it caught the other three. The primitives and
+dac6_simple ended SIGNOFF OPEN with only listed items open. ``make test`` stopped there, so the checks after
+the sign-off did not run. The parts, as signoff
+and pytest printed them (the three sign-offs overlap in time):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Part
+     - Wall time (s)
+   * - pytest (1,171 tests)
+     - 111
+   * - ``signoff/dac.toml``: lvs, drc, pex
+     - 111
+   * - ``signoff/dac.toml``: spec (200 carry runs, 5 each of ramp, settle, ripple, supply and gradient)
+     - 2,043
+   * - ``signoff/dac.toml``: faults (5 entries, one job each)
+     - 5,359
+   * - ``signoff/primitives.toml``: drc, lvs, pex
+     - 118
+   * - ``signoff/primitives.toml``: spec
+     - 296
+   * - ``signoff/primitives.toml``: faults (7 entries)
+     - 1,403
+   * - ``signoff/dac_simple.toml``: drc, lvs, pex
+     - 95
+   * - ``signoff/dac_simple.toml``: spec (5 ramps)
+     - 851
+
+With five entries dac6's faults check gives each copy one job on 8 cores again, so msb_unit_removed_carry's
+200 carry runs run one after another and set the wall time, while the other two configurations use the
+cores that it leaves idle. The patch was rewritten for the new lines, with the same fault, and leaves
+dac6_simple as drawn. The two entries were then run alone outside CI, from a copy of ``signoff/dac.toml`` that
+held only them (``signoff run ... --only faults``, not committed), and both patched copies failed their rows
+at every corner: B6 read 0.883 to 1.599 mA (at most 0.8) and B1_endpoint 65.6 to 90.7 LSB (at most 0.5). That
+run was stopped while its clean copy ran the whole spec, so its own verdict was not printed.
+The run misses 60 minutes and 12,000 core-s, and R17 stays open.
+
+Before it, ``.ci/run`` in a fresh clone at commit 33a9504 (the gradient bench and row_placement_gradient in
 ``signoff/dac.toml``, dac6_simple in ``signoff/dac_simple.toml``, the three configurations run side by side
 with the two other than dac6's at nice 10) was stopped after 41 minutes. pytest had passed 1,171 tests with 1
 expected failure in 113 s, and dac6's spec had ended 8 of 9 in 1,886 s with B1_gradient met at every corner.

@@ -18,7 +18,6 @@ from wakrim.checks.gates import ExtractionError, extract
 CELL = "dac6"
 GDS = Path("build/gds/dac6.gds")
 BITS = 6
-UNITS = 2 ** BITS
 NFET = "sky130_fd_pr__nfet_01v8"
 CASCODE_GATE = "vcasc"
 GROUND = "avss"
