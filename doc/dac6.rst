@@ -708,9 +708,9 @@ exactly one node with two fingers. A finger of another size leaves its node with
 joins two units lies near both of them, and a unit with no node is named in the message.
 
 Every finger's gate is moved behind a series source of G d, so it sees the gate line less G d and its
-threshold rises by G d. A unit above and to the right of the centre (d > 0) loses current. The 64 codes are
-then taken as fresh operating points after ``alter`` of a code source, as in the steps bench, because the
-figure is static. At tt the ramp's transfer lies within 0.05 LSB of the DC transfer (``make test``). The
+threshold rises by G d. A unit above and to the right of the centre (d > 0) loses current. The bench then
+runs the steps bench's own deck (``benches/steps.sp``) on that copy, one fresh operating point a code, because
+the figure is static. At tt the ramp's transfer lies within 0.05 LSB of the DC transfer (``make test``). The
 figure ``inl_lsb`` is the larger of the endpoint and the best-fit INL of ``linearity.py``.
 
 .. list-table::

@@ -168,3 +168,25 @@ def test_main_fails_on_a_missing_gds(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     assert gb.main(["--gds", str(tmp_path / "none.gds")]) == 1
     assert "no such GDS file" in capsys.readouterr().err
+
+
+def test_deck_is_the_steps_bench_with_the_netlist_included():
+    text = gb.deck("header.spice", "cells.spice")
+    title, header, netlist, _ = text.split("\n", 3)
+    assert title == gb.STEPS.read_text().split("\n", 1)[0]
+    assert (header, netlist) == (".include header.spice", ".include cells.spice")
+    assert "alter vcode = k" in text and "wrdata transfer.txt y" in text
+
+
+def test_deck_takes_another_control_block():
+    text = gb.deck("h", "c", "op\nprint v(out)")
+    assert ".control\nop\nprint v(out)\n.endc" in text
+    assert "alter vcode" not in text
+
+
+def test_deck_refuses_a_steps_bench_without_control(monkeypatch, tmp_path):
+    steps = tmp_path / "steps.sp"
+    steps.write_text("title\nVcode code 0 0\n.end\n")
+    monkeypatch.setattr(gb, "STEPS", steps)
+    with pytest.raises(gb.BenchError, match="no .control block"):
+        gb.deck("h", "c", "op")

@@ -26,42 +26,9 @@ POINT = re.compile(r"net_(n?\d+(?:_\d+)*)$")
 PIECE = re.compile(r"__a_(n?\d+)_(n?\d+)[a-z]\d+$", re.I)
 PAIR = re.compile(r"\b(net_n?\d+_\d+_n?\d+_\d+)__a_(n?\d+)_(n?\d+)[a-z]\d+\b", re.I)
 
-# the ramp's 64 codes, one fresh operating point each as in benches/steps.sp, since the transfer is static
-DECK = """dac6 gradient: the 64-code transfer with a threshold shift on every unit source nfet
-.include {header}
-.include {netlist}
-.option klu
-.param iunit = 10u
-Vavdd avdd 0 {{vdd}}
-Vdvdd dvdd 0 {{vdd}}
-Vref vref 0 {{vdd}}
-Iref pd 0 {{iunit}}
-XP1 pd pd vref vref sky130_fd_pr__pfet_01v8 w=4 l=2
-XP2 iref pd vref vref sky130_fd_pr__pfet_01v8 w=4 l=2
-Vcode code 0 0
-{decoder}
-XDUT d0 d1 d2 d3 d4 d5 out outb iref avdd 0 dvdd 0 dac6
-.nodeset v(out)=1.3 v(outb)=1.3 v(iref)=0.68 v(xdut.vcasc)=0.95 v(xdut.vf)={{vdd}}
-.control
-{control}
-.endc
-.end
-"""
-DECODER = "Bd{k} d{k} 0 v = '{{vdd}} * (floor((v(code) + 0.25) / {w}) - 2 * floor((v(code) + 0.25) / {w2}))'"
-SWEEP = """let y = vector(64)
-let k = 0
-while k < 64
-  alter vcode = k
-  op
-  let const.y[k] = v(avdd) - v(out)
-  destroy $curplot
-  let k = k + 1
-end
-rusage all
-setplot const
-let code_value = vector(64)
-setscale code_value
-wrdata transfer.txt y"""
+# the ramp's 64 codes, one fresh operating point each, from the steps bench's own deck, since the transfer is
+# static
+STEPS = Path(__file__).resolve().parents[2] / "benches" / "steps.sp"
 
 
 class BenchError(RuntimeError):
@@ -123,9 +90,9 @@ def _size(words, line):
 
 
 def devices(lines, cell=CELL):
-    """Every four-terminal kit nfet of the cell's subcircuit: (index, name, terminals, W, L)."""
+    """Every four-terminal kit nfet of the cell's subcircuit: (name, terminals, W, L)."""
     found, inside, seen = [], False, False
-    for index, line in enumerate(lines):
+    for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -138,7 +105,7 @@ def devices(lines, cell=CELL):
             inside = False
             continue
         if inside and head.startswith("x") and len(words) >= 6 and words[5] == NFET:
-            found.append((index, words[0], words[1:5], *_size(words[6:], line)))
+            found.append((words[0], words[1:5], *_size(words[6:], line)))
     if not seen:
         raise BenchError(f"the netlist holds no subcircuit {cell}")
     return found
@@ -148,12 +115,12 @@ def sources(lines, size, cell=CELL):
     """The unit source nfets, M1: of the units' W and L, one side on AVSS and the other on a node that a device
     gated by VCASC also has on a side, the unit's own source-to-cascode node."""
     nfets = devices(lines, cell)
-    cascode_nodes = {base(net) for _, _, (drain, gate, source, _), _, _ in nfets if base(gate) == CASCODE_GATE
+    cascode_nodes = {base(net) for _, (drain, gate, source, _), _, _ in nfets if base(gate) == CASCODE_GATE
                      for net in (drain, source)}
     if not cascode_nodes:
         raise BenchError(f"no nfet of {cell} has its gate on VCASC")
     found = []
-    for _, name, (drain, gate, source, _), w, l in nfets:
+    for name, (drain, gate, source, _), w, l in nfets:
         if (w, l) != size:
             continue
         sides = [base(drain), base(source)]
@@ -291,12 +258,16 @@ def shifted(netlist_text, values, cell=CELL):
     return "\n".join(out) + "\n"
 
 
-def decoder():
-    return "\n".join(DECODER.format(k=k, w=2 ** k, w2=2 ** (k + 1)) for k in range(BITS))
-
-
-def deck(header, netlist, control=SWEEP):
-    return DECK.format(header=header, netlist=netlist, decoder=decoder(), control=control)
+def deck(header, netlist, control=None):
+    """The steps bench with the header and the netlist included after its title line, and with another
+    .control block when one is given."""
+    title, body = STEPS.read_text().split("\n", 1)
+    if control is not None:
+        start, stop = body.find(".control\n"), body.find("\n.endc")
+        if start < 0 or stop < start:
+            raise BenchError(f"{STEPS} holds no .control block")
+        body = body[:start + len(".control\n")] + control + body[stop:]
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
 def figures(y, g):
