@@ -57,8 +57,9 @@ pytest: all
 	$(PYTHON) -m pytest -q
 
 # the configurations run side by side, so that the cores which dac6's faults check leaves idle (each planted
-# fault gets an even share, one job on 8 cores, and the carry copy's 200 runs take over an hour on it) serve
-# the others; all at one priority, because a lower one starved dac6_simple's ramps past their time-out
+# fault gets an even share, two jobs on 8 cores with four entries, and the carry copy's 200 runs take about 45
+# minutes on them) serve the others; all at one priority, because a lower one starved dac6_simple's ramps past
+# their time-out
 signoff: all
 	@mkdir -p build/verdicts; \
 	for config in $(CONFIGS); do \

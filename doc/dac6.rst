@@ -446,9 +446,11 @@ branches of MP1 and MP2, about 10 uA each.
      - Must fail
      - Planted in a copy, rebuilt
    * - cascode_bias_open_lvs
-     - lvs
+     - lvs:dac6_array
      - the array's router leaves the reference unit's cascode gate off VCASC, and the schematic keeps it on
-       VCASC; lvs reports a layout net of one nfet gate that the schematic lacks
+       VCASC; lvs reports a layout net of one nfet gate that the schematic lacks. The entry is in
+       ``signoff/primitives.toml``, on the lvs of the array that the patch draws, so that the four spec
+       faults of ``signoff/dac.toml`` get two jobs each
    * - cascode_bias_open_supply
      - spec:B6
      - the cascode gate is cut in the layout and in the schematic alike; the reference branch stops, the

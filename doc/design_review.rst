@@ -27,8 +27,9 @@ Findings R1 to R13
      - The benches feed IREF through a pfet mirror, the fault cuts the reference cascode's gate from VCASC
        so that the mirror gate line rises to AVDD, ``rshunt`` is set, and ``linearity.py`` refuses a full
        scale under half the nominal.
-     - The faults ``cascode_bias_open_lvs``, ``cascode_bias_open_supply`` and ``cascode_bias_open_ramp``
-       of ``signoff/dac.toml``, on lvs, B6 and B1_endpoint, and the linearity tests
+     - The faults ``cascode_bias_open_lvs`` of ``signoff/primitives.toml``, on the lvs of dac6_array, and
+       ``cascode_bias_open_supply`` and ``cascode_bias_open_ramp`` of ``signoff/dac.toml``, on B6 and
+       B1_endpoint, and the linearity tests
        ``test_flat_transfer_is_refused`` and ``test_flat_transfer_prints_no_figure`` in
        ``tests/test_linearity.py``.
    * - R2
