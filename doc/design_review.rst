@@ -182,7 +182,8 @@ Findings R14 to R18
      - serious
      - The budget is set for the whole ``.ci/run``: 60 minutes on the CI machine and at most 12,000 core-s.
      - ``.ci/run`` timed on a fresh clone under ``/usr/bin/time -v``, on 8 cores and under
-       ``taskset -c 0,1``, in the run-time section below. The run misses both limits (pending).
+       ``taskset -c 0,1``, in the run-time section below. At commit 5409947 the run on 8 cores meets
+       60 minutes (2,569 s) and misses 12,000 core-s by 96 (pending); no run on 2 cores has a figure.
    * - R18
      - D5 alone kicked the mirror gate line by +3.25 mV rising and -3.92 mV falling, which recovered in 75
        to 105 ns and did not come from break-before-make.
@@ -258,62 +259,75 @@ One run of each dac6 bench, against the per-run budgets of the architecture. The
 netlist loading, expansion and parsing. "Alone" runs were made one after the other on copies of the run
 decks with signoff's ``.spiceinit`` and nothing else running, on the extraction of commit 45bb65d. "In CI"
 runs are signoff's own, from the fresh-clone ``.ci/run`` at commit 4091aba, with eight runs side by side;
-for the carry bench the figure is the mean of the 40 samples of the corner.
+for the carry bench the figure is the mean of the 40 samples of the corner. The last column is ngspice's
+elapsed time in the fresh-clone ``.ci/run`` at commit 5409947, run on 2026-12-26 on the machine that
+replaced the one of the other columns, with the three configurations side by side on 8 cores; its iteration
+counts are those of the third column to within 1 % (the carry's means of 40 samples, 90.5 and 84.2).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 22 26 26
+   :widths: 14 10 18 20 20 20
 
    * - Bench
      - Budget (s)
      - Iterations, tt and ff_cold_high
      - Alone, tt and ff_cold_high (s)
      - In CI, tt and ff_cold_high (s)
+     - In CI at 5409947, tt and ff_cold_high (s)
    * - load
      - 5
      - 
      - 3.2 and 3.2
      - 
+     -
    * - supply
      - 10
      - 15 and 17
      - 6.2 and 7.1
      - 7.3 and 11.1
+     - 3.9 and 3.8
    * - carry
      - 6
      - 90 and 84
      - 23.8 and 23.6
      - 26.6 and 29.0
+     - 11.2 and 10.0
    * - steps
      - 12
      - 1,166 and 1,076
      - 309 and 306
      - not in CI
+     - not in CI
    * - ramp
      - 70
      - 3,444 and 3,872
-     - not run
+     - 252 (tt, at 5409947, on the machine of the last column)
      - 806 and 1,044
+     - 480 and 513
    * - settle
      - 10
      - 1,407 and 1,421
      - 288 (tt)
      - 330 and 338
+     - 93.8 and 97.1
    * - ripple
      - 10
      - 30 and 34
      - 13.5 and 17.3
      - 19.7 and 25.7
+     - 11.3 and 11.0
    * - gradient
      - 70
      - 1,171 and 1,082
      - 229 (tt, the row-placed copy, 1,143 iterations)
      - 619 and 566
+     - 265 and 249
    * - ramp of dac6_simple
      - 70
      - 3,337 and 3,752
      - not run
      - 657 and 804
+     - 393 and 418
 
 The load meets its budget since ``set skywaterpdk`` is in signoff's ``.spiceinit`` (from the ``[spice] init``
 of ``signoff/dac.toml``); without it the same load took 8.8 s. The supply bench meets its budget. The carry,
@@ -511,7 +525,56 @@ four cores, with the same figures (0.0090 LSB at tt).
 Whole CI
 ~~~~~~~~
 
-``.ci/run`` in a fresh clone at commit 9005c80 (the gradient bench and row_placement_gradient in
+``.ci/run`` in a fresh clone at commit 5409947 (cascode_bias_open_lvs moved to ``signoff/primitives.toml``, so
+that dac6's faults check has four entries and each copy two jobs on 8 cores), with an empty HOME, under
+``/usr/bin/time -v``, on 8 cores, exited 0 after 2,569 s (42 min 49 s) and 12,096 core-s (11,694 s user and
+401 s system time), 470 % of one core on average. pytest passed 1,174 tests with 1 expected failure in 111 s.
+dac6 ended SIGNOFF OPEN (lef and spec open as listed, faults 4 of 4), the primitives ended SIGNOFF OPEN (lvs
+and spec open as listed, faults 8 of 8) and dac6_simple ended SIGNOFF OPEN (its tool row). The checks after
+the sign-off passed: the ramp against the committed steps transfer, the carry table, and
+``tests/extracted`` with 5 passed and the 2 listed misses. The parts, as signoff and pytest printed them
+(the three sign-offs overlap in time):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Part
+     - Wall time (s)
+   * - pytest (1,175 tests)
+     - 111
+   * - ``signoff/dac.toml``: lvs, drc, pex
+     - 87
+   * - ``signoff/dac.toml``: spec (200 carry runs, 5 each of ramp, settle, ripple, supply and gradient)
+     - 918
+   * - ``signoff/dac.toml``: faults (4 entries, two jobs each)
+     - 1,278
+   * - ``signoff/primitives.toml``: drc, lvs, pex
+     - 87
+   * - ``signoff/primitives.toml``: spec
+     - 246
+   * - ``signoff/primitives.toml``: faults (8 entries)
+     - 796
+   * - ``signoff/dac_simple.toml``: drc, lvs, pex
+     - 74
+   * - ``signoff/dac_simple.toml``: spec (5 ramps)
+     - 457
+   * - ``tests/extracted``
+     - 116
+
+The run was made on the machine that replaced the one of the runs below, on which the same benches take
+fewer seconds for the same iterations (the ramp at tt 480 s for 3,436 iterations, against 806 s for 3,444 at
+4091aba), so its drop from the run at 9005c80 is partly the machine's. It meets 60 minutes and misses
+12,000 core-s by 96 core-s; ngspice's elapsed times in its logs add up to 6,564 s for dac6's spec, 4,014 s
+for its faults and 2,004 s for dac6_simple's ramps. Alone on one core of the same machine the ramp at tt
+took 252 s of ngspice for the same 3,436 iterations, 54 ms a factorization (``signoff sim signoff/dac.toml
+ramp --corner tt --samples 0`` in the run's clone after it ended, 283 s in all), against 480 s in the run,
+where ``uptime`` read a load average of 23.5 on the 8 cores ten minutes in. Outside the sign-off, ``make all`` took 131 core-s and
+pytest 147 core-s, timed again alone in a second fresh clone at the same commit, and ``tests/extracted`` 184
+core-s, timed again alone in the run's own clone after it ended. R17 stays open. No run on 2 cores has a
+figure.
+
+Before it, ``.ci/run`` in a fresh clone at commit 9005c80 (the gradient bench and row_placement_gradient in
 ``signoff/dac.toml``, dac6_simple in ``signoff/dac_simple.toml``, the three configurations side by side at
 one priority), with an empty HOME, under ``/usr/bin/time -v``, on 8 cores, exited 2 after 7,620 s (2 h 7 min 0 s) and 22,152 core-s (21,840 s user and 311 s system time).
 dac6 ended SIGNOFF FAIL: its faults check could not apply ``tests/faults/cascode_bias_open.patch`` for
