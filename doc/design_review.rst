@@ -113,7 +113,7 @@ Findings R1 to R13
      - ``.ci/run`` timed on 8 and on 2 cores, with each part's time in the run-time table below, which also
        gives the per-run times and iterations of the supply, carry, steps, ramp, settle and ripple benches;
        the cause of the gmin stepping is in the dac6 reference (DC convergence). The gradient bench's runs
-       are in the same table. No run on 2 cores has a figure (R17).
+       are in the same table. The run on 2 cores at commit 1a220d8 took 6,702 s (R17).
    * - R10
      - For a 3sigma row ``spec/values.csv`` holds only mean minus and plus 3 sigma.
      - minor
@@ -183,7 +183,8 @@ Findings R14 to R18
      - The budget is set for the whole ``.ci/run``: 60 minutes on the CI machine and at most 12,000 core-s.
      - ``.ci/run`` timed on a fresh clone under ``/usr/bin/time -v``, on 8 cores and under
        ``taskset -c 0,1``, in the run-time section below. At commit 5409947 the run on 8 cores meets
-       60 minutes (2,569 s) and misses 12,000 core-s by 96 (pending); no run on 2 cores has a figure.
+       60 minutes (2,569 s) and misses 12,000 core-s by 96, and at commit 1a220d8 under
+       ``taskset -c 0,1`` it took 6,702 s and 12,377 core-s (pending).
    * - R18
      - D5 alone kicked the mirror gate line by +3.25 mV rising and -3.92 mV falling, which recovered in 75
        to 105 ns and did not come from break-before-make.
@@ -569,10 +570,48 @@ fewer seconds for the same iterations (the ramp at tt 480 s for 3,436 iterations
 for its faults and 2,004 s for dac6_simple's ramps. Alone on one core of the same machine the ramp at tt
 took 252 s of ngspice for the same 3,436 iterations, 54 ms a factorization (``signoff sim signoff/dac.toml
 ramp --corner tt --samples 0`` in the run's clone after it ended, 283 s in all), against 480 s in the run,
-where ``uptime`` read a load average of 23.5 on the 8 cores ten minutes in. Outside the sign-off, ``make all`` took 131 core-s and
-pytest 147 core-s, timed again alone in a second fresh clone at the same commit, and ``tests/extracted`` 184
-core-s, timed again alone in the run's own clone after it ended. R17 stays open. No run on 2 cores has a
-figure.
+where ``uptime`` read a load average of 23.5 on the 8 cores ten minutes in. Outside the sign-off,
+``make all`` took 131 core-s and pytest 147 core-s, timed again alone in a second fresh clone at the same
+commit, and ``tests/extracted`` 184 core-s, timed again alone in the run's own clone after it ended. R17
+stays open.
+
+The same run under ``taskset -c 0,1``, in a fresh clone at commit 1a220d8 (these figures' documentation
+commit on top of 5409947, no other change) and otherwise alike, on the same machine with nothing else
+running but a short scan of the source on another core in its first minutes, exited 0 after 6,702 s
+(1 h 51 min 42 s) and 12,377 core-s (12,002 s user and 375 s system time), so it misses 60 minutes by 86 %
+and ends within CI's 7,200 s by 498 s. ``uptime`` read load averages of 4 to 6 in its first half hour and
+about 2.0 from then on, and its core-seconds are within 3 % of the 8-core run's. pytest passed 1,174 tests
+with 1 expected failure, all three configurations ended SIGNOFF OPEN with only the listed items open, and
+``tests/extracted`` passed 5 with the 2 listed misses. Its parts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Part
+     - Wall time (s)
+   * - pytest (1,175 tests)
+     - 104
+   * - ``signoff/dac.toml``: lvs, drc, pex
+     - 187
+   * - ``signoff/dac.toml``: spec
+     - 3,720
+   * - ``signoff/dac.toml``: faults (4 entries)
+     - 2,614
+   * - ``signoff/primitives.toml``: drc, lvs, pex
+     - 407
+   * - ``signoff/primitives.toml``: spec
+     - 1,061
+   * - ``signoff/primitives.toml``: faults (8 entries)
+     - 1,441
+   * - ``signoff/dac_simple.toml``: drc, lvs, pex
+     - 169
+   * - ``signoff/dac_simple.toml``: spec (5 ramps)
+     - 1,500
+   * - ``tests/extracted``
+     - 141
+
+dac6's sign-off sets the wall time (6,521 s of checks); the other two end within it.
 
 Before it, ``.ci/run`` in a fresh clone at commit 9005c80 (the gradient bench and row_placement_gradient in
 ``signoff/dac.toml``, dac6_simple in ``signoff/dac_simple.toml``, the three configurations side by side at
