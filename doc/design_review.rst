@@ -572,8 +572,11 @@ took 252 s of ngspice for the same 3,436 iterations, 54 ms a factorization (``si
 ramp --corner tt --samples 0`` in the run's clone after it ended, 283 s in all), against 480 s in the run,
 where ``uptime`` read a load average of 23.5 on the 8 cores ten minutes in. Outside the sign-off,
 ``make all`` took 131 core-s and pytest 147 core-s, timed again alone in a second fresh clone at the same
-commit, and ``tests/extracted`` 184 core-s, timed again alone in the run's own clone after it ended. R17
-stays open.
+commit, and ``tests/extracted`` 184 core-s, timed again alone in the run's own clone after it ended. The
+same command in a fresh clone at commit 110a6c9 (documentation only on top of 5409947), on the same machine
+with nothing else running, exited 0 after 2,673 s (44 min 33 s) and 12,937 core-s (12,523 s user and 414 s
+system time), with dac6's spec in 992 s and its faults in 1,359 s: two runs of the same code differ by 7 %
+in core-seconds, so the 96 core-s of the first are within the spread. R17 stays open.
 
 The same run under ``taskset -c 0,1``, in a fresh clone at commit 1a220d8 (these figures' documentation
 commit on top of 5409947, no other change) and otherwise alike, on the same machine with nothing else
