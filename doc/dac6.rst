@@ -218,7 +218,8 @@ cannot rise above the supply and the reference current is not counted in AVDD's.
      - B4
    * - ripple
      - ``.ac`` with 1 V on DVDD at 10 MHz and then on AVDD at 1 MHz, at 000000 and 111111, each code from
-       its own nodesets after a reset, the drivers fed through the island's RC filter as drawn
+       its own nodesets after a reset, the drivers fed through the island's RC filter as drawn, D0 to D5
+       held at clean DC levels
      - ``dvdd_rejection_db`` (the worse code), ``avdd_rejection_db``, each code's figure, and the
        rejection of OUT minus OUTB (``_diff_db``)
      - B5, S_avdd_rejection
@@ -506,11 +507,12 @@ in one mismatch sample, so B3 catches it only through the samples whose carry st
 B4
 ~~
 
-The settle bench steps the code from 011111 to 100000 and back, with 1 pF from OUT to ground and input
-edges of 100 ps at DVDD levels. settle_ns is the time from the input edge to the last time OUT leaves a
-band of 0.5 LSB around its final value, in each direction, and the row takes the larger. The LSB is the
-endpoint LSB of the run, (y(000000) - y(111111)) / 63. The bench prints the largest glitch beyond the two
-levels, in LSB, and the largest excursion of the gate line (IREF) from the DC level of the code in force.
+The settle bench steps the code from 011111 to 100000 and back, with 1 pF from OUT to ground and input edges
+of 100 ps at DVDD levels. settle_ns is the time from the input edge to the last time OUT leaves a band of
+0.5 LSB around its final value, in each direction, and the row takes the larger. The figure is a settling time
+only where OUT ends the hold inside the band. The LSB is the endpoint LSB of the run,
+(y(000000) - y(111111)) / 63. The bench prints the largest glitch beyond the two levels, in LSB, and the
+largest excursion of the gate line (IREF) from the DC level of the code in force.
 
 The final value is the bench's own operating point at the new code. The level at 100000 comes from an
 operating point and the level at 011111 from the transient's initial point, which is the same operating
@@ -520,7 +522,12 @@ still moving and a slow tail could pass unseen. The operating point is where the
 
 The hold is 200 ns, more than twice the recovery's time constant, so that an exit from the band in the tail
 is seen. The largest time step is 1 ns. At 5 ns the stand-in's settling read up to 15 % short, because the
-band's crossing is interpolated between time points.
+band's crossing is interpolated between time points. At the major carry OUT ends both holds inside the band
+at every corner, so the figures below are settling times. This was read from a copy of the deck that also
+prints OUT's largest distance from the final level over the last 5 ns of each hold, and from a second copy
+that steps from 000000 to 111111 and back, both listed in a scratch copy of ``signoff/dac.toml`` and run
+outside CI with ``signoff sim`` at each corner (``--samples 0``) on the layout of commit 405f897; neither
+copy is kept.
 
 B4 at every corner, ``signoff sim signoff/dac.toml settle ripple`` at commit 34086f3 on the extraction of
 that commit, whose layout is the one in main:
@@ -590,13 +597,12 @@ ln(2 x 63) R (1 pF + C), where R and C are the output's own at the code that the
 admittance of OUT at 10 MHz (``tests/cases/output_admittance.sp``). At tt R and C read 1,617.5 ohm and
 286 fF at 000000 and 1,548.7 ohm and 769 fF at 111111, where the on switches are in triode and join their
 switch nodes to OUT. On the layout of commit 34086f3 the step back to 000000 settled in 10.12 ns against
-10.06 ns by hand. The step to 111111 settled in 6.85 ns against 13.25 ns, 48 % early, so the case stays in
-as a listed miss. All 63 switch lines rise on that step, and their coupling to the gate line (below) raises
-every unit's current for some 80 ns, so OUT overshoots towards the band and enters it early. With the gate
-line guarded (the trial below) the step settled in 9.00 ns against 13.26 ns, still 32 % early, and that
-rest has not been traced. The step spends most of its swing with the switches in saturation, where OUT's
-own capacitance is near the 286 fF of 000000, and with that value the hand figure is 9.64 ns, but the test
-keeps the capacitance of the code that the step ends on, as it was written.
+10.06 ns by hand. The step to 111111 fails the hand check, and the case stays in as a listed miss. The
+switch lines' kick on the gate line (below) raises every unit's current, so OUT overshoots beyond the band
+and is still outside it when the 200 ns hold ends, and the deck prints its exit from the band, not a
+settling time. The second copy named under B4 ends this step's hold outside the band at the other four
+corners as well, and the step back inside it. With the gate line guarded (the trial below) the deck
+printed 9.00 ns for this step; whether OUT ended that hold inside the band was not read.
 
 B5 and S_avdd_rejection
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -649,12 +655,15 @@ The same runs as the B4 table, at commit 34086f3:
      - 14.0
 
 B5 (at least 40 dB) is met at every corner, worst at 111111, where every unit is on OUT. The worst is 43.74 dB
-at ff_cold_high, a margin of 3.7 dB. With the gate line guarded (the trial below) B5 read 47.39 to 59.24 dB,
-because the filtered ripple on the switch lines then no longer reached every unit's gate. At 000000 no gate that switches current
-into OUT follows VF, and OUT rejects DVDD by more than 90 dB. S_avdd_rejection (at least 40 dB, a stretch row)
-reads 0 dB at every corner, as R12 foresaw: OUT is AVDD minus I R, and at 000000 it is AVDD itself. The
-rejection of OUT minus OUTB is printed beside it as this project's own figure. It is 14 to 34 dB at 1 MHz, and
-it is set by how far the two loads and the two sides' currents differ at the corner, worst at ff_hot_low.
+at ff_cold_high, a margin of 3.7 dB. The ripple bench holds D0 to D5 at clean DC levels while DVDD ripples.
+Inputs that follow DVDD, as logic in the DVDD domain drives them, read lower at ff and 125 C, and with such
+inputs B5 fails at ff, 125 C, AVDD = DVDD = 1.98 V, res and cap low, at 111111. With the gate line guarded
+(the trial below) B5 read 47.39 to 59.24 dB, because the filtered ripple on the switch lines then no longer
+reached every unit's gate. At 000000 no gate that switches current into OUT follows VF, and OUT rejects DVDD
+by more than 90 dB. S_avdd_rejection (at least 40 dB, a stretch row) reads 0 dB at every corner, as R12
+foresaw: OUT is AVDD minus I R, and at 000000 it is AVDD itself. The rejection of OUT minus OUTB is printed
+beside it as this project's own figure. It is 14 to 34 dB at 1 MHz, and it is set by how far the two loads and
+the two sides' currents differ at the corner, worst at ff_hot_low.
 
 ``tests/test_bench_ripple.py`` runs the deck on the stand-in block. 10 fF from DVDD onto OUT reads
 2 pi f R C within 0.05 dB, AVDD reaches OUT at 0 dB, and 100 kohm beside OUTB's load gives the differential
@@ -675,8 +684,8 @@ B5 holds with its margin because of the filter (R7). Without it the block reads 
 leading path is the switch lines' coupling to the gate line, not the on switches' gate coupling that
 steer_kick measures.
 steer_kick's limit of 1.319 fF is the coupling that alone would meet B5 with no filter, and the row is missed
-at three corners (1.52 to 1.79 fF). The margin of B5 does not rest on that row, so its miss does not put B5 at
-risk. The row keeps its limit and stays listed.
+at three corners (1.52 to 1.79 fF). At the five corners, with the bench's clean inputs, the margin of B5 does
+not rest on that row. The row keeps its limit and stays listed.
 
 Gradient
 ~~~~~~~~

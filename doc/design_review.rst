@@ -182,9 +182,9 @@ Findings R14 to R18
      - serious
      - The budget is set for the whole ``.ci/run``: 60 minutes on the CI machine and at most 12,000 core-s.
      - ``.ci/run`` timed on a fresh clone under ``/usr/bin/time -v``, on 8 cores and under
-       ``taskset -c 0,1``, in the run-time section below. At commit 5409947 the run on 8 cores meets
-       60 minutes (2,569 s) and misses 12,000 core-s by 96, and at commit 1a220d8 under
-       ``taskset -c 0,1`` it took 6,702 s and 12,377 core-s (pending).
+       ``taskset -c 0,1``, in the run-time section below. Three runs of the code of commit 5409947 on
+       8 cores meet 60 minutes (2,569 to 2,852 s) and miss 12,000 core-s (12,096 to 13,663), and at
+       commit 1a220d8 under ``taskset -c 0,1`` the run took 6,702 s and 12,377 core-s (pending).
    * - R18
      - D5 alone kicked the mirror gate line by +3.25 mV rising and -3.92 mV falling, which recovered in 75
        to 105 ns and did not come from break-before-make.
@@ -242,6 +242,19 @@ and no simulation could show it. All three hold, and the rules are written into 
      - The charge pump has a pin table: UP and DN active high in the DVDD domain, complements made inside,
        and a stated output for each of the four UP and DN states (``doc/charge_pump.rst``).
      - The pump bench driven through UP and DN at every state. Not built yet (pending).
+
+Documentation faults
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Fault
+     - Found and corrected
+   * - D1
+     - The dac6 reference took the full-scale step's exit from the band for a settling time, and called B5
+       met although the ripple bench holds D0 to D5 clean; inputs following DVDD fail it at ff, 125 C, 1.98 V.
 
 Run times
 ---------
@@ -575,8 +588,10 @@ where ``uptime`` read a load average of 23.5 on the 8 cores ten minutes in. Outs
 commit, and ``tests/extracted`` 184 core-s, timed again alone in the run's own clone after it ended. The
 same command in a fresh clone at commit 110a6c9 (documentation only on top of 5409947), on the same machine
 with nothing else running, exited 0 after 2,673 s (44 min 33 s) and 12,937 core-s (12,523 s user and 414 s
-system time), with dac6's spec in 992 s and its faults in 1,359 s: two runs of the same code differ by 7 %
-in core-seconds, so the 96 core-s of the first are within the spread. R17 stays open.
+system time), with dac6's spec in 992 s and its faults in 1,359 s, and in a fresh clone at commit 405f897
+(documentation only on top of 5409947) after 2,852 s (47 min 32 s) and 13,663 core-s, with pytest, the three
+configurations and ``tests/extracted`` as in the first. Three runs of the same code spread by 13 % in
+core-seconds, and all three miss 12,000. R17 stays open.
 
 The same run under ``taskset -c 0,1``, in a fresh clone at commit 1a220d8 (these figures' documentation
 commit on top of 5409947, no other change) and otherwise alike, on the same machine with nothing else
