@@ -182,8 +182,8 @@ Findings R14 to R18
      - serious
      - The budget is set for the whole ``.ci/run``: 60 minutes on the CI machine and at most 12,000 core-s.
      - ``.ci/run`` timed on a fresh clone under ``/usr/bin/time -v``, on 8 cores and under
-       ``taskset -c 0,1``, in the run-time section below. Three runs of the code of commit 5409947 on
-       8 cores meet 60 minutes (2,569 to 2,852 s) and miss 12,000 core-s (12,096 to 13,663), and at
+       ``taskset -c 0,1``, in the run-time section below. Four runs of the code of commit 5409947 on
+       8 cores meet 60 minutes (2,569 to 3,165 s) and miss 12,000 core-s (12,096 to 16,050), and at
        commit 1a220d8 under ``taskset -c 0,1`` the run took 6,702 s and 12,377 core-s (pending).
    * - R18
      - D5 alone kicked the mirror gate line by +3.25 mV rising and -3.92 mV falling, which recovered in 75
@@ -590,8 +590,14 @@ same command in a fresh clone at commit 110a6c9 (documentation only on top of 54
 with nothing else running, exited 0 after 2,673 s (44 min 33 s) and 12,937 core-s (12,523 s user and 414 s
 system time), with dac6's spec in 992 s and its faults in 1,359 s, and in a fresh clone at commit 405f897
 (documentation only on top of 5409947) after 2,852 s (47 min 32 s) and 13,663 core-s, with pytest, the three
-configurations and ``tests/extracted`` as in the first. Three runs of the same code spread by 13 % in
-core-seconds, and all three miss 12,000. R17 stays open.
+configurations and ``tests/extracted`` as in the first. In a fresh clone at commit 382740f (documentation
+only on top of 5409947), on the machine of 2026-12-27 (an Intel Xeon at 2.60 GHz with 48 MiB of L3 cache, as
+``lscpu`` reads it) with nothing else running, it exited 0 after 3,165 s (52 min 45 s) and 16,050 core-s
+(15,735 s user and 315 s system time). Its parts: pytest 98 s, dac6's spec 1,339 s and faults 1,455 s, the
+primitives' spec 317 s and faults 1,098 s, dac6_simple's spec 647 s and ``tests/extracted`` 157 s; pytest
+passed 1,174 tests with 1 expected failure, the three configurations ended SIGNOFF OPEN with only the listed
+items open, and ``tests/extracted`` passed 5 with the 2 listed misses. Four runs of the same code took 2,569
+to 3,165 s and 12,096 to 16,050 core-s: all four meet 60 minutes and miss 12,000 core-s. R17 stays open.
 
 The same run under ``taskset -c 0,1``, in a fresh clone at commit 1a220d8 (these figures' documentation
 commit on top of 5409947, no other change) and otherwise alike, on the same machine with nothing else
